@@ -1,0 +1,51 @@
+baomedi median error, two inputs 20 mV apart with the median one of them, the third far
+.include cells/baomedi.spice
+
+.subckt column src in
+R1 src in 20k
+C1 in 0 2p
+.ends
+
+* states of 6 us after wake-up, 20 mV landings take the longest
+.subckt sweep vdd vgen en out a1=0.75 b1=0.77 c1=1.7 a2=0.77 b2=1.7 c2=0.75 a3=1.7 b3=0.75 c3=0.77 a4=0.7 b4=0.72 c4=1.7
+VA a 0 pwl(0 {a1} 10u {a1} 10.005u {a2} 16u {a2} 16.005u {a3} 22u {a3} 22.005u {a4})
+VB b 0 pwl(0 {b1} 10u {b1} 10.005u {b2} 16u {b2} 16.005u {b3} 22u {b3} 22.005u {b4})
+VC c 0 pwl(0 {c1} 10u {c1} 10.005u {c2} 16u {c2} 16.005u {c3} 22u {c3} 22.005u {c4})
+X1 a in1 column
+X2 b in2 column
+X3 c in3 column
+IB vgen ib 0.5u
+RB vgen ib 100meg
+XDUT vdd 0 in1 in2 in3 out ib en baomedi
+.ends
+
+VDD vdd 0 {vdd}
+VGEN vgen 0 {vdd}
+VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+REN en0 en 1k
+XLO vdd vgen en outl sweep
+XHI vdd vgen en outh sweep a1=1.65 b1=1.63 c1=0.7 a2=1.63 b2=0.7 c2=1.65 a3=0.7 b3=1.65 c3=1.63 a4=1.7 b4=1.68 c4=0.7
+
+.control
+tran 20n 28u
+compose tend values 9.95u 15.95u 21.95u 27.95u
+compose ml values 0.77 0.77 0.77 0.72
+compose mh values 1.63 1.63 1.63 1.68
+let worst = 0
+let k = 0
+while k < 4
+  let t = tend[k]
+  meas tran ol find v(outl) at=$&t
+  meas tran oh find v(outh) at=$&t
+  if abs(ol - ml[k]) gt worst
+    let worst = abs(ol - ml[k])
+  end
+  if abs(oh - mh[k]) gt worst
+    let worst = abs(oh - mh[k])
+  end
+  let k = k + 1
+end
+let error_mv = 1000*worst
+echo "error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,100 @@
+baomedi loop gain, voltage injected in series between VOUT and VFB
+.include cells/baomedi.spice
+
+.subckt column src in
+R1 src in 20k
+C1 in 0 2p
+.ends
+
+* the top level, opened at the feedback net, with current probes for the pole frequencies
+.subckt opened vdd vgen en out fb vr a=0.9 b=1.2 c=1.5
+VA a 0 {a}
+VB b 0 {b}
+VC c 0 {c}
+X1 a in1 column
+X2 b in2 column
+X3 c in3 column
+IB vgen ib 0.5u
+RB vgen ib 100meg
+XE vdd 0 en pd pd_b baomedi_enable
+XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
+XC vdd 0 in1 in2 in3 fb vr nb nbf ncas pb pcas pd pd_b baomedi_core
+XF vdd 0 vr out nb pd baomedi_follower
+XCS out 0 cap_cmim w=18.26u l=18.26u
+VINJ fb out dc 0 ac 1
+IVR 0 vr dc 0 ac 0
+.ends
+
+VDD vdd 0 {vdd}
+VGEN vgen 0 {vdd}
+VEN en0 0 {vdd}
+REN en0 en 1k
+* one median input, two equal, three equal, both ends of the range
+X1 vdd vgen en o1 f1 r1 opened a=0.9 b=1.2 c=1.5
+X2 vdd vgen en o2 f2 r2 opened a=1.2 b=1.2 c=1.5
+X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2
+X4 vdd vgen en o4 f4 r4 opened a=0.7 b=0.75 c=0.8
+X5 vdd vgen en o5 f5 r5 opened a=1.6 b=1.65 c=1.7
+
+.control
+op
+compose median values 1.2 1.2 1.2 0.75 1.65
+let k = 0
+while k < 5
+  let n = k + 1
+  let m = median[k]
+  let vo = v(o$&n)
+  echo "state $&n: op output $&vo V against median $&m V"
+  let k = k + 1
+end
+
+* loop gain with the voltage injection
+ac dec 40 1 100meg
+let pmin = 360
+let a0min = 1000
+let fumin = 1e12
+let fmir = 1e12
+let k = 0
+while k < 5
+  let n = k + 1
+  let t = -v(o$&n)/v(f$&n)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fu when tdb=0
+  meas ac ph find tph at=fu
+  meas ac a0 find tdb at=1
+  let pm = 180 + ph
+  echo "state $&n: unity gain $&fu Hz, phase margin $&pm deg, dc loop gain $&a0 dB"
+  if pm lt pmin
+    let pmin = pm
+  end
+  if a0 lt a0min
+    let a0min = a0
+  end
+  if fu lt fumin
+    let fumin = fu
+  end
+  let k = k + 1
+end
+echo "pm_deg = $&pmin"
+echo "loop_gain_db = $&a0min"
+echo "unity_gain_hz = $&fumin"
+let hmir = db(v(x1.xc.xp2.d1)/v(f1))
+meas ac hmir0 find hmir at=10
+let lmir = hmir0 - 3
+meas ac mirror_pole_hz when hmir=lmir
+let hvr = db(v(r1)/v(x1.xc.v2))
+meas ac hvr0 find hvr at=10
+let lvr = hvr0 - 3
+meas ac vr_pole_hz when hvr=lvr
+
+* follower pole, current driven into VR with the loop closed
+alter @i.x1.ivr[acmag]=1
+alter @v.x1.vinj[acmag]=0
+ac dec 40 1 100meg
+let hout = db(v(o1)/v(r1))
+meas ac hout0 find hout at=10
+let lout = hout0 - 3
+meas ac vout_pole_hz when hout=lout
+.endc
+.end

@@ -1,0 +1,63 @@
+Design review
+=============
+
+The plan was reviewed before design by hand calculation, and a second reading added one case.
+Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
+Where a case is not covered yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A non-median preamplifier saturated at its rail travels 2.2 V to 2.4 V to VR when its input becomes the median (VIN1 = 1.6 V, VIN2 = 1.7 V, VIN3 from 1.7 V to 0.7 V at ss_cold), which misses 4 us. The falling mirror fails at ff_hot.
+     - serious
+     - Every preamplifier output is clamped near VR by clamps referenced to VR, whose current returns to the rails.
+     - settle bench, cases 3 and 4, both edges, every corner
+   * - A hand-over that lands close to the old output crawls (about 20 us for a 10 mV landing without a clamp).
+     - serious
+     - The clamp shortens the crossing to C1 times the clamp distance over gm1 times the landing. The settling row is held for inputs at least 20 mV apart before and after the step.
+     - settle bench, cases 5 to 8 (20 mV and 50 mV landings, both directions), every corner. The hand-over time against landing from 3 mV to 50 mV is not recorded yet.
+   * - The first phase budget treated VR as a diode node and left out the PMOS mirror and folding nodes, about 42 to 50 degrees at ff_hot.
+     - serious
+     - Lags budgeted to 35 degrees or less: VR pole at 5.5 f_u or more, follower pole at 5 f_u or more, mirror pole at 3.5 f_u or more.
+     - loop bench at every corner, printing the VR, VOUT and mirror pole frequencies
+   * - Folding sinks equal to the tail leave one cascode branch empty in a saturated preamplifier, which slows recovery.
+     - moderate
+     - Sinks of 0.375 uA against a 0.25 uA tail (1.5 times).
+     - The operating point with 1 V across the inputs at ss_cold and fs is not run yet.
+   * - Random offset undercounted with 10 um2 weak-inversion sinks, loads and inputs (7.5 mV).
+     - moderate
+     - Input pair of 20 um2, weak-inversion mirror of 40 um2, strong-inversion sinks (W/L of 0.1 over 40 um2).
+     - offset bench, 30 samples at tt. The per-group runs for the model are not run yet.
+   * - One offset sample per level with equal inputs prints the sigma of a median of three offsets and could pass a 5 mV design.
+     - serious
+     - Each sample prints VOUT minus VIN2 with VIN1 = 0.9 V, VIN2 = 1.2 V and VIN3 = 1.5 V.
+     - offset bench
+   * - A static error of 2.5 mV, legal for the error rows, makes the 2 mV wake-up and settling windows unreachable.
+     - moderate
+     - Static error budgeted at 1 mV at every corner. The wake and settle benches measure to the median of the inputs and print the final static error.
+     - wake and settle benches, every corner
+   * - The folding-sink gate line carried about 2 pF from 0.5 uA, so wake-up took 8 to 10 us.
+     - moderate
+     - A separate diode line for the folding sinks, and sinks of 40 um2 (about 0.7 pF on the line).
+     - wake bench with every input at 1.7 V, every corner
+   * - In power-down the generator's 100 MOhm to VDD lands on an IBIAS pin parked at VSS (33 nA).
+     - moderate
+     - A series switch opens the pin from the NMOS diode, so the pin floats to the generator's rail.
+     - supply_off bench at tt and 85 C, I(VDD) and I(IBIAS) printed apart. The run at ff, 3.6 V and 85 C is not done yet.
+   * - Rail-driven gates see up to 3.6 V against the kit's 3.3 V rating.
+     - moderate
+     - L of 0.6 um (NMOS) and 0.5 um (PMOS) or more on every gate driven by EN, PD or PD_B. The 0.3 V excess is a reliability exception of the datasheet.
+     - tests/test_cells.py checks the lengths. The record of the largest gate voltage at ff_hot is not made yet.
+   * - With the input pair's n-well on VDD the tail keeps 0.35 V at VIN = 1.7 V, ss_cold and 3.0 V.
+     - moderate
+     - The input pair's n-well is tied to its tail node.
+     - error50 (median at 1.65 V) and function (high level) at ss_cold
+   * - The lower clamp as an NMOS follower needs a gate above VDD at high outputs (ss, 3.0 V, -20 C, VR near 2.5 V), so V1 rests near 1.85 V and the step of VIN1 from 0.7 V to 1.7 V with VIN2 = 1.66 V and VIN3 = 1.68 V takes over 4 us.
+     - serious
+     - The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a 6:1 PMOS mirror into V_k. No clamp gate goes above VR + 0.2 V.
+     - settle bench, case 9 and its mirror, case 10, every corner

@@ -1,0 +1,73 @@
+from pathlib import Path
+
+import pytest
+
+import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CELL_FILES = sorted((ROOT / "cells").glob("*.spice"))
+
+WIRING_NETS = {
+    "baomedi_preamp": {"OUT", "F1", "F2"},
+    "baomedi_rank": {"VR"},
+    "baomedi_core": {"VFB"},
+}
+
+
+def cell_id(path):
+    return path.stem
+
+
+def test_cells_exist():
+    assert CELL_FILES
+
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=cell_id)
+def test_subckt_named_for_file(path):
+    assert path.stem in netlist.read_netlist(path).subckts
+
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=cell_id)
+def test_no_multiplier(path):
+    assert netlist.multiplier_violations(netlist.read_netlist(path)) == []
+
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=cell_id)
+def test_no_ideal_source_in_subckt(path):
+    assert netlist.source_violations(netlist.read_netlist(path)) == []
+
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=cell_id)
+def test_control_gate_length(path):
+    assert netlist.gate_length_violations(netlist.read_netlist(path)) == []
+
+
+@pytest.mark.parametrize("cell", sorted(WIRING_NETS))
+def test_wiring_capacitors(cell):
+    subckt = netlist.read_netlist(ROOT / "cells" / f"{cell}.spice").subckts[cell]
+    assert WIRING_NETS[cell] <= netlist.wiring_capacitor_nets(subckt)
+
+
+def test_values():
+    assert netlist.value("0.6u") == pytest.approx(0.6e-6)
+    assert netlist.value("600n") == pytest.approx(0.6e-6)
+    assert netlist.value("6e-7") == pytest.approx(0.6e-6)
+    assert netlist.value("100meg") == pytest.approx(1e8)
+    assert netlist.value("2M") == pytest.approx(2e-3)
+    assert netlist.value("0.5um") == pytest.approx(0.5e-6)
+    with pytest.raises(ValueError):
+        netlist.value("l")
+
+
+def test_rules_catch_bad_case():
+    bad = netlist.read_netlist(CASES / "rules_bad.spice")
+    assert sorted(netlist.gate_length_violations(bad)) == ["XLOWER", "XNOLENGTH", "XSHORTN", "XSHORTP"]
+    assert sorted(netlist.multiplier_violations(bad)) == ["CMULTI", "XMULTI"]
+    assert sorted(netlist.source_violations(bad)) == ["BIDEAL", "GIDEAL", "VIDEAL"]
+    assert netlist.wiring_capacitor_nets(bad.subckts["rules_bad"]) == {"A", "VSS"}
+
+
+def test_rules_catch_misnamed_file():
+    path = CASES / "rules_misnamed.spice"
+    assert path.stem not in netlist.read_netlist(path).subckts
