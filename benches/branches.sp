@@ -15,7 +15,18 @@ XDU2 vdd 0 in4 in5 in6 out2 ib2 en baomedi
 .control
 op
 print v(out) v(out2)
-show n.xdut.xc.xp1.xmc1.nsg13_hv_nmos n.xdut.xc.xp1.xmc2.nsg13_hv_nmos : ids
-show n.xdu2.xc.xp1.xmc1.nsg13_hv_nmos n.xdu2.xc.xp1.xmc2.nsg13_hv_nmos : ids
+
+* cascode branch currents of the saturated preamplifier, VIN 1 V above and 1 V below the output
+let ia = @n.xdut.xc.xp1.xmc1.nsg13_hv_nmos[ids]
+let ib = @n.xdut.xc.xp1.xmc2.nsg13_hv_nmos[ids]
+let ic = @n.xdu2.xc.xp1.xmc1.nsg13_hv_nmos[ids]
+let id = @n.xdu2.xc.xp1.xmc2.nsg13_hv_nmos[ids]
+let branches = vector(4)
+let branches[0] = ia
+let branches[1] = ib
+let branches[2] = ic
+let branches[3] = id
+let starved_branch_ua = 1e6*vecmin(branches)
+echo "starved_branch_ua = $&starved_branch_ua"
 .endc
 .end

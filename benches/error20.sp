@@ -6,7 +6,7 @@ R1 src in 20k
 C1 in 0 2p
 .ends
 
-* states of 6 us after wake-up, 20 mV landings take the longest
+* states of 6 us, 20 mV landings take the longest
 .subckt sweep vdd vgen en out a1=0.75 b1=0.77 c1=1.7 a2=0.77 b2=1.7 c2=0.75 a3=1.7 b3=0.75 c3=0.77 a4=0.7 b4=0.72 c4=1.7
 VA a 0 pwl(0 {a1} 10u {a1} 10.005u {a2} 16u {a2} 16.005u {a3} 22u {a3} 22.005u {a4})
 VB b 0 pwl(0 {b1} 10u {b1} 10.005u {b2} 16u {b2} 16.005u {b3} 22u {b3} 22.005u {b4})
@@ -21,7 +21,7 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
-VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+VEN en0 0 {vdd}
 REN en0 en 1k
 XLO vdd vgen en outl sweep
 XHI vdd vgen en outh sweep a1=1.65 b1=1.63 c1=0.7 a2=1.63 b2=0.7 c2=1.65 a3=0.7 b3=1.65 c3=1.63 a4=1.7 b4=1.68 c4=0.7

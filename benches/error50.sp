@@ -6,11 +6,11 @@ R1 src in 20k
 C1 in 0 2p
 .ends
 
-* one selector per median level; after wake-up, states of 3 us through the other five orders
+* one selector per median level, states of 5 us through the six orders
 .subckt level vdd vgen en out lo=0.7 mi=0.75 hi=0.8
-VA a 0 pwl(0 {lo} 9u {lo} 9.005u {lo} 12u {lo} 12.005u {mi} 15u {mi} 15.005u {mi} 18u {mi} 18.005u {hi} 21u {hi} 21.005u {hi})
-VB b 0 pwl(0 {mi} 9u {mi} 9.005u {hi} 12u {hi} 12.005u {lo} 15u {lo} 15.005u {hi} 18u {hi} 18.005u {lo} 21u {lo} 21.005u {mi})
-VC c 0 pwl(0 {hi} 9u {hi} 9.005u {mi} 12u {mi} 12.005u {hi} 15u {hi} 15.005u {lo} 18u {lo} 18.005u {mi} 21u {mi} 21.005u {lo})
+VA a 0 pwl(0 {lo} 6u {lo} 6.005u {lo} 11u {lo} 11.005u {mi} 16u {mi} 16.005u {mi} 21u {mi} 21.005u {hi} 26u {hi} 26.005u {hi})
+VB b 0 pwl(0 {mi} 6u {mi} 6.005u {hi} 11u {hi} 11.005u {lo} 16u {lo} 16.005u {hi} 21u {hi} 21.005u {lo} 26u {lo} 26.005u {mi})
+VC c 0 pwl(0 {hi} 6u {hi} 6.005u {mi} 11u {mi} 11.005u {hi} 16u {hi} 16.005u {lo} 21u {lo} 21.005u {mi} 26u {mi} 26.005u {lo})
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
@@ -21,7 +21,7 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
-VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+VEN en0 0 {vdd}
 REN en0 en 1k
 XA vdd vgen en outa level lo=0.7 mi=0.75 hi=0.8
 XB vdd vgen en outb level lo=1.15 mi=1.2 hi=1.25
@@ -30,10 +30,10 @@ XD vdd vgen en outd level lo=0.7 mi=0.9 hi=1.7
 XE vdd vgen en oute level lo=0.7 mi=1.5 hi=1.7
 
 .control
-tran 20n 24u
+tran 20n 31u
 
 * worst static error at the end of each state
-compose tend values 8.95u 11.95u 14.95u 17.95u 20.95u 23.95u
+compose tend values 5.95u 10.95u 15.95u 20.95u 25.95u 30.95u
 let worst = 0
 let k = 0
 while k < 6

@@ -6,7 +6,7 @@ R1 src in 20k
 C1 in 0 2p
 .ends
 
-* one selector per level; after wake-up, states of 3 us: the other five orders, VIN1 dead, VIN2 saturated
+* one selector per level; states of 3 us after the first: the other five orders, VIN1 dead, VIN2 saturated
 .subckt level vdd vgen en out lo=0.7 mi=0.85 hi=1.0
 VA a 0 pwl(0 {lo} 9u {lo} 9.005u {lo} 12u {lo} 12.005u {mi} 15u {mi} 15.005u {mi} 18u {mi} 18.005u {hi} 21u {hi} 21.005u {hi} 24u {hi} 24.005u 0 27u 0 27.005u {hi})
 VB b 0 pwl(0 {mi} 9u {mi} 9.005u {hi} 12u {hi} 12.005u {lo} 15u {lo} 15.005u {hi} 18u {hi} 18.005u {lo} 21u {lo} 21.005u {mi} 24u {mi} 24.005u {lo} 27u {lo} 27.005u {vdd})
@@ -21,7 +21,7 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
-VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+VEN en0 0 {vdd}
 REN en0 en 1k
 XL vdd vgen en outl level lo=0.7 mi=0.85 hi=1.0
 XM vdd vgen en outm level lo=1.05 mi=1.2 hi=1.35

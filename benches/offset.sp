@@ -8,7 +8,7 @@ C1 in 0 2p
 
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
-VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+VEN en0 0 {vdd}
 REN en0 en 1k
 VA a 0 0.9
 VB b 0 1.2

@@ -21,7 +21,7 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
-VEN en0 0 pwl(0 0 0.5u 0 0.505u {vdd})
+VEN en0 0 {vdd}
 REN en0 en 1k
 
 * median input, 0.96 V, the most that keeps the inputs 20 mV apart in range

@@ -25,7 +25,7 @@ XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
 * dominant pole
-XC1 OUT VSS cap_cmim w=14.6u l=14.6u
+XC1 OUT VSS cap_cmim w=13.9u l=13.9u
 
 * upper clamp, replica of it sits on GU in the rank stage
 XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u

@@ -20,10 +20,12 @@ XMU3 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 * clamp references: follower from VR, then diodes of other densities on its source
 XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u
 XMF2 VRL VRL S VSS sg13_hv_nmos w=20u l=1u ng=2
-XMF3 P P S VSS sg13_hv_nmos w=0.3u l=10u
-XMFS S NB VSS VSS sg13_hv_nmos w=6u l=6u ng=4
+XMF3A P P SP1 VSS sg13_hv_nmos w=0.3u l=10u
+XMF3B SP1 P SP2 VSS sg13_hv_nmos w=0.3u l=10u
+XMF3C SP2 P S VSS sg13_hv_nmos w=0.3u l=10u
+XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
 XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMFP P PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u
 
 * replica of the upper clamp, P = VR + 0.2 V
 XMRU GU GU P VDD sg13_hv_pmos w=2u l=1u

@@ -28,7 +28,7 @@ Where a case is not covered yet, the row says so.
    * - Folding sinks equal to the tail leave one cascode branch empty in a saturated preamplifier, which slows recovery.
      - moderate
      - Sinks of 0.375 uA against a 0.25 uA tail (1.5 times).
-     - The operating point with 1 V across the inputs at ss_cold and fs is not run yet.
+     - benches/branches.sp, run once outside CI at ss_cold, sf, fs and ff_hot (corner crossings): the starved branch keeps 0.159 uA or more.
    * - Random offset undercounted with 10 um2 weak-inversion sinks, loads and inputs (7.5 mV).
      - moderate
      - Input pair of 20 um2, weak-inversion mirror of 40 um2, strong-inversion sinks (W/L of 0.1 over 40 um2).
@@ -48,7 +48,7 @@ Where a case is not covered yet, the row says so.
    * - In power-down the generator's 100 MOhm to VDD lands on an IBIAS pin parked at VSS (33 nA).
      - moderate
      - A series switch opens the pin from the NMOS diode, so the pin floats to the generator's rail.
-     - supply_off bench at tt and 85 C, I(VDD) and I(IBIAS) printed apart. The run at ff, 3.6 V and 85 C is not done yet.
+     - supply_off bench at tt and 85 C, I(VDD) and I(IBIAS) printed apart, and once outside CI at ff, 3.6 V and 85 C (0.96 nA, corner crossings).
    * - Rail-driven gates see up to 3.6 V against the kit's 3.3 V rating.
      - moderate
      - L of 0.6 um (NMOS) and 0.5 um (PMOS) or more on every gate driven by EN, PD or PD_B. The 0.3 V excess is a reliability exception of the datasheet.

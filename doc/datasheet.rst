@@ -1,0 +1,141 @@
+Baomedi datasheet
+=================
+
+Baomedi selects the median of three column voltages and holds it on an internal 0.5 pF cap_cmim sample capacitor for the column ADC.
+It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
+All figures here are from the schematic, with estimated wire loads, unless a line says otherwise.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 V to 3.6 V
+     - analog supply and ground
+   * - VIN1, VIN2, VIN3
+     - input
+     - 0.7 V to 1.7 V
+     - column voltages, gates of the preamplifier input pairs
+   * - VOUT
+     - output
+     - 0.7 V to 1.7 V
+     - median of the inputs across the 0.5 pF sample capacitor
+   * - IBIAS
+     - input
+     - 0.5 uA into the pin
+     - bias reference; the pin is opened in power-down
+   * - EN
+     - input
+     - VSS or VDD
+     - high to run, low to power down
+
+Operation
+---------
+
+Preamplifier k compares VIN_k with the output and drives its output V_k up when VIN_k is the higher.
+It is a PMOS pair (W = 20 um, L = 1 um, 0.125 uA a side in weak inversion, n-well on the tail) folded into cascoded NMOS sinks of 0.375 uA and loaded by a weak-inversion PMOS cascode mirror.
+Its dominant pole is set by C1, a 0.29 pF cap_cmim from V_k to VSS.
+
+Rank pair k compares V_k with the rank node VR.
+A pair whose input is below VR sends its whole tail current I_SS = 0.375 uA into its diode half on VR, and a pair whose input is above sends none.
+Three matched PMOS units of I_SS/2 feed I_SUM = 1.5 I_SS into VR, so the current balances only when the median pair splits its tail current evenly, which puts VR at the median preamplifier output.
+The follower, an NMOS in an isolated p-well tied to VOUT, sets VOUT = VR - VGS, and the median preamplifier closes the loop.
+
+Every preamplifier output is clamped near VR, so a preamplifier whose input is not the median rests just past the rank threshold.
+The upper clamp is a PMOS from V_k to VSS whose gate GU comes from a replica biased at P = VR + 0.2 V.
+The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a 6:1 PMOS mirror into V_k.
+Both references come from one follower on VR with diodes of other current densities on its source, shared by the three preamplifiers.
+The clamp current returns to the rails and never to VR.
+At tt the saturated outputs rest 0.26 V to 0.28 V below and 0.22 V to 0.26 V above VR, with the median at 0.75 V and at 1.65 V (benches/clamps.sp, an operating point run once outside CI).
+
+Loop
+----
+
+The loop gain is measured by a voltage source in series between VOUT and VFB, with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
+The table gives the worst state at each corner from the loop bench of the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin
+     - 59.3 deg
+     - 60.3 deg
+     - 58.0 deg
+   * - unity-gain frequency
+     - 1.40 MHz
+     - 1.51 MHz
+     - 1.28 MHz
+   * - DC loop gain
+     - 79.0 dB
+     - 84.3 dB
+     - 71.1 dB
+   * - VR pole
+     - 6.65 MHz
+     - 7.46 MHz
+     - 5.81 MHz
+   * - follower (VOUT) pole
+     - 7.34 MHz
+     - 7.91 MHz
+     - 6.68 MHz
+   * - PMOS mirror pole
+     - 7.30 MHz
+     - 9.37 MHz
+     - 5.67 MHz
+
+Transfer curve
+--------------
+
+.. image:: transfer.png
+
+The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V.
+The error stays below 0.3 mV, and its largest value is at the corners of the curve where two inputs are equal.
+
+Current
+-------
+
+The branch currents are set by mirror ratios from IBIAS in units of 0.125 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Design current
+   * - IBIAS diode, PB generator, NBF, NCAS and PCAS lines
+     - 1.125 uA
+   * - three preamplifiers, tail 0.25 uA and sinks of 2 x 0.375 uA
+     - 2.25 uA
+   * - clamp references and lower-clamp tails
+     - 0.56 uA
+   * - three rank tails of 0.375 uA
+     - 1.125 uA
+   * - follower sink
+     - 1.0 uA
+   * - the two clamped preamplifiers, 0.25 uA each
+     - 0.5 uA
+
+The supply bench measures 7.10 uA at tt, counted as I(VDD) plus I(IBIAS).
+In power-down the supply_off bench measures 0.19 nA at tt and 85 C.
+Every node's level in power-down is listed in power_down.rst.
+
+Reliability exception
+---------------------
+
+The enable inverters and the park switches see VDD across their gate oxide, up to 3.6 V, while the kit rates sg13_hv gates at 3.3 V at 27 C for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
+Every such device uses at least those lengths, and the 0.3 V excess at the top of the supply range is a reliability exception of this IP.
+
+Limits of this release
+----------------------
+
+The core is not drawn, so no figure comes from an extracted layout yet.
+The Python model of error, offset and noise is not written yet.

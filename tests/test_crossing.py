@@ -1,0 +1,63 @@
+import os
+
+import pytest
+
+import crossing
+
+
+@pytest.fixture(autouse=True)
+def kit_root(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def test_header_fast_slow_crossing():
+    text = crossing.header(*crossing.CROSSINGS["fs_hot_high"])
+    assert "cornerMOShv.lib mos_fs" in text
+    assert "cornerDIO.lib dio_tt" in text
+    assert "cornerRES.lib res_bcs" in text
+    assert ".temp 85" in text
+    assert ".param vdd=3.6" in text
+
+
+def test_header_slow_keeps_slow_diodes():
+    text = crossing.header(*crossing.CROSSINGS["ss_hot_low"])
+    assert "dio_ss" in text
+    assert ".param vdd=3.0" in text
+    assert "res_wcs" in text
+
+
+def test_every_crossing_inside_the_ranges():
+    for process, vdd, temp, passives in crossing.CROSSINGS.values():
+        assert process in ("tt", "ss", "ff", "sf", "fs")
+        assert 3.0 <= vdd <= 3.6
+        assert -20 <= temp <= 85
+        assert passives in ("typ", "wcs", "bcs")
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossing.run(tmp_path / "absent.sp", "tt", tmp_path / "out")
+
+
+def test_unknown_crossing_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(KeyError):
+        crossing.run(deck, "nokit_corner", tmp_path / "out")
+
+
+def test_garbled_deck_reports_errors(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("garbled\nR1 a 0\nXQ a b nosuchcell\n.control\nop\n.endc\n.end\n")
+    code, errors, figures = crossing.run(deck, "tt", tmp_path / "out")
+    assert code or errors
+    assert not figures
+
+
+def test_figures_read_from_echo(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("divider\nV1 a 0 {vdd}\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet half = v(b)/v(a)\n"
+                    "echo \"ratio = $&half\"\n.endc\n.end\n")
+    code, errors, figures = crossing.run(deck, "ss_hot_low", tmp_path / "out")
+    assert code == 0 and not errors
+    assert figures == ["ratio = 0.75"]
