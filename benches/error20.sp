@@ -6,44 +6,72 @@ R1 src in 20k
 C1 in 0 2p
 .ends
 
-* states of 6 us, 20 mV landings take the longest
-.subckt sweep vdd vgen en out a1=0.75 b1=0.77 c1=1.7 a2=0.77 b2=1.7 c2=0.75 a3=1.7 b3=0.75 c3=0.77 a4=0.7 b4=0.72 c4=1.7
+* states of 6 us, 20 mV landings take the longest; each end of the range is a run of its own
+.param a1=0.75 b1=0.77 c1=1.7 a2=0.77 b2=1.7 c2=0.75 a3=1.7 b3=0.75 c3=0.77 a4=0.7 b4=0.72 c4=1.7
 VA a 0 pwl(0 {a1} 10u {a1} 10.005u {a2} 16u {a2} 16.005u {a3} 22u {a3} 22.005u {a4})
 VB b 0 pwl(0 {b1} 10u {b1} 10.005u {b2} 16u {b2} 16.005u {b3} 22u {b3} 22.005u {b4})
 VC c 0 pwl(0 {c1} 10u {c1} 10.005u {c2} 16u {c2} 16.005u {c3} 22u {c3} 22.005u {c4})
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-IB vgen ib 0.5u
-RB vgen ib 100meg
-XDUT vdd 0 in1 in2 in3 out ib en baomedi
-.ends
-
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
 VEN en0 0 {vdd}
 REN en0 en 1k
-XLO vdd vgen en outl sweep
-XHI vdd vgen en outh sweep a1=1.65 b1=1.63 c1=0.7 a2=1.63 b2=0.7 c2=1.65 a3=0.7 b3=1.65 c3=1.63 a4=1.7 b4=1.68 c4=0.7
+IB vgen ib 0.5u
+RB vgen ib 100meg
+XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control
-tran 20n 28u
 compose tend values 9.95u 15.95u 21.95u 27.95u
-compose ml values 0.77 0.77 0.77 0.72
-compose mh values 1.63 1.63 1.63 1.68
+compose mlow values 0.77 0.77 0.77 0.72
+compose mhigh values 1.63 1.63 1.63 1.68
 let worst = 0
+
+* low end, third input far above
+tran 20n 28u
+let runworst = 0
 let k = 0
 while k < 4
   let t = tend[k]
-  meas tran ol find v(outl) at=$&t
-  meas tran oh find v(outh) at=$&t
-  if abs(ol - ml[k]) gt worst
-    let worst = abs(ol - ml[k])
-  end
-  if abs(oh - mh[k]) gt worst
-    let worst = abs(oh - mh[k])
+  meas tran o find v(out) at=$&t
+  if abs(o - mlow[k]) gt runworst
+    let runworst = abs(o - mlow[k])
   end
   let k = k + 1
+end
+setplot const
+let worst = tran1.runworst
+destroy tran1
+
+* high end, third input far below
+alterparam a1 = 1.65
+alterparam b1 = 1.63
+alterparam c1 = 0.7
+alterparam a2 = 1.63
+alterparam b2 = 0.7
+alterparam c2 = 1.65
+alterparam a3 = 0.7
+alterparam b3 = 1.65
+alterparam c3 = 1.63
+alterparam a4 = 1.7
+alterparam b4 = 1.68
+alterparam c4 = 0.7
+reset
+tran 20n 28u
+let runworst = 0
+let k = 0
+while k < 4
+  let t = tend[k]
+  meas tran o find v(out) at=$&t
+  if abs(o - mhigh[k]) gt runworst
+    let runworst = abs(o - mhigh[k])
+  end
+  let k = k + 1
+end
+setplot const
+if tran1.runworst gt worst
+  let worst = tran1.runworst
 end
 let error_mv = 1000*worst
 echo "error_mv = $&error_mv"

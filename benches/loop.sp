@@ -45,6 +45,9 @@ while k < 5
   let m = median[k]
   let vo = v(o$&n)
   echo "state $&n: op output $&vo V against median $&m V"
+  if abs(vo - m) gt 0.01
+    echo "error: state $&n settled off the median, so its loop gain means nothing"
+  end
   let k = k + 1
 end
 

@@ -24,6 +24,9 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 op
 let vout = v(out)
 echo "vout_op = $&vout"
+if abs(vout - 1.2) gt 0.01
+  echo "error: the operating point settled off the median"
+end
 noise v(out) VB dec 20 1 1meg
 setplot noise2
 let noise_uv = 1e6*onoise_total

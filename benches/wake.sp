@@ -6,37 +6,40 @@ R1 src in 20k
 C1 in 0 2p
 .ends
 
-* the bias generator comes up with EN
-.subckt held vdd vgen en out a=0.7 b=0.75 c=0.8
+* the bias generator comes up with EN; each set of inputs is a run of its own
+.param a=0.7 b=0.75 c=0.8
 VA a 0 {a}
 VB b 0 {b}
 VC c 0 {c}
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-IB vgen ib pwl(0 0 1u 0 1.005u 0.5u)
-RB vgen ib 100meg
-XDUT vdd 0 in1 in2 in3 out ib en baomedi
-.ends
-
 VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
 VEN en0 0 pwl(0 0 1u 0 1.005u {vdd})
 REN en0 en 1k
-X1 vdd vgen en o1 held a=0.7 b=0.75 c=0.8
-X2 vdd vgen en o2 held a=1.5 b=1.2 c=0.9
-X3 vdd vgen en o3 held a=1.7 b=1.6 c=1.65
-X4 vdd vgen en o4 held a=1.7 b=1.7 c=1.7
+IB vgen ib pwl(0 0 1u 0 1.005u 0.5u)
+RB vgen ib 100meg
+XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control
-tran 20n 20u
+* medians 0.75 V, 1.2 V and 1.65 V, then every input at 1.7 V
+compose inputs values 0.7 0.75 0.8 1.5 1.2 0.9 1.7 1.6 1.65 1.7 1.7 1.7
 compose median values 0.75 1.2 1.65 1.7
 let worst = 0
 let static = 0
 let k = 0
 while k < 4
-  let n = k + 1
-  let err = abs(v(o$&n) - median[k])
+  let p = inputs[3*k]
+  alterparam a = $&p
+  let p = inputs[3*k + 1]
+  alterparam b = $&p
+  let p = inputs[3*k + 2]
+  alterparam c = $&p
+  reset
+  tran 20n 20u
+  let m = const.median[const.k]
+  let err = abs(v(out) - m)
   meas tran ef find err at=19.9u
   if ef gt 0.002
     let t = 19u
@@ -44,14 +47,15 @@ while k < 4
     meas tran tx when err=0.002 cross=last from=1u to=19.9u
     let t = tx - 1u
   end
-  if t gt worst
-    let worst = t
-  end
-  if ef gt static
-    let static = ef
-  end
-  let m = median[k]
   echo "median $&m: $&t s, static error $&ef V"
+  setplot const
+  if tran1.t gt worst
+    let worst = tran1.t
+  end
+  if tran1.ef gt static
+    let static = tran1.ef
+  end
+  destroy tran1
   let k = k + 1
 end
 let wake_us = 1e6*worst

@@ -21,7 +21,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.68
      - 61.8
-     - 3.21
+     - 3.20
      - 7.50
      - 0.08
    * - ff_hot_low
@@ -29,7 +29,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.67
      - 58.4
-     - 2.51
+     - 2.50
      - 6.70
      - 0.50
    * - ff_cold_high
@@ -37,15 +37,15 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.44
      - 56.7
-     - 1.74
-     - 6.49
+     - 1.75
+     - 6.78
      - 0.19
    * - sf_cold_low
      - sf, 3.0 V, -20 C, wcs
      - 0
      - 0.31
      - 59.8
-     - SETTLE_SF
+     - 2.05
      - 7.14
      - 0.04
    * - fs_cold_low
@@ -61,7 +61,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.89
      - 58.0
-     - 2.61
+     - 2.60
      - 7.14
      - 0.42
    * - fs_hot_high
@@ -69,7 +69,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.88
      - 58.5
-     - 2.59
+     - 2.58
      - 6.53
      - 0.17
    * - ss_cold_bcs
@@ -77,7 +77,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.29
      - 57.1
-     - 1.78
+     - 1.77
      - 6.93
      - 0.96
    * - ff_hot_wcs
@@ -85,7 +85,7 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 0
      - 0.94
      - 61.0
-     - 3.06
+     - 3.05
      - 7.01
      - 0.96
 

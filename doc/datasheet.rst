@@ -101,6 +101,17 @@ Transfer curve
 The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V.
 The error stays below 0.3 mV, and its largest value is at the corners of the curve where two inputs are equal.
 
+Hand-over
+---------
+
+.. image:: handover.png
+
+When a preamplifier whose input was not the median becomes the median, it leaves its clamp with an overdrive equal to the landing, the distance of the new median from the old output.
+The plot gives the time from the input step to 90 % of the output's move, for landings from 3 mV to 50 mV, made by ``make handover`` (benches/handover.sp at tt, ss_cold and ff_hot, outside CI).
+The time grows as one over the landing.
+At 20 mV it is 2.4 us or less. It passes 4 us below landings of 8 mV to 11 mV when the input leaves the upper clamp, and below 5 mV to 6 mV when it leaves the lower clamp.
+The settling row holds only for inputs at least 20 mV apart before and after the step.
+
 Current
 -------
 

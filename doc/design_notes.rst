@@ -31,3 +31,18 @@ Follower pole under voltage injection
 The first loop bench took the follower pole from VOUT over VR during the Middlebrook injection.
 Above a few megahertz the injected voltage reaches VOUT through the feedback capacitance, so the ratio rose instead of falling and no -3 dB point existed.
 The bench now drives an AC current into VR with the loop closed and the injection off, and reads the follower pole from VOUT over VR.
+
+Benches with several selectors in one deck
+------------------------------------------
+
+The first transient benches placed one selector for each case in a single deck.
+At sf, 3.0 V and -20 C the settle deck with ten selectors had not finished after 14 minutes, while each case alone took under 10 s, because one ringing selector set the time step for all of them.
+The same decks needed ngspice's transient fallback for their first operating point at ss_cold.
+Every transient bench now simulates one selector and steps through its cases with alterparam and reset, and the DC iteration limit is raised to 500 (itl1), after which every active operating point converges directly.
+
+Power-down operating point
+--------------------------
+
+The wake bench starts in power-down, where the internal nodes of the off stages (tails, folding nodes, stack midpoints) have no DC path.
+ngspice reaches that state only through its transient operating point, and signoff notes it.
+The state is kept, because it starts the wake-up from discharged nodes, which is the slow case.

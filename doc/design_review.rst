@@ -20,7 +20,7 @@ Where a case is not covered yet, the row says so.
    * - A hand-over that lands close to the old output crawls (about 20 us for a 10 mV landing without a clamp).
      - serious
      - The clamp shortens the crossing to C1 times the clamp distance over gm1 times the landing. The settling row is held for inputs at least 20 mV apart before and after the step.
-     - settle bench, cases 5 to 8 (20 mV and 50 mV landings, both directions), every corner. The hand-over time against landing from 3 mV to 50 mV is not recorded yet.
+     - settle bench, cases 5 to 8 (20 mV and 50 mV landings, both directions), every corner. The hand-over time against landing from 3 mV to 50 mV is recorded outside CI by ``make handover`` and plotted in the datasheet.
    * - The first phase budget treated VR as a diode node and left out the PMOS mirror and folding nodes, about 42 to 50 degrees at ff_hot.
      - serious
      - Lags budgeted to 35 degrees or less: VR pole at 5.5 f_u or more, follower pole at 5 f_u or more, mirror pole at 3.5 f_u or more.

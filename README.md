@@ -23,12 +23,12 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | wrong median picks (function) | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.56 mV | 0.37 mV | 1.04 mV |
+| median error, inputs 50 mV apart | 5 mV | 0.56 mV | 0.35 mV | 1.04 mV |
 | median error, two inputs 20 mV apart | 10 mV | 0.48 mV | 0.30 mV | 0.93 mV |
 | offset sigma, 30 mismatch samples | 4 mV | 2.85 mV | | |
 | loop phase margin | 50 deg | 59.3 deg | 60.3 deg | 58.0 deg |
-| settling to 2 mV after a 1 V step | 4 us | 2.28 us | 2.11 us | 2.54 us |
-| wake-up to 2 mV of the median | 10 us | 7.03 us | 7.26 us | 6.73 us |
+| settling to 2 mV after a 1 V step | 4 us | 2.27 us | 2.11 us | 2.54 us |
+| wake-up to 2 mV of the median | 10 us | 7.05 us | 7.26 us | 6.73 us |
 | supply current, active | 8 uA | 7.10 uA | | |
 | supply current, powered down at 85 C | 50 nA | 0.19 nA | | |
 | output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 216 uV | 178 uV | 268 uV |
@@ -45,8 +45,9 @@ Only SIGNOFF PASS from `signoff run` is signed off.
 | Command | What it does |
 |---|---|
 | `make demo` | simulates the selector at tt with VIN1 = 0.9 V, VIN2 = 1.5 V and VIN3 swept from 0.7 V to 1.7 V, and writes the transfer curve to doc/transfer.png |
+| `make handover` | simulates the hand-over time against landing, 3 mV to 50 mV, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
 | `make test` | installs the Python test packages if they are missing and runs the tests |
-| `make signoff` | runs `signoff run signoff/baomedi.toml`, every bench at every corner (about 4 minutes on 8 cores) |
+| `make signoff` | runs `signoff run signoff/baomedi.toml`, every bench at every corner (under 2 minutes on 8 cores) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run signoff/baomedi.toml` whole, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -55,7 +56,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: baomedi_bias, baomedi_preamp, baomedi_rank, baomedi_core, baomedi_follower, baomedi_enable and the top level baomedi |
-| benches/ | plain ngspice decks, one for each figure of the specification, plus transfer (the demo) and branches (an operating point outside CI) |
+| benches/ | plain ngspice decks, one for each figure of the specification, plus transfer (the demo), handover, and branches and clamps (operating points run outside CI) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, power-down levels, design review and design notes |
 | tests/ | unit tests of the plot script and of the netlist design rules, test inputs in tests/cases/, planted faults in tests/faults/ |
