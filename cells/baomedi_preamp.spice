@@ -1,41 +1,41 @@
 * baomedi_preamp
 .subckt baomedi_preamp VDD VSS INP INN OUT VRL GU NB NBF NCAS PB PCAS PD PD_B
 
-* tail, two pmos units
-XMT T PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+* tail
+XMT T PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2 $ two pmos units, 0.25 uA
 
-* input pair, 20 um2 each, weak inversion, n-well on the tail
-XM1 F1 INP T T sg13_hv_pmos w=20u l=1u ng=2
+* input pair, n-well on the tail
+XM1 F1 INP T T sg13_hv_pmos w=20u l=1u ng=2 $ 20 um2 for 1 mV sigma, weak inversion for gm1 near 3 uS
 XM2 F2 INN T T sg13_hv_pmos w=20u l=1u ng=2
 
-* folding sinks, 1.5x the tail; w/l 0.1 over 40 um2 for matching, so two L=10u segments in series
-XMS1A F1 NBF S1 VSS sg13_hv_nmos w=2u l=10u
-XMS1B S1 NBF VSS VSS sg13_hv_nmos w=2u l=10u
+* folding sinks, 0.375 uA, 1.5 times the tail
+XMS1A F1 NBF S1 VSS sg13_hv_nmos w=2u l=10u $ w/l 0.1 over 40 um2 keeps them in strong inversion
+XMS1B S1 NBF VSS VSS sg13_hv_nmos w=2u l=10u $ second segment, the kit's model stops at L=10u
 XMS2A F2 NBF S2 VSS sg13_hv_nmos w=2u l=10u
 XMS2B S2 NBF VSS VSS sg13_hv_nmos w=2u l=10u
 
 * nmos cascodes
-XMC1 D1 NCAS F1 VSS sg13_hv_nmos w=5u l=1u
+XMC1 D1 NCAS F1 VSS sg13_hv_nmos w=5u l=1u $ wide for a folding-node pole far above f_u
 XMC2 OUT NCAS F2 VSS sg13_hv_nmos w=5u l=1u
 
-* pmos cascoded mirror, weak inversion, 40 um2 each
-XML1 E1 D1 VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+* pmos cascoded mirror
+XML1 E1 D1 VDD VDD sg13_hv_pmos w=20u l=2u ng=2 $ 40 um2 for matching, weak inversion for its pole
 XML2 E2 D1 VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
 * dominant pole
-XC1 OUT VSS cap_cmim w=13.9u l=13.9u
+XC1 OUT VSS cap_cmim w=13.9u l=13.9u $ 0.29 pF, f_u near 1.4 MHz at tt with the wiring
 
-* upper clamp, replica of it sits on GU in the rank stage
-XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u
+* upper clamp, its replica sits on GU in the rank stage
+XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u $ copy of the replica, so it conducts from VR + 0.2 V
 
-* lower clamp, pair against VR-0.25 V, 6x mirror back into OUT
-XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u
+* lower clamp, pair against VRL = VR - 0.28 V
+XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off 0.28 V before the threshold
 XMLB CD VRL CT VSS sg13_hv_nmos w=4u l=1u
-XMLT CT NB VSS VSS sg13_hv_nmos w=0.75u l=6u
+XMLT CT NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit, 62 nA
 XMLD CD CD VDD VDD sg13_hv_pmos w=1u l=2u
-XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
+XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u $ six copies give 0.375 uA against the 0.25 uA a saturated output sinks
 XMLM2 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM3 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM4 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
@@ -43,7 +43,7 @@ XMLM5 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM6 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 
 * park
-XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
 XMP2 CD PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 XMP3 D1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 

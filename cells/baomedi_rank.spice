@@ -1,10 +1,10 @@
 * baomedi_rank
 .subckt baomedi_rank VDD VSS V1 V2 V3 VR VRL GU NB PB PD PD_B
 
-* rank pairs, I_SS = three nmos units each; L=1u keeps DIBL from pulling the median pair off VR
-XMA1 VDD V1 T1 VSS sg13_hv_nmos w=4u l=1u
-XMB1 VR VR T1 VSS sg13_hv_nmos w=4u l=1u
-XMT1 T1 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
+* rank pairs
+XMA1 VDD V1 T1 VSS sg13_hv_nmos w=4u l=1u $ L=1u keeps DIBL from pulling the median pair off VR
+XMB1 VR VR T1 VSS sg13_hv_nmos w=4u l=1u $ small, VR carries 50 fF or less
+XMT1 T1 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ I_SS, three nmos units, 0.375 uA
 XMA2 VDD V2 T2 VSS sg13_hv_nmos w=4u l=1u
 XMB2 VR VR T2 VSS sg13_hv_nmos w=4u l=1u
 XMT2 T2 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
@@ -13,26 +13,26 @@ XMB3 VR VR T3 VSS sg13_hv_nmos w=4u l=1u
 XMT3 T3 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
 
 * I_SUM, three matched units of I_SS/2
-XMU1 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
+XMU1 VR PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, 0.1875 uA
 XMU2 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 XMU3 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 
-* clamp references: follower from VR, then diodes of other densities on its source
-XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u
-XMF2 VRL VRL S VSS sg13_hv_nmos w=20u l=1u ng=2
-XMF3A P P SP1 VSS sg13_hv_nmos w=0.3u l=10u
+* clamp references, follower from VR with diodes of other densities on its source
+XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u $ dense, 0.19 uA
+XMF2 VRL VRL S VSS sg13_hv_nmos w=20u l=1u ng=2 $ weak inversion, VRL sits 0.28 V below VR
+XMF3A P P SP1 VSS sg13_hv_nmos w=0.3u l=10u $ three dense segments at 62 nA, P sits 0.2 V above VR
 XMF3B SP1 P SP2 VSS sg13_hv_nmos w=0.3u l=10u
 XMF3C SP2 P S VSS sg13_hv_nmos w=0.3u l=10u
-XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
-XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u
-XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u
+XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
+XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit
+XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit, shared with the replica
 
-* replica of the upper clamp, P = VR + 0.2 V
-XMRU GU GU P VDD sg13_hv_pmos w=2u l=1u
-XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u
+* replica of the upper clamp
+XMRU GU GU P VDD sg13_hv_pmos w=2u l=1u $ same as XMCU in each preamplifier
+XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the clamp's turn-on current
 
 * park
-XMP1 VR PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP1 VR PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
 XMP2 VRL PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP3 P PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP4 GU PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u

@@ -97,3 +97,4 @@ The lowest phase margin is at ff, -20 C and 3.6 V, where it rises to 1.84 MHz.
 Two operating points were also run at crossings with decks that signoff does not hold.
 With 1 V across the inputs of a saturated preamplifier, the starved cascode branch carries 0.159 uA to 0.177 uA at ss_cold, sf and fs (both ends of supply and temperature) and ff_hot, against the 0.1 uA that the design review asks for (benches/branches.sp).
 At the median input the clamps leak at most 0.36 nA into the preamplifier output at tt, ss_cold, ff_hot, fs_hot_high and sf_hot_high, against 1 nA, and the saturated outputs rest 0.26 V to 0.30 V below and 0.22 V to 0.29 V above VR (benches/clamps.sp).
+The enable inverters, the series switch and the park switches see at most 3.6 V across the gate oxide at ff_hot, in both EN states (benches/gates.sp).

@@ -52,7 +52,7 @@ Where a case is not covered yet, the row says so.
    * - Rail-driven gates see up to 3.6 V against the kit's 3.3 V rating.
      - moderate
      - L of 0.6 um (NMOS) and 0.5 um (PMOS) or more on every gate driven by EN, PD or PD_B. The 0.3 V excess is a reliability exception of the datasheet.
-     - tests/test_cells.py checks the lengths. The record of the largest gate voltage at ff_hot is not made yet.
+     - tests/test_cells.py checks the lengths. benches/gates.sp, run once outside CI at ff_hot, gives 3.6 V as the largest gate-oxide voltage in both EN states (corner crossings).
    * - With the input pair's n-well on VDD the tail keeps 0.35 V at VIN = 1.7 V, ss_cold and 3.0 V.
      - moderate
      - The input pair's n-well is tied to its tail node.

@@ -1,0 +1,55 @@
+baomedi gate-oxide voltage of every rail-driven device, both EN states, outside CI
+.include cells/baomedi.spice
+
+.param enable=1
+VDD vdd 0 {vdd}
+VEN en 0 {enable*vdd}
+IB vdd ib {enable*0.5u}
+RB vdd ib 100meg
+VA a 0 0.9
+VB b 0 1.2
+VC c 0 1.5
+XDUT vdd 0 a b c out ib en baomedi
+
+.control
+set nmos = ( xe.xmn1 xe.xmn2 xb.xms xb.xmp1 xb.xmp2 xb.xmp3 xc.xp1.xmp1 xc.xp2.xmp1 xc.xp3.xmp1 )
+set nmos = ( $nmos xc.xr.xmp1 xc.xr.xmp2 xc.xr.xmp3 xc.xr.xmp4 xf.xmp )
+set pmos = ( xe.xmp1 xe.xmp2 xb.xmp4 xb.xmp5 xc.xp1.xmp2 xc.xp1.xmp3 xc.xp2.xmp2 xc.xp2.xmp3 xc.xp3.xmp2 xc.xp3.xmp3 )
+
+* largest of |VGS| and |VGD| over the enable inverters, the series switch and the park switches
+let worst = 0
+foreach state 1 0
+  alterparam enable = $state
+  reset
+  op
+  let oxide = 0
+  foreach device $nmos
+    let vgs = abs(@n.xdut.{$device}.nsg13_hv_nmos[vgs])
+    let vgd = abs(@n.xdut.{$device}.nsg13_hv_nmos[vgs] - @n.xdut.{$device}.nsg13_hv_nmos[vds])
+    if vgs gt oxide
+      let oxide = vgs
+    end
+    if vgd gt oxide
+      let oxide = vgd
+    end
+  end
+  foreach device $pmos
+    let vgs = abs(@n.xdut.{$device}.nsg13_hv_pmos[vgs])
+    let vgd = abs(@n.xdut.{$device}.nsg13_hv_pmos[vgs] - @n.xdut.{$device}.nsg13_hv_pmos[vds])
+    if vgs gt oxide
+      let oxide = vgs
+    end
+    if vgd gt oxide
+      let oxide = vgd
+    end
+  end
+  echo "EN $state: largest gate-oxide voltage $&oxide V"
+  setplot const
+  if op1.oxide gt worst
+    let worst = op1.oxide
+  end
+  destroy op1
+end
+echo "gate_oxide_max_v = $&worst"
+.endc
+.end

@@ -56,7 +56,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: baomedi_bias, baomedi_preamp, baomedi_rank, baomedi_core, baomedi_follower, baomedi_enable and the top level baomedi |
-| benches/ | plain ngspice decks, one for each figure of the specification, plus transfer (the demo), handover, and branches and clamps (operating points run outside CI) |
+| benches/ | plain ngspice decks, one for each figure of the specification, plus transfer (the demo), handover, and branches, clamps and gates (operating points run outside CI) |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | datasheet, power-down levels, design review and design notes |
 | tests/ | unit tests of the plot script and of the netlist design rules, test inputs in tests/cases/, planted faults in tests/faults/ |
