@@ -2,12 +2,13 @@ Design notes
 ============
 
 Each failure met while designing the selector is kept here with its cause and fix.
+The figures come from the schematic, from the benches named in each note, run on the circuit as it stood before the fix.
 
 Folding sinks in triode
 -----------------------
 
 The first cascode gate line put the folding nodes at 0.26 V, where the two-segment sink stack (W/L of 0.1, 0.375 uA) is in triode.
-The preamplifier then gave about 70 dB of loop gain at tt.
+The loop bench then gave about 70 dB of loop gain at tt.
 The NCAS diode was made of three 10 um segments of W = 0.3 um, which lifts the folding nodes to about 0.44 V and the loop gain to 80 dB.
 
 PMOS mirror at the edge of saturation

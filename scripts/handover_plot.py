@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import figures
+
 COLUMNS = ("landing_mv", "above_us", "below_us")
 
 
@@ -61,11 +63,7 @@ def plot(tables, png):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
-
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png)
-    plt.close(figure)
+    figures.save(figure, png)
 
 
 def main(argv=None):

@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import figures
+
 VIN1 = 0.9
 VIN2 = 1.5
 
@@ -99,11 +101,7 @@ def plot(vin3, vout, png, vin1=VIN1, vin2=VIN2):
     volts.legend(handles[0] + extra[0], handles[1] + extra[1], loc="upper left", fontsize=8)
     volts.set_title(f"baomedi transfer, VIN1 = {vin1:g} V, VIN2 = {vin2:g} V", fontsize=10)
     figure.tight_layout()
-
-    png = Path(png)
-    png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png)
-    plt.close(figure)
+    figures.save(figure, png)
 
 
 def main(argv=None):

@@ -34,6 +34,7 @@ Every figure below is from the schematic (transistors with estimated wire loads,
 | output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 216 uV | 178 uV | 268 uV |
 | model against transistors | 1 mV | not built | | |
 
+The shortest benches were also run once at the corner crossings of the supply and temperature ranges, sf, fs and opposite passives, and every row held there (doc/crossings.rst).
 The verdict of that run is SIGNOFF OPEN: every failing item stands in signoff/pending, which holds the model, the layout of the core and the planted faults still to come.
 The core is not drawn yet, so the rows that the specification holds on extracted transistors are met only on the schematic.
 
