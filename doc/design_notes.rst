@@ -47,3 +47,9 @@ Power-down operating point
 The wake bench starts in power-down, where the internal nodes of the off stages (tails, folding nodes, stack midpoints) have no DC path.
 ngspice reaches that state only through its transient operating point, and signoff notes it.
 The state is kept, because it starts the wake-up from discharged nodes, which is the slow case.
+
+Inline comments hid devices from the netlist rules
+--------------------------------------------------
+
+Once the sizing reasons moved beside the devices as ngspice inline comments (after " $ "), the project's netlist reader in tests/ took the comment words for nodes and a model name, so the gate-length rule skipped those devices and still passed.
+The reader now strips inline comments the way ngspice does, a planted case with a commented short park switch must be flagged, and a test checks that every sg13_hv line of every cell is read as a four-terminal device.

@@ -9,6 +9,7 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[
 MIN_GATE_LENGTH = {"sg13_hv_nmos": 0.6e-6, "sg13_hv_pmos": 0.5e-6}
 CONTROL_GATES = {"PD", "PD_B", "EN"}
 SOURCE_LETTERS = set("VIEFGB")
+INLINE_COMMENT = re.compile(r";.*|[ \t]\$[ \t].*|[ \t]\$$")
 
 
 @dataclass
@@ -45,7 +46,7 @@ def value(text):
 def _logical_lines(text):
     joined = []
     for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].rstrip()
+        line = INLINE_COMMENT.sub("", raw).rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+") and joined:

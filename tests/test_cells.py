@@ -62,10 +62,19 @@ def test_values():
 
 def test_rules_catch_bad_case():
     bad = netlist.read_netlist(CASES / "rules_bad.spice")
-    assert sorted(netlist.gate_length_violations(bad)) == ["XLOWER", "XNOLENGTH", "XSHORTN", "XSHORTP"]
+    assert sorted(netlist.gate_length_violations(bad)) == ["XCOMMENT", "XLOWER", "XNOLENGTH", "XSHORTN", "XSHORTP"]
     assert sorted(netlist.multiplier_violations(bad)) == ["CMULTI", "XMULTI"]
     assert sorted(netlist.source_violations(bad)) == ["BIDEAL", "GIDEAL", "VIDEAL"]
     assert netlist.wiring_capacitor_nets(bad.subckts["rules_bad"]) == {"A", "VSS"}
+
+
+@pytest.mark.parametrize("path", CELL_FILES, ids=cell_id)
+def test_every_device_line_is_read(path):
+    written = sum(" sg13_hv_" in line for line in path.read_text().splitlines() if not line.startswith("*"))
+    read = [instance for _, instance in netlist.instances(netlist.read_netlist(path))
+            if instance.model.startswith("sg13_hv_")]
+    assert len(read) == written
+    assert all(len(instance.nodes) == 4 for instance in read)
 
 
 def test_rules_catch_misnamed_file():

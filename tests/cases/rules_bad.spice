@@ -9,6 +9,7 @@ XNOLENGTH D EN VSS VSS sg13_hv_nmos w=1u
 XEDGEN E EN VSS VSS sg13_hv_nmos w=1u l=600n
 XEDGEP F PD VDD VDD sg13_hv_pmos w=1u l=0.5u
 XSIGNAL G IN VSS VSS sg13_hv_nmos w=1u l=0.13u
+XCOMMENT H PD VSS VSS sg13_hv_nmos w=1u l=0.5u $ short park switch, 3.3 V on the gate
 XMULTI H EN VSS VSS sg13_hv_nmos w=1u l=1u m=2
 CMULTI H VSS 10f M=2
 VIDEAL J VSS 1.2
