@@ -93,6 +93,9 @@ The table gives the worst state at each corner from the loop bench of the run na
      - 9.37 MHz
      - 5.67 MHz
 
+At ff_hot the VR pole sits at 4.5 times the unity-gain frequency, short of the 5.5 times of the phase budget, and the follower pole at 5.2 times.
+The phase margin still holds 58 degrees there, 8 degrees above the row.
+
 Transfer curve
 --------------
 
