@@ -129,8 +129,8 @@ The branch currents are set by mirror ratios from IBIAS in units of 0.125 uA.
      - 1.125 uA
    * - three preamplifiers, tail 0.25 uA and sinks of 2 x 0.375 uA
      - 2.25 uA
-   * - clamp references and lower-clamp tails
-     - 0.56 uA
+   * - clamp references (0.44 uA) and lower-clamp tails (3 x 62 nA)
+     - 0.63 uA
    * - three rank tails of 0.375 uA
      - 1.125 uA
    * - follower sink
@@ -138,8 +138,8 @@ The branch currents are set by mirror ratios from IBIAS in units of 0.125 uA.
    * - the two clamped preamplifiers, 0.25 uA each
      - 0.5 uA
 
-The supply bench measures 7.10 uA at tt, counted as I(VDD) plus I(IBIAS).
-In power-down the supply_off bench measures 0.19 nA at tt and 85 C.
+The branches add up to 6.63 uA. The supply bench measures 7.10 uA at tt on the schematic, counted as I(VDD) plus I(IBIAS), in the run named in the README; the split of the difference between branches has not been measured.
+In power-down the supply_off bench of the same run measures 0.19 nA at tt and 85 C.
 Every node's level in power-down is listed in power_down.rst.
 
 Reliability exception
