@@ -7,8 +7,8 @@ C1 in 0 2p
 .ends
 
 * the top level, opened at the feedback net, with current probes for the pole frequencies
-.subckt opened vdd vgen en out fb vr a=0.9 b=1.2 c=1.5
-VA a 0 {a}
+.subckt opened vdd vgen en out fb vr a=0.9 b=1.2 c=1.5 step=0
+VA a 0 pwl(0 {a} 200n {a} 205n {a + step})
 VB b 0 {b}
 VC c 0 {c}
 X1 a in1 column
@@ -30,14 +30,16 @@ VGEN vgen 0 {vdd}
 VEN en0 0 {vdd}
 REN en0 en 1k
 * one median input, two equal, three equal, both ends of the range
+* in the transient, input a of states 2 and 3 steps 0.3 V into the lower and the upper clamp
 X1 vdd vgen en o1 f1 r1 opened a=0.9 b=1.2 c=1.5
-X2 vdd vgen en o2 f2 r2 opened a=1.2 b=1.2 c=1.5
-X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2
+X2 vdd vgen en o2 f2 r2 opened a=1.2 b=1.2 c=1.5 step=-0.3
+X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2 step=0.3
 X4 vdd vgen en o4 f4 r4 opened a=0.7 b=0.75 c=0.8
 X5 vdd vgen en o5 f5 r5 opened a=1.6 b=1.65 c=1.7
 
 .control
 op
+let void = 0
 compose median values 1.2 1.2 1.2 0.75 1.65
 let k = 0
 while k < 5
@@ -47,9 +49,36 @@ while k < 5
   echo "state $&n: op output $&vo V against median $&m V"
   if abs(vo - m) gt 0.01
     echo "error: state $&n settled off the median, so its loop gain means nothing"
+    let void = 1
   end
   let k = k + 1
 end
+
+* a state off the median stops the run before any figure is printed, so the rows fail instead of passing on a meaningless margin
+if void
+  quit 1
+end
+
+* clamp steps
+tran 10n 2u
+let lower = v(x2.xc.v1) - v(r2)
+let upper = v(x3.xc.v1) - v(r3)
+meas tran lower0 find lower at=190n
+meas tran lowerend find lower at=2u
+meas tran lowerpeak min lower from=200n to=2u
+meas tran upper0 find upper at=190n
+meas tran upperend find upper at=2u
+meas tran upperpeak max upper from=200n to=2u
+meas tran out2 find v(o2) at=2u
+meas tran out3 find v(o3) at=2u
+if abs(out2 - 1.2) gt 0.01 or abs(out3 - 1.2) gt 0.01
+  echo "error: a clamp step moved the output off the median, so its overshoot means nothing"
+  quit 1
+end
+let lower_clamp_overshoot_pct = 100*(lowerend - lowerpeak)/(lower0 - lowerend)
+let upper_clamp_overshoot_pct = 100*(upperpeak - upperend)/(upperend - upper0)
+echo "lower_clamp_overshoot_pct = $&lower_clamp_overshoot_pct"
+echo "upper_clamp_overshoot_pct = $&upper_clamp_overshoot_pct"
 
 * loop gain with the voltage injection
 ac dec 40 1 100meg
@@ -99,5 +128,17 @@ let hout = db(v(o1)/v(r1))
 meas ac hout0 find hout at=10
 let lout = hout0 - 3
 meas ac vout_pole_hz when hout=lout
+
+* lower clamp loop, preamplifier 1 of state 1
+* V1 follows VRL through the clamp with unity feedback, so the loop gain is h/(1 - h) with h = V1/VRL
+* that holds only while the input pair is fully switched, as in state 1 with its input 0.3 V below the output
+let hclamp = v(x1.xc.v1)/v(x1.xc.vrl)
+let tclamp = hclamp/(1 - hclamp)
+let tclampdb = db(tclamp)
+let tclampph = 180/pi*cph(tclamp)
+meas ac lower_clamp_unity_hz when tclampdb=0
+meas ac clampph find tclampph at=lower_clamp_unity_hz
+let lower_clamp_pm_deg = 180 + clampph
+echo "lower_clamp_pm_deg = $&lower_clamp_pm_deg"
 .endc
 .end

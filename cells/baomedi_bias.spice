@@ -32,4 +32,7 @@ XMP2 NBF PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP3 NCAS PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP4 PB PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 XMP5 PCAS PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP6 SF PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP7 SC1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP8 SC2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 .ends

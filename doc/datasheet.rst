@@ -96,6 +96,41 @@ The table gives the worst state at each corner from the loop bench of the run na
 At ff_hot the VR pole sits at 4.5 times the unity-gain frequency, short of the 5.5 times of the phase budget, and the follower pole at 5.2 times.
 The phase margin still holds 58 degrees there, 8 degrees above the row.
 
+The lower clamp is a feedback loop of its own, in which the NMOS pair compares V_k with VRL and its 6:1 mirror drives V_k.
+The loop bench takes its loop gain from preamplifier 1 in the state with VIN1 = 0.9 V, 0.3 V below the output, where the input pair is fully switched and V_k follows VRL through the clamp alone.
+With unity feedback the loop gain is h/(1 - h), where h = V_k/VRL in the AC run that drives current into VR.
+The bench also steps VIN1 by 0.3 V from the state with two equal inputs at 1.2 V into each clamp, and prints how far V_k passes its final level, relative to its move against VR.
+The bench prints them as lower_clamp_pm_deg, lower_clamp_unity_hz, lower_clamp_overshoot_pct and upper_clamp_overshoot_pct.
+The figures below are schematic, from ``signoff sim signoff/baomedi.toml loop --corner CORNER --schematic`` at each corner, with the core's schematic carrying no estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - lower clamp phase margin
+     - 68.7 deg
+     - 69.8 deg
+     - 67.4 deg
+   * - lower clamp unity-gain frequency
+     - 1.00 MHz
+     - 1.05 MHz
+     - 0.94 MHz
+   * - lower clamp overshoot
+     - 34 %
+     - 30 %
+     - 40 %
+   * - upper clamp overshoot
+     - 2.4 %
+     - 1.6 %
+     - 3.6 %
+
+The overshoot of the lower clamp comes from its turn-on, not from its phase margin.
+Until the clamp conducts, its mirror gate CD sits near VDD and must fall about 0.3 V on the pair's 62 nA tail while V_k keeps slewing, so V_k passes its rest level by 78 mV to 114 mV and returns to it within about 0.7 us without ringing.
+The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
+
 Transfer curve
 --------------
 

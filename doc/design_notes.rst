@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each failure met while designing the selector is kept here with its cause and fix.
-The figures come from the schematic, from the benches named in each note, run on the circuit as it stood before the fix.
+The figures come from the schematic, from the benches named in each note, run on the circuit as it stood before the fix and, where a note gives both, after it.
 
 Folding sinks in triode
 -----------------------
@@ -44,9 +44,50 @@ Every transient bench now simulates one selector and steps through its cases wit
 Power-down operating point
 --------------------------
 
-The wake bench starts in power-down, where the internal nodes of the off stages (tails, folding nodes, stack midpoints) have no DC path.
-ngspice reaches that state only through its transient operating point, and signoff notes it.
-The state is kept, because it starts the wake-up from discharged nodes, which is the slow case.
+In power-down the tails, folding nodes, mirror sources, stack midpoints and the lower clamp tail had no DC path, because every device on them was off.
+The wake bench's first operating point then failed through gmin stepping and source stepping and was reached only by ngspice's transient operating point, in three of its four runs at tt (the wake deck run at tt through scripts/crossing.py on the cells before the fix).
+Such a start can leave nodes unsettled, and the specification asks for every node parked at a defined level.
+A park device was added on each such node:
+
+- preamplifier: T, E1 and E2 to VDD (XMP4 to XMP6), S1, S2 and CT to VSS (XMP7 to XMP9). The input pair is on with T at VDD, so it holds F1 and F2 at T.
+- rank stage: T1, T2, T3, S, SP1 and SP2 to VSS (XMP5 to XMP10).
+- bias: SF, SC1 and SC2 to VSS (XMP6 to XMP8).
+
+The power-down operating point now converges directly.
+The logs of the wake and supply_off benches at tt, ss_cold and ff_hot (``signoff sim`` on the schematic) show no gmin stepping, no source stepping and no transient operating point.
+The wake-up at tt moved from 7.05 us to 7.12 us, and the power-down current at tt and 85 C is 0.22 nA.
+The active operating points of the loop, settle and supply benches still pass through dynamic gmin stepping, which completes, as they did before the fix.
+
+Isolated well of the follower
+-----------------------------
+
+The follower's isolbox was written as (VSS, VDD, VOUT), while the kit's terminal order is (isosub, NWell, bn).
+The isolated p-well junction therefore sat between VSS and VDD, and VOUT carried the deep n-well's junction to the substrate instead of the p-well's own junction.
+A drawn follower would also fail LVS against that netlist.
+The instance is now ``XISO VOUT VDD VSS``.
+Both versions were simulated at tt with ``signoff sim`` on the schematic, with the park devices above already in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - (VSS, VDD, VOUT)
+     - (VOUT, VDD, VSS)
+   * - phase margin, worst state
+     - 59.2 deg
+     - 58.5 deg
+   * - follower (VOUT) pole
+     - 7.34 MHz
+     - 6.83 MHz
+   * - VR pole
+     - 6.62 MHz
+     - 6.51 MHz
+   * - settling, worst case
+     - 2.269 us
+     - 2.268 us
+
+The p-well junction of this 12 um well holds about 110 fF at zero bias in the kit's model, against about 30 fF for the substrate junction it replaces, so the output pole moved down by 7 % and the phase margin lost 0.7 degrees.
+The settling time did not change.
 
 Inline comments hid devices from the netlist rules
 --------------------------------------------------

@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
+The first whole circuit was then read as netlists and benches, which added the last four cases.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -61,3 +62,19 @@ Where a case is not covered yet, the row says so.
      - serious
      - The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a 6:1 PMOS mirror into V_k. No clamp gate goes above VR + 0.2 V.
      - settle bench, case 9 and its mirror, case 10, every corner
+   * - The follower's isolbox is written as (VSS, VDD, VOUT) against the kit's terminal order (isosub, NWell, bn), so the isolated p-well sits on VSS and VOUT carries the substrate junction. A drawn follower would fail LVS.
+     - serious
+     - XISO VOUT VDD VSS, which lowers the output pole by 7 % at tt.
+     - loop and settle at tt before and after (design notes), LVS once the follower is drawn
+   * - In power-down the tails, folding nodes, mirror sources, stack midpoints and the lower clamp tail have no DC path, and the wake bench's power-down operating point converges only through ngspice's transient fallback.
+     - serious
+     - A park device on every such node (preamplifier XMP4 to XMP9, rank XMP5 to XMP10, bias XMP6 to XMP8).
+     - wake and supply_off at tt, ss_cold and ff_hot, whose logs show no gmin stepping, source stepping or transient operating point. The levels are listed in power_down.rst.
+   * - The loop bench reports a state that settles off the median but still prints pm_deg, so a broken operating point would pass the phase-margin row on a meaningless figure.
+     - moderate
+     - A state off the median, or a clamp step that moves the output off the median, ends the deck with an error before any figure is printed, so the row fails as not measured.
+     - loop bench. Moving state 4 to a median of 0.8 V against the expected 0.75 V, and stepping state 2 up instead of down, each failed the row at tt.
+   * - The lower clamp (NMOS pair against VRL, 6:1 PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
+     - moderate
+     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. The lower clamp keeps more than 65 degrees, and its step passes the rest level only while the clamp turns on, then settles without ringing.
+     - loop bench at every corner (lower_clamp_pm_deg, lower_clamp_overshoot_pct, upper_clamp_overshoot_pct), figures in the datasheet
