@@ -1,16 +1,18 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover test deps signoff clean
+.PHONY: demo handover test deps layout layout-png signoff clean
 
-demo: deps
+demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
 	$(PYTHON) scripts/transfer_plot.py $(TRANSFER_RUN)/transfer.dat doc/transfer.png
 
 HANDOVER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.handover/spec/handover
 
-handover: deps
+handover: deps layout
 	signoff sim $(CONFIG) handover --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
 
@@ -20,7 +22,15 @@ test: deps
 deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
 
-signoff:
+# the script is run every time, so a patched copy of it always rebuilds
+layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/baomedi_core.py $(GDS)
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/core_layout.png
+
+signoff: layout
+	signoff run signoff/baomedi_core.toml
 	signoff run $(CONFIG)
 
 clean:

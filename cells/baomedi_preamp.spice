@@ -46,9 +46,10 @@ XMLM6 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
 XMP2 CD PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 XMP3 D1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-
-* wiring
-CWOUT OUT VSS 30f
-CWF1 F1 VSS 5f
-CWF2 F2 VSS 5f
+XMP4 T PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ the pair then holds F1 and F2 at T
+XMP5 E1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP6 E2 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP7 S1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP9 CT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 .ends

@@ -36,7 +36,10 @@ XMP1 VR PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
 XMP2 VRL PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP3 P PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP4 GU PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-
-* wiring
-CWVR VR VSS 10f
+XMP5 T1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP6 T2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP7 T3 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP8 S PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP9 SP1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP10 SP2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 .ends

@@ -1,3 +1,5 @@
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -8,11 +10,21 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CELL_FILES = sorted((ROOT / "cells").glob("*.spice"))
 
-WIRING_NETS = {
-    "baomedi_preamp": {"OUT", "F1", "F2"},
-    "baomedi_rank": {"VR"},
-    "baomedi_core": {"VFB"},
-}
+# nets of the top level that no drawn cell holds keep estimated wire loads
+WIRING_NETS = {"baomedi": {"VR", "VOUT", "NB", "NBF", "NCAS", "PB", "PCAS"}}
+
+
+def drawn_cells():
+    """cells with a layout in the selector's configuration, and the cells they include"""
+    config = tomllib.loads((ROOT / "signoff" / "baomedi.toml").read_text())
+    found = []
+    pending = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    while pending:
+        name = pending.pop()
+        found.append(name)
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        pending += re.findall(r"^\.include\s+(\w+)\.spice", text, re.MULTILINE)
+    return sorted(found)
 
 
 def cell_id(path):
@@ -47,6 +59,16 @@ def test_control_gate_length(path):
 def test_wiring_capacitors(cell):
     subckt = netlist.read_netlist(ROOT / "cells" / f"{cell}.spice").subckts[cell]
     assert WIRING_NETS[cell] <= netlist.wiring_capacitor_nets(subckt)
+
+
+def test_drawn_cells_found():
+    assert drawn_cells() == ["baomedi_core", "baomedi_preamp", "baomedi_rank"]
+
+
+@pytest.mark.parametrize("cell", drawn_cells())
+def test_drawn_cells_have_no_wiring_capacitors(cell):
+    subckt = netlist.read_netlist(ROOT / "cells" / f"{cell}.spice").subckts[cell]
+    assert netlist.wiring_capacitor_nets(subckt) == set()
 
 
 def test_values():

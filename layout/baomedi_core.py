@@ -1,0 +1,337 @@
+import os
+import sys
+from pathlib import Path
+
+kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [str(kit), str(kit / "pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+LAYER = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+         "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+         "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "pSD": (14, 0),
+         "ThickGateOx": (44, 0), "label": (30, 25)}
+VERTICAL = {"Metal1", "Metal2", "Metal4", "Metal5"}
+
+GAP = 0.6      # active to active along a row
+PITCH = 0.6    # metal3 tracks and metal4 trunks
+EDGE = 0.4     # first device from the cell edge
+HALF = 0.105   # half a wire
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    nm = [int(round(v * 1000)) for v in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]
+    cell.shapes(layout.layer(*LAYER[layer])).insert(db.Box(*nm))
+
+
+def via(cell, level, x, y):
+    box(cell, f"Via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal in (f"Metal{level}", f"Metal{level + 1}"):
+        along, across = (0.145, HALF) if metal in VERTICAL else (HALF, 0.145)
+        box(cell, metal, x - across, y - along, x + across, y + along)
+
+
+def place(cell, child, x, y):
+    cell.insert(db.CellInstArray(child.cell_index(), db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+
+def pcell(name, **params):
+    return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+
+
+def dev(name, kind, w, l, drain, gate, source):
+    """name is the schematic's device that this piece belongs to"""
+    return (kind, w, l, drain, gate, source)
+
+
+def tap(net):
+    return ("tap", 1.0, 1.0, None, None, net)
+
+
+def dummy(kind, w, l, net):
+    return (kind, w, l, net, net, net)
+
+
+class Block:
+    """Rows of devices, bottom up. Gates strap down and diffusions strap up on metal2 to metal3 tracks
+    between the rows, one track a net; metal4 trunks join a net's tracks."""
+
+    def __init__(self, name, width, rows, shared=(), ports=()):
+        self.cell = layout.create_cell(name)
+        self.width = width
+        self.rows = rows
+        self.shared = set(shared)
+        self.ports = dict(ports)
+        self.straps = []
+        self.reach = {}
+        self.pmos = {}
+        self.draw_rows()
+        self.plan_tracks()
+        self.plan_trunks()
+
+    def nets(self, row, part):
+        if row < 0 or row >= len(self.rows):
+            return []
+        entries = self.rows[row][1]
+        if part == "gate":
+            return sorted({e[4] for e in entries if e[0] != "tap"})
+        return sorted({e[3] for e in entries if e[0] != "tap"} | {e[5] for e in entries})
+
+    def draw_rows(self):
+        y = 1.0
+        self.top = []
+        for index, (well, entries) in enumerate(self.rows):
+            below = self.nets(index - 1, "sd") + self.nets(index, "gate")
+            y += len(below) * PITCH + 1.6
+            x = EDGE + (1.6 if well else 0.0)
+            height = 1.0
+            for kind, w, l, drain, gate, source in entries:
+                if kind == "tap":
+                    x = self.tap(index, well, x, y, source)
+                else:
+                    x = self.device(index, kind, w, l, x, y, drain, gate, source)
+                    height = max(height, w)
+                x += GAP
+            assert x - GAP <= self.width - EDGE - (1.6 if well else 0.0), (self.cell.name, index, x)
+            if well:
+                inset = 0.0 if well == "VDD" else 1.0
+                box(self.cell, "NWell", inset, y - 0.62, self.width - inset, y + height + 0.62)
+                for run in filter(None, self.pmos[index]):
+                    box(self.cell, "pSD", min(run) - 0.18, y - 0.4, max(run) + 0.18, y + height + 0.4)
+            y += height
+            self.top.append(y)
+        self.height = y + len(self.nets(len(self.rows) - 1, "sd")) * PITCH + 1.0
+
+    def device(self, row, kind, w, l, x, y, drain, gate, source):
+        place(self.cell, pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1), x, y)
+        right = x + l + 0.68
+        if kind == "p":
+            runs = self.pmos.setdefault(row, [[]])
+            runs[-1].extend([x, right])
+
+        # gate head and contact below the active
+        gx = x + 0.34 + l / 2
+        box(self.cell, "GatPoly", x + 0.34, y - 0.7, x + 0.34 + l, y)
+        box(self.cell, "Cont", gx - 0.08, y - 0.63, gx + 0.08, y - 0.47)
+        box(self.cell, "Metal1", gx - 0.15, y - 0.75, gx + 0.15, y - 0.36)
+        via(self.cell, 1, gx, y - 0.555)
+        self.straps.append((row - 1, "gate", gate, gx, y - 0.555))
+
+        for sx, net in ((x + 0.15, source), (right - 0.15, drain)):
+            box(self.cell, "Metal1", sx - HALF, max(y - 0.18, y + w - 0.5), sx + HALF, y + w)
+            via(self.cell, 1, sx, y + w - 0.145)
+            self.straps.append((row, "sd", net, sx, y + w - 0.145))
+        return right
+
+    def tap(self, row, well, x, y, net):
+        self.pmos.setdefault(row, [[]]).append([])
+        place(self.cell, pcell("ntap1" if well else "ptap1", w="1u", l="1u"), x, y)
+        via(self.cell, 1, x + 0.5, y + 0.5)
+        self.straps.append((row, "sd", net, x + 0.5, y + 0.5))
+        return x + 1.0
+
+    def plan_tracks(self):
+        """diffusion tracks low in each channel, gate tracks high, so their straps never meet"""
+        self.track = {}
+        for channel in range(-1, len(self.rows)):
+            y = (self.top[channel] if channel >= 0 else 1.0) + 0.6
+            for part, row in (("sd", channel), ("gate", channel + 1)):
+                for net in self.nets(row, part):
+                    self.track[(channel, part, net)] = y
+                    y += PITCH
+
+    def plan_trunks(self):
+        """one metal4 trunk a net on several tracks, near the median of its straps"""
+        xs = {}
+        for channel, part, net, x, _ in self.straps:
+            xs.setdefault(net, []).append(x)
+        count = {}
+        for channel, part, net in self.track:
+            count[net] = count.get(net, 0) + 1
+        wanted = sorted({net for net in count if count[net] > 1} | set(self.ports),
+                        key=lambda net: sorted(xs[net])[len(xs[net]) // 2])
+        self.trunk = {}
+        for net in wanted:
+            x = min(max(sorted(xs[net])[len(xs[net]) // 2], 0.6), self.width - 0.6)
+            while any(abs(x - other) < PITCH - 1e-6 for other in self.trunk.values()):
+                x = x + PITCH if x + PITCH <= self.width - 0.6 else 0.6
+            self.trunk[net] = x
+
+    def wire(self):
+        spans = {}
+        for channel, part, net, x, y in self.straps:
+            yt = self.track[(channel, part, net)]
+            box(self.cell, "Metal2", x - HALF, min(y, yt) - 0.145, x + HALF, max(y, yt) + 0.145)
+            via(self.cell, 2, x, yt)
+            spans.setdefault((channel, part, net), []).append(x)
+
+        for key, y in self.track.items():
+            net = key[2]
+            xs = spans[key] + ([self.trunk[net]] if net in self.trunk else [])
+            x1, x2 = (0.0, self.width) if net in self.shared else (min(xs) - 0.4, max(xs) + 0.4)
+            box(self.cell, "Metal3", x1, y - HALF, x2, y + HALF)
+
+        for net, x in self.trunk.items():
+            ys = [y for key, y in self.track.items() if key[2] == net]
+            for y in ys:
+                via(self.cell, 3, x, y)
+            ys += self.reach.get(net, [])
+            if net in self.ports:
+                ys.append(0.0 if self.ports[net] == "bottom" else self.height)
+            box(self.cell, "Metal4", x - HALF, min(ys) - 0.145, x + HALF, max(ys) + 0.145)
+
+        box(self.cell, "ThickGateOx", 0, 0, self.width, self.height)
+
+    def capacitor(self, side, top_net, bottom_net, x, y):
+        """cap_cmim with its top plate taken up to a pad over one trunk and its bottom plate to another"""
+        place(self.cell, pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
+        xt, xb = self.trunk[top_net], self.trunk[bottom_net]
+
+        # bottom plate along its lower edge to the trunk
+        box(self.cell, "Metal5", min(xb - 0.3, x - 0.6), y - 0.6, max(xb + 0.3, x + side + 0.6), y)
+        via(self.cell, 4, xb, y - 0.3)
+        self.reach.setdefault(bottom_net, []).append(y - 0.3)
+
+        # top plate over the edge of the bottom plate to a pad of its own
+        pad = y + side + 2.0
+        box(self.cell, "Metal5", xt - 0.31, pad - 0.31, xt + 0.31, pad + 0.31)
+        box(self.cell, "TopVia1", xt - 0.21, pad - 0.21, xt + 0.21, pad + 0.21)
+        box(self.cell, "TopMetal1", min(xt - 0.82, x + 0.02), y + side - 2.0, max(xt + 0.82, x + side - 0.02), pad + 0.82)
+        via(self.cell, 4, xt, pad)
+        self.reach.setdefault(top_net, []).append(pad)
+
+
+# preamplifier: clamp devices at the bottom, next to the rank stage, which holds their references.
+# sinks as a cross-quad over two rows, input pair and mirror in ABBA with dummies
+n, p = "n", "p"
+preamp_rows = [
+    ("VDD", [tap("VDD"), dev("XMCU", p, 2, 1, "VSS", "GU", "OUT"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]
+     + [dev(f"XMLM{k}", p, 1, 2, "OUT", "CD", "VDD") for k in range(1, 7)]
+     + [dev("XMP2", p, 0.5, 0.5, "CD", "PD_B", "VDD"), tap("VDD")]),
+    (None, [tap("VSS"), dummy(n, 2, 1, "VSS"),
+            dev("XMS2B", n, 2, 10, "S2", "NBF", "VSS"), dev("XMS1B", n, 2, 10, "S1", "NBF", "VSS"),
+            dummy(n, 2, 1, "VSS"), tap("VSS")]),
+    (None, [tap("VSS"), dummy(n, 2, 1, "VSS"),
+            dev("XMS1A", n, 2, 10, "F1", "NBF", "S1"), dev("XMS2A", n, 2, 10, "F2", "NBF", "S2"),
+            dummy(n, 2, 1, "VSS"), tap("VSS")]),
+    (None, [tap("VSS"), dev("XMC1", n, 5, 1, "D1", "NCAS", "F1"), dev("XMC2", n, 5, 1, "OUT", "NCAS", "F2"),
+            dev("XMLA", n, 4, 1, "VDD", "OUT", "CT"), dev("XMLB", n, 4, 1, "CD", "VRL", "CT"),
+            dev("XMLT", n, 0.75, 6, "CT", "NB", "VSS"), dev("XMP1", n, 0.5, 0.6, "OUT", "PD", "VSS"),
+            dev("XMP7", n, 0.5, 0.6, "S1", "PD", "VSS"), dev("XMP8", n, 0.5, 0.6, "S2", "PD", "VSS"),
+            dev("XMP9", n, 0.5, 0.6, "CT", "PD", "VSS"), tap("VSS")]),
+    ("T", [tap("T"), dummy(p, 10, 1, "T"),
+           dev("XM1", p, 10, 1, "F1", "INP", "T"), dev("XM2", p, 10, 1, "F2", "INN", "T"),
+           dev("XM2", p, 10, 1, "F2", "INN", "T"), dev("XM1", p, 10, 1, "F1", "INP", "T"),
+           dummy(p, 10, 1, "T"), tap("T")]),
+    ("VDD", [tap("VDD"), dummy(p, 10, 2, "VDD"),
+             dev("XML1", p, 10, 2, "E1", "D1", "VDD"), dev("XML2", p, 10, 2, "E2", "D1", "VDD"),
+             dev("XML2", p, 10, 2, "E2", "D1", "VDD"), dev("XML1", p, 10, 2, "E1", "D1", "VDD"),
+             dummy(p, 10, 2, "VDD"), dev("XMK1", p, 10, 1, "D1", "PCAS", "E1"),
+             dev("XMK2", p, 10, 1, "OUT", "PCAS", "E2"), tap("VDD")]),
+    ("VDD", [tap("VDD"), dev("XMT", p, 2, 4, "T", "PB", "VDD"), dev("XMT", p, 2, 4, "T", "PB", "VDD"),
+             dev("XMP3", p, 0.5, 0.5, "D1", "PD_B", "VDD"), dev("XMP4", p, 0.5, 0.5, "T", "PD_B", "VDD"),
+             dev("XMP5", p, 0.5, 0.5, "E1", "PD_B", "VDD"), dev("XMP6", p, 0.5, 0.5, "E2", "PD_B", "VDD"),
+             tap("VDD")]),
+]
+SHARED = ["VDD", "VSS", "INN", "VRL", "GU", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"]
+DOWN = ["OUT", "VDD", "VSS", "VRL", "GU", "NB", "PB", "PD"]
+preamp = Block("baomedi_preamp", 34.0, preamp_rows, shared=SHARED, ports={net: "bottom" for net in DOWN})
+preamp.capacitor(13.9, "OUT", "VSS", 8.5, 20.0)
+preamp.wire()
+
+# rank stage: tails and I_SUM units common-centroid, each pair's halves interdigitated
+tails = [dev(f"XMT{k}", n, 2.25, 6, f"T{k}", "NB", "VSS") for k in (1, 2, 3)]
+units = [dev(f"XMU{k}", p, 1.5, 4, "VR", "PB", "VDD") for k in (1, 2, 3)]
+pairs = []
+for k in (1, 2, 3):
+    half_a = dev(f"XMA{k}", n, 2, 1, "VDD", f"V{k}", f"T{k}")
+    half_b = dev(f"XMB{k}", n, 2, 1, "VR", "VR", f"T{k}")
+    pairs += [half_a, half_b, half_b, half_a]
+parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
+         for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S", "SP1", "SP2"), 1)]
+rank_rows = [
+    (None, [tap("VSS"), dummy(n, 2.25, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 2.25, 1, "VSS"),
+            tap("VSS")]),
+    (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS")]),
+    (None, [tap("VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"),
+            tap("VSS"), dev("XMF1", n, 1, 10, "VDD", "VR", "S"), dev("XMF2", n, 10, 1, "VRL", "VRL", "S"),
+            dev("XMF2", n, 10, 1, "VRL", "VRL", "S"), *parks[:1], *parks[4:8], tap("VSS")]),
+    (None, [tap("VSS"), dev("XMF3A", n, 0.3, 10, "P", "P", "SP1"), dev("XMF3B", n, 0.3, 10, "SP1", "P", "SP2"),
+            tap("VSS"), dev("XMF3C", n, 0.3, 10, "SP2", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
+            *parks[1:4], *parks[8:], tap("VSS")]),
+    ("VDD", [tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"), *units[::-1], dummy(p, 1.5, 1, "VDD"),
+             dev("XMFL", p, 2, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
+             dev("XMRU", p, 2, 1, "GU", "GU", "P"), tap("VDD")]),
+]
+UP = ["V1", "V2", "V3", "VR", "VRL", "GU", "NB", "PB", "PD", "VDD", "VSS"]
+rank = Block("baomedi_rank", 60.0, rank_rows, ports={net: "top" for net in UP})
+rank.wire()
+
+# core: rank at the bottom, three preamplifiers abutted above, a channel of metal3 between
+core = layout.create_cell("baomedi_core")
+gap_nets = UP
+gap_y = {net: rank.height + 0.6 + k * PITCH for k, net in enumerate(gap_nets)}
+base = rank.height + 0.6 + len(gap_nets) * PITCH + 0.4
+
+
+def risers(rank_x):
+    """metal4 from each trunk end to the net's track in the channel: (net, x, y1, y2)"""
+    found = []
+    for net in gap_nets:
+        found.append((net, rank_x + rank.trunk[net], rank.height, gap_y[net]))
+        for k in range(3):
+            source = "OUT" if net == f"V{k + 1}" else net
+            if net == source and net not in DOWN:
+                continue
+            found.append((net, k * preamp.width + preamp.trunk[source], gap_y[net], base))
+    return found
+
+
+def clear(found):
+    return all(abs(a[1] - b[1]) > 0.42 or a[2] > b[3] + 0.4 or b[2] > a[3] + 0.4
+               for i, a in enumerate(found) for b in found[i + 1:])
+
+
+# the rank sits near the middle, moved until its risers miss the preamplifiers'
+rank_x = next(x for x in (round((3 * preamp.width - rank.width) / 2 + 0.1 * step, 2) for step in range(200))
+              if clear(risers(x)))
+place(core, rank.cell, rank_x, 0)
+for k in range(3):
+    place(core, preamp.cell, k * preamp.width, base)
+risers = risers(rank_x)
+for net, x, y1, y2 in risers:
+    box(core, "Metal4", x - HALF, y1 - 0.145, x + HALF, y2 + 0.145)
+    via(core, 3, x, gap_y[net])
+for net in gap_nets:
+    xs = [x for name, x, _, _ in risers if name == net]
+    box(core, "Metal3", min(xs) - 0.4, gap_y[net] - HALF, max(xs) + 0.4, gap_y[net] + HALF)
+
+box(core, "ThickGateOx", 0, 0, 3 * preamp.width, base + preamp.height)
+
+# port labels on metal3
+labels = core.shapes(layout.layer(*LAYER["label"]))
+
+
+def label(net, x, y):
+    labels.insert(db.Text(net, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+
+for net in ["VR", "NB", "PB", "PD", "VDD", "VSS"]:
+    label(net, min(r[1] for r in risers if r[0] == net), gap_y[net])
+for k in range(3):
+    channel, part, net, x, _ = next(s for s in preamp.straps if s[2] == "INP")
+    label(f"VIN{k + 1}", k * preamp.width + x, base + preamp.track[(channel, part, net)])
+for net, port in (("INN", "VFB"), ("NBF", "NBF"), ("NCAS", "NCAS"), ("PCAS", "PCAS"), ("PD_B", "PD_B")):
+    label(port, 0.3, base + preamp.track[min(key for key in preamp.track if key[2] == net)])
+
+out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/baomedi_core.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+core.write(str(out))
+print(f"{out}: {core.bbox().width() / 1000:.1f} um x {core.bbox().height() / 1000:.1f} um")
+if os.environ.get("LAYOUT_DEBUG"):
+    print("rank", rank_x, rank.height, rank.trunk, "\npreamp", base, preamp.height, preamp.trunk, "\ngap", gap_y)
