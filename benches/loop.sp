@@ -29,9 +29,25 @@ VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
 VEN en0 0 {vdd}
 REN en0 en 1k
+* state 1 is written out at the top level, so that its inner nodes keep their schematic names on an extracted core
+VA1 a1 0 0.9
+VB1 b1 0 1.2
+VC1 c1 0 1.5
+XLA1 a1 in11 column
+XLB1 b1 in21 column
+XLC1 c1 in31 column
+IB1 vgen ib1 0.5u
+RB1 vgen ib1 100meg
+XE1 vdd 0 en pd1 pdb1 baomedi_enable
+XB1 vdd 0 ib1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 baomedi_bias
+XC1 vdd 0 in11 in21 in31 f1 r1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 baomedi_core
+XF1 vdd 0 r1 o1 nb1 pd1 baomedi_follower
+XCS1 o1 0 cap_cmim w=18.26u l=18.26u
+VINJ1 f1 o1 dc 0 ac 1
+IVR1 0 r1 dc 0 ac 0
+
 * one median input, two equal, three equal, both ends of the range
 * in the transient, input a of states 2 and 3 steps 0.3 V into the lower and the upper clamp
-X1 vdd vgen en o1 f1 r1 opened a=0.9 b=1.2 c=1.5
 X2 vdd vgen en o2 f2 r2 opened a=1.2 b=1.2 c=1.5 step=-0.3
 X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2 step=0.3
 X4 vdd vgen en o4 f4 r4 opened a=0.7 b=0.75 c=0.8
@@ -111,18 +127,18 @@ end
 echo "pm_deg = $&pmin"
 echo "loop_gain_db = $&a0min"
 echo "unity_gain_hz = $&fumin"
-let hmir = db(v(x1.xc.xp2.d1)/v(f1))
+let hmir = db(v(xc1.xp2.d1)/v(f1))
 meas ac hmir0 find hmir at=10
 let lmir = hmir0 - 3
 meas ac mirror_pole_hz when hmir=lmir
-let hvr = db(v(r1)/v(x1.xc.v2))
+let hvr = db(v(r1)/v(xc1.v2))
 meas ac hvr0 find hvr at=10
 let lvr = hvr0 - 3
 meas ac vr_pole_hz when hvr=lvr
 
 * follower pole, current driven into VR with the loop closed
-alter @i.x1.ivr[acmag]=1
-alter @v.x1.vinj[acmag]=0
+alter @ivr1[acmag]=1
+alter @vinj1[acmag]=0
 ac dec 40 1 100meg
 let hout = db(v(o1)/v(r1))
 meas ac hout0 find hout at=10
@@ -132,7 +148,7 @@ meas ac vout_pole_hz when hout=lout
 * lower clamp loop, preamplifier 1 of state 1
 * V1 follows VRL through the clamp with unity feedback, so the loop gain is h/(1 - h) with h = V1/VRL
 * that holds only while the input pair is fully switched, as in state 1 with its input 0.3 V below the output
-let hclamp = v(x1.xc.v1)/v(x1.xc.vrl)
+let hclamp = v(xc1.v1)/v(xc1.vrl)
 let tclamp = hclamp/(1 - hclamp)
 let tclampdb = db(tclamp)
 let tclampph = 180/pi*cph(tclamp)

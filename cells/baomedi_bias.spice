@@ -12,9 +12,9 @@ XMG PB NB VSS VSS sg13_hv_nmos w=3u l=6u ng=2 $ two units, 0.25 uA
 XMPB PB PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2 $ two pmos units of 0.125 uA
 
 * folding-sink line, own diode
-XMFP NBF PB VDD VDD sg13_hv_pmos w=2u l=4u $ one unit
-XMFA NBF NBF SF VSS sg13_hv_nmos w=0.67u l=10u $ a third of one sink, so the sinks carry three units
-XMFB SF NBF VSS VSS sg13_hv_nmos w=0.67u l=10u
+XMFP NBF PB VDD VDD sg13_hv_pmos w=6u l=4u ng=3 $ three units, so the line charges its 0.9 pF of sink gates in about 2 us
+XMFA NBF NBF SF VSS sg13_hv_nmos w=2u l=10u $ one sink, which then carries the same three units
+XMFB SF NBF VSS VSS sg13_hv_nmos w=2u l=10u
 
 * nmos cascode gate
 XMCP NCAS PB VDD VDD sg13_hv_pmos w=2u l=4u

@@ -25,7 +25,7 @@ XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
 * dominant pole
-XC1 OUT VSS cap_cmim w=13.9u l=13.9u $ 0.29 pF, f_u near 1.4 MHz at tt with the wiring
+XC1 OUT VSS cap_cmim w=14.9u l=14.9u $ 0.33 pF, f_u near 1.25 MHz at tt with the drawn wiring
 
 * upper clamp, its replica sits on GU in the rank stage
 XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u $ copy of the replica, so it conducts from VR + 0.2 V
@@ -33,14 +33,11 @@ XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u $ copy of the replica, so it conducts
 * lower clamp, pair against VRL = VR - 0.28 V
 XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off 0.28 V before the threshold
 XMLB CD VRL CT VSS sg13_hv_nmos w=4u l=1u
-XMLT CT NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit, 62 nA
+XMLT CT NB VSS VSS sg13_hv_nmos w=1.5u l=6u $ one nmos unit, 0.125 uA, so CD falls fast and the mirror needs only three copies
 XMLD CD CD VDD VDD sg13_hv_pmos w=1u l=2u
-XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u $ six copies give 0.375 uA against the 0.25 uA a saturated output sinks
+XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u $ three copies give 0.375 uA against the 0.25 uA a saturated output sinks
 XMLM2 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM3 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
-XMLM4 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
-XMLM5 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
-XMLM6 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 
 * park
 XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths

@@ -94,3 +94,49 @@ Inline comments hid devices from the netlist rules
 
 Once the sizing reasons moved beside the devices as ngspice inline comments (after " $ "), the project's netlist reader in tests/ took the comment words for nodes and a model name, so the gate-length rule skipped those devices and still passed.
 The reader now strips inline comments the way ngspice does, a planted case with a commented short park switch must be flagged, and a test checks that every sg13_hv line of every cell is read as a four-terminal device.
+
+Well tie under the row's implant
+--------------------------------
+
+The first layout drew one pSD rectangle over each PMOS row, from the first to the last transistor.
+A tie placed in the middle of the rank's I_SUM row to keep the row within 20 um of a tie then lay under that pSD, so it was drawn as P+ and tied nothing, and the kit's deck reported LU.a three times.
+The layout script now draws pSD over each run of PMOS between ties.
+
+Clamp references on long wires
+------------------------------
+
+The first extracted core put 76 fF of wiring on GU and 44 fF on VRL, because each preamplifier carried its own trunk for every shared net from its top rows to the rank stage.
+P and GU then rose at about 0.3 V/us behind a 1 V step of the output, the upper clamp of the preamplifier above the median held its output down with them, and settling grew from 2.05 us on the schematic to 3.71 us at tt and 4.34 us at ff_hot (settle bench, case 1).
+The clamp devices moved to the bottom rows of the preamplifier, beside the rank stage that makes their references, and every shared net now leaves both blocks on full-width tracks joined once by a spine on the left of the core.
+The rank rows were reordered so the pairs sit on top with the tails and I_SUM units right under them, which also halved the wiring of the tail nodes (T1 to T3, from about 20 fF to 10 fF).
+
+Folding-sink line at wake-up
+----------------------------
+
+On the extracted core the wake-up reached 9.3 us at ss_cold against 7.1 us on the schematic.
+The folding-sink line NBF carries about 0.8 pF of sink gates and 90 fF of wiring, and one PMOS unit (0.125 uA) charged it, so the output stayed near 0.1 V for about 4 us after the bias lines were up.
+The NBF branch now takes three units, with a diode equal to one sink, so the sinks keep their 0.375 uA and the line charges three times faster.
+The wake-up fell to 6.8 us at ss_cold, for 0.25 uA more supply current.
+
+Mirror gate of the lower clamp
+------------------------------
+
+After a 1 V falling step of the median input at ff_hot, the median preamplifier's output ran ahead of VR, which falls more slowly with the extracted wiring on VR and the tail nodes, and crossed VRL.
+Its own lower clamp then engaged, and once released, the clamp's mirror gate CD returned towards VDD only through the diode XMLD, whose current decays as one over time.
+The six mirror copies leaked six times that current into V_k, so the output crept by about 2 mV over 4 us, and settling took 4.2 us to 4.6 us at ff_hot.
+A 10 nA bleed from VDD to CD was tried first: it brought ff_hot to 3.5 us, but it weakened the clamp at ss_cold, where settling rose to 3.9 us and the lower clamp no longer caught a 0.3 V step within 2 us.
+The mirror is now 3:1 with a tail of one NMOS unit (0.125 uA), which keeps the clamp's 0.375 uA, halves the load on CD and doubles the current that pulls it down.
+Settling is 2.9 us to 3.1 us at tt, ss_cold and ff_hot, and the lower clamp's step overshoot fell from about 40 % to about 11 %, for 0.19 uA more supply current.
+
+Phase margin on the extracted core
+----------------------------------
+
+With the core extracted, the VR pole fell from 6.6 MHz to 4.1 MHz at ff_hot (about 33 fF of wiring on VR against the 10 fF estimate) and the PMOS mirror pole from 5.7 MHz to 4.9 MHz, which left 52.1 degrees at ff_hot.
+C1 grew from 13.9 um to 14.9 um a side (0.29 pF to 0.33 pF), which lowers the unity-gain frequency to 1.13 MHz at ff_hot and restores 55.7 degrees, while settling stays at 3.1 us or less.
+
+Inner probes of a nested core
+-----------------------------
+
+signoff renames a probe such as xdut.x1.n to xdut.x1_n once x1 is an extracted cell, but only where the cell's instance stands at the top level of the deck.
+The loop bench placed the core inside its own subcircuit, so the probe of the mirror node was not renamed and the run failed on the extracted core.
+State 1 of the loop bench is now written out at the top level, and its probes reach the core's inner nodes under either netlist.

@@ -15,7 +15,7 @@ LAYER = {"GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "
 VERTICAL = {"Metal1", "Metal2", "Metal4", "Metal5"}
 
 GAP = 0.6      # active to active along a row
-PITCH = 0.6    # metal3 tracks and metal4 trunks
+PITCH = 0.7    # metal3 tracks and metal4 trunks
 EDGE = 0.4     # first device from the cell edge
 HALF = 0.105   # half a wire
 
@@ -40,6 +40,10 @@ def place(cell, child, x, y):
     cell.insert(db.CellInstArray(child.cell_index(), db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
 
 
+def label(cell, net, x, y):
+    cell.shapes(layout.layer(*LAYER["label"])).insert(db.Text(net, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+
 def pcell(name, **params):
     return layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
 
@@ -59,13 +63,15 @@ def dummy(kind, w, l, net):
 
 class Block:
     """Rows of devices, bottom up. Gates strap down and diffusions strap up on metal2 to metal3 tracks
-    between the rows, one track a net; metal4 trunks join a net's tracks."""
+    between the rows, one track a net; metal4 trunks join a net's tracks inside the block. Nets of
+    the spine leave by tracks that reach the left edge, and the level above joins them."""
 
-    def __init__(self, name, width, rows, shared=(), ports=()):
+    def __init__(self, name, width, rows, spine=(), ports=(), full=()):
         self.cell = layout.create_cell(name)
         self.width = width
         self.rows = rows
-        self.shared = set(shared)
+        self.spine = set(spine)
+        self.full = set(full)
         self.ports = dict(ports)
         self.straps = []
         self.reach = {}
@@ -111,8 +117,7 @@ class Block:
         place(self.cell, pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1), x, y)
         right = x + l + 0.68
         if kind == "p":
-            runs = self.pmos.setdefault(row, [[]])
-            runs[-1].extend([x, right])
+            self.pmos.setdefault(row, [[]])[-1].extend([x, right])
 
         # gate head and contact below the active
         gx = x + 0.34 + l / 2
@@ -146,17 +151,17 @@ class Block:
                     y += PITCH
 
     def plan_trunks(self):
-        """one metal4 trunk a net on several tracks, near the median of its straps"""
+        """a metal4 trunk for each net on several tracks, near the median of its straps"""
         xs = {}
         for channel, part, net, x, _ in self.straps:
             xs.setdefault(net, []).append(x)
         count = {}
         for channel, part, net in self.track:
             count[net] = count.get(net, 0) + 1
-        wanted = sorted({net for net in count if count[net] > 1} | set(self.ports),
-                        key=lambda net: sorted(xs[net])[len(xs[net]) // 2])
+        wanted = {net for net in count if count[net] > 1 and net not in self.spine} | set(self.ports)
+        wanted |= {"VDD", "VSS"} & set(count)
         self.trunk = {}
-        for net in wanted:
+        for net in sorted(wanted, key=lambda net: sorted(xs[net])[len(xs[net]) // 2]):
             x = min(max(sorted(xs[net])[len(xs[net]) // 2], 0.6), self.width - 0.6)
             while any(abs(x - other) < PITCH - 1e-6 for other in self.trunk.values()):
                 x = x + PITCH if x + PITCH <= self.width - 0.6 else 0.6
@@ -173,7 +178,11 @@ class Block:
         for key, y in self.track.items():
             net = key[2]
             xs = spans[key] + ([self.trunk[net]] if net in self.trunk else [])
-            x1, x2 = (0.0, self.width) if net in self.shared else (min(xs) - 0.4, max(xs) + 0.4)
+            x1, x2 = min(xs) - 0.4, max(xs) + 0.4
+            if net in self.spine:
+                x1 = 0.0
+            if net in self.full:
+                x1, x2 = 0.0, self.width
             box(self.cell, "Metal3", x1, y - HALF, x2, y + HALF)
 
         for net, x in self.trunk.items():
@@ -205,14 +214,21 @@ class Block:
         via(self.cell, 4, xt, pad)
         self.reach.setdefault(top_net, []).append(pad)
 
+    def tracks_of(self, net):
+        return sorted(y for key, y in self.track.items() if key[2] == net)
 
-# preamplifier: clamp devices at the bottom, next to the rank stage, which holds their references.
-# sinks as a cross-quad over two rows, input pair and mirror in ABBA with dummies
+
 n, p = "n", "p"
+
+# preamplifier: clamps at the bottom beside the rank stage, which makes their references;
+# sinks as a cross-quad over two rows, input pair and mirror in ABBA with dummies
 preamp_rows = [
     ("VDD", [tap("VDD"), dev("XMCU", p, 2, 1, "VSS", "GU", "OUT"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]
-     + [dev(f"XMLM{k}", p, 1, 2, "OUT", "CD", "VDD") for k in range(1, 7)]
+     + [dev(f"XMLM{k}", p, 1, 2, "OUT", "CD", "VDD") for k in range(1, 4)]
      + [dev("XMP2", p, 0.5, 0.5, "CD", "PD_B", "VDD"), tap("VDD")]),
+    (None, [tap("VSS"), dev("XMLA", n, 4, 1, "VDD", "OUT", "CT"), dev("XMLB", n, 4, 1, "CD", "VRL", "CT"),
+            dev("XMLT", n, 1.5, 6, "CT", "NB", "VSS"), dev("XMP9", n, 0.5, 0.6, "CT", "PD", "VSS"),
+            dev("XMP1", n, 0.5, 0.6, "OUT", "PD", "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"),
             dev("XMS2B", n, 2, 10, "S2", "NBF", "VSS"), dev("XMS1B", n, 2, 10, "S1", "NBF", "VSS"),
             dummy(n, 2, 1, "VSS"), tap("VSS")]),
@@ -220,10 +236,7 @@ preamp_rows = [
             dev("XMS1A", n, 2, 10, "F1", "NBF", "S1"), dev("XMS2A", n, 2, 10, "F2", "NBF", "S2"),
             dummy(n, 2, 1, "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dev("XMC1", n, 5, 1, "D1", "NCAS", "F1"), dev("XMC2", n, 5, 1, "OUT", "NCAS", "F2"),
-            dev("XMLA", n, 4, 1, "VDD", "OUT", "CT"), dev("XMLB", n, 4, 1, "CD", "VRL", "CT"),
-            dev("XMLT", n, 0.75, 6, "CT", "NB", "VSS"), dev("XMP1", n, 0.5, 0.6, "OUT", "PD", "VSS"),
-            dev("XMP7", n, 0.5, 0.6, "S1", "PD", "VSS"), dev("XMP8", n, 0.5, 0.6, "S2", "PD", "VSS"),
-            dev("XMP9", n, 0.5, 0.6, "CT", "PD", "VSS"), tap("VSS")]),
+            dev("XMP7", n, 0.5, 0.6, "S1", "PD", "VSS"), dev("XMP8", n, 0.5, 0.6, "S2", "PD", "VSS"), tap("VSS")]),
     ("T", [tap("T"), dummy(p, 10, 1, "T"),
            dev("XM1", p, 10, 1, "F1", "INP", "T"), dev("XM2", p, 10, 1, "F2", "INN", "T"),
            dev("XM2", p, 10, 1, "F2", "INN", "T"), dev("XM1", p, 10, 1, "F1", "INP", "T"),
@@ -239,12 +252,12 @@ preamp_rows = [
              tap("VDD")]),
 ]
 SHARED = ["VDD", "VSS", "INN", "VRL", "GU", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"]
-DOWN = ["OUT", "VDD", "VSS", "VRL", "GU", "NB", "PB", "PD"]
-preamp = Block("baomedi_preamp", 34.0, preamp_rows, shared=SHARED, ports={net: "bottom" for net in DOWN})
-preamp.capacitor(13.9, "OUT", "VSS", 8.5, 20.0)
+preamp = Block("baomedi_preamp", 34.0, preamp_rows, spine=SHARED, full=SHARED, ports={"OUT": "bottom"})
+preamp.capacitor(14.9, "OUT", "VSS", 9.5, 28.0)
 preamp.wire()
 
-# rank stage: tails and I_SUM units common-centroid, each pair's halves interdigitated
+# rank stage: the pairs on top beside the preamplifiers, tails and I_SUM units right under them, so VR and
+# the tail nodes stay short; tails and units common-centroid, each pair's halves interdigitated
 tails = [dev(f"XMT{k}", n, 2.25, 6, f"T{k}", "NB", "VSS") for k in (1, 2, 3)]
 units = [dev(f"XMU{k}", p, 1.5, 4, "VR", "PB", "VDD") for k in (1, 2, 3)]
 pairs = []
@@ -255,40 +268,36 @@ for k in (1, 2, 3):
 parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
          for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S", "SP1", "SP2"), 1)]
 rank_rows = [
-    (None, [tap("VSS"), dummy(n, 2.25, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 2.25, 1, "VSS"),
-            tap("VSS")]),
-    (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS")]),
-    (None, [tap("VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"),
-            tap("VSS"), dev("XMF1", n, 1, 10, "VDD", "VR", "S"), dev("XMF2", n, 10, 1, "VRL", "VRL", "S"),
-            dev("XMF2", n, 10, 1, "VRL", "VRL", "S"), *parks[:1], *parks[4:8], tap("VSS")]),
     (None, [tap("VSS"), dev("XMF3A", n, 0.3, 10, "P", "P", "SP1"), dev("XMF3B", n, 0.3, 10, "SP1", "P", "SP2"),
             tap("VSS"), dev("XMF3C", n, 0.3, 10, "SP2", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
-            *parks[1:4], *parks[8:], tap("VSS")]),
-    ("VDD", [tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"), *units[::-1], dummy(p, 1.5, 1, "VDD"),
-             dev("XMFL", p, 2, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
-             dev("XMRU", p, 2, 1, "GU", "GU", "P"), tap("VDD")]),
+            dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), tap("VSS"),
+            dev("XMF2", n, 10, 1, "VRL", "VRL", "S"), dev("XMF2", n, 10, 1, "VRL", "VRL", "S"),
+            *parks[1:4], *parks[7:], tap("VSS")]),
+    ("VDD", [tap("VDD"), dev("XMFL", p, 2, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
+             dev("XMRU", p, 2, 1, "GU", "GU", "P"), tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"),
+             *units[::-1], dummy(p, 1.5, 1, "VDD"), tap("VDD")]),
+    (None, [tap("VSS"), dummy(n, 2.25, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 2.25, 1, "VSS"),
+            tap("VSS"), *parks[4:7], tap("VSS")]),
+    (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS"),
+            dev("XMF1", n, 1, 10, "VDD", "VR", "S"), parks[0], tap("VSS")]),
 ]
-UP = ["V1", "V2", "V3", "VR", "VRL", "GU", "NB", "PB", "PD", "VDD", "VSS"]
-rank = Block("baomedi_rank", 60.0, rank_rows, ports={net: "top" for net in UP})
+rank = Block("baomedi_rank", 96.0, rank_rows, spine=["VRL", "GU", "NB", "PB", "PD", "VDD", "VSS"],
+             ports={"V1": "top", "V2": "top", "V3": "top"})
 rank.wire()
 
-# core: rank at the bottom, three preamplifiers abutted above, a channel of metal3 between
+# core: rank at the bottom, the three preamplifiers abutted above it, the shared nets on a spine to the left
 core = layout.create_cell("baomedi_core")
-gap_nets = UP
-gap_y = {net: rank.height + 0.6 + k * PITCH for k, net in enumerate(gap_nets)}
-base = rank.height + 0.6 + len(gap_nets) * PITCH + 0.4
+gap_y = {f"V{k}": rank.height + 0.6 + (k - 1) * PITCH for k in (1, 2, 3)}
+base = rank.height + 0.6 + 3 * PITCH + 0.4
 
 
 def risers(rank_x):
-    """metal4 from each trunk end to the net's track in the channel: (net, x, y1, y2)"""
+    """metal4 from each output trunk and each rank input trunk to its track in the channel"""
     found = []
-    for net in gap_nets:
+    for k in (1, 2, 3):
+        net = f"V{k}"
         found.append((net, rank_x + rank.trunk[net], rank.height, gap_y[net]))
-        for k in range(3):
-            source = "OUT" if net == f"V{k + 1}" else net
-            if net == source and net not in DOWN:
-                continue
-            found.append((net, k * preamp.width + preamp.trunk[source], gap_y[net], base))
+        found.append((net, (k - 1) * preamp.width + preamp.trunk["OUT"], gap_y[net], base))
     return found
 
 
@@ -297,41 +306,47 @@ def clear(found):
                for i, a in enumerate(found) for b in found[i + 1:])
 
 
-# the rank sits near the middle, moved until its risers miss the preamplifiers'
 rank_x = next(x for x in (round((3 * preamp.width - rank.width) / 2 + 0.1 * step, 2) for step in range(200))
               if clear(risers(x)))
 place(core, rank.cell, rank_x, 0)
 for k in range(3):
     place(core, preamp.cell, k * preamp.width, base)
-risers = risers(rank_x)
-for net, x, y1, y2 in risers:
+for net, x, y1, y2 in risers(rank_x):
     box(core, "Metal4", x - HALF, y1 - 0.145, x + HALF, y2 + 0.145)
     via(core, 3, x, gap_y[net])
-for net in gap_nets:
-    xs = [x for name, x, _, _ in risers if name == net]
-    box(core, "Metal3", min(xs) - 0.4, gap_y[net] - HALF, max(xs) + 0.4, gap_y[net] + HALF)
+for net, y in gap_y.items():
+    xs = [x for name, x, _, _ in risers(rank_x) if name == net]
+    box(core, "Metal3", min(xs) - 0.4, y - HALF, max(xs) + 0.4, y + HALF)
 
-box(core, "ThickGateOx", 0, 0, 3 * preamp.width, base + preamp.height)
+# spine: one metal4 line a shared net, with stubs to the tracks of both blocks
+for j, net in enumerate(SHARED):
+    x = -1.0 - j * PITCH
+    ys = [base + y for y in preamp.tracks_of(net)]
+    if len(ys) + len(rank.tracks_of(net)) < 2:
+        continue
+    for y in ys:
+        box(core, "Metal3", x - 0.3, y - HALF, 0.0, y + HALF)
+    for y in rank.tracks_of(net):
+        box(core, "Metal3", x - 0.3, y - HALF, rank_x, y + HALF)
+        ys.append(y)
+    for y in ys:
+        via(core, 3, x, y)
+    box(core, "Metal4", x - HALF, min(ys) - 0.145, x + HALF, max(ys) + 0.145)
+
+spine_left = -1.0 - len(SHARED) * PITCH
+box(core, "ThickGateOx", spine_left, 0, 3 * preamp.width, base + preamp.height)
 
 # port labels on metal3
-labels = core.shapes(layout.layer(*LAYER["label"]))
-
-
-def label(net, x, y):
-    labels.insert(db.Text(net, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
-
-
-for net in ["VR", "NB", "PB", "PD", "VDD", "VSS"]:
-    label(net, min(r[1] for r in risers if r[0] == net), gap_y[net])
+for net, port in (("VDD", "VDD"), ("VSS", "VSS"), ("INN", "VFB"), ("NB", "NB"), ("NBF", "NBF"), ("NCAS", "NCAS"),
+                  ("PB", "PB"), ("PCAS", "PCAS"), ("PD", "PD"), ("PD_B", "PD_B")):
+    label(core, port, 0.3, base + preamp.tracks_of(net)[0])
 for k in range(3):
     channel, part, net, x, _ = next(s for s in preamp.straps if s[2] == "INP")
-    label(f"VIN{k + 1}", k * preamp.width + x, base + preamp.track[(channel, part, net)])
-for net, port in (("INN", "VFB"), ("NBF", "NBF"), ("NCAS", "NCAS"), ("PCAS", "PCAS"), ("PD_B", "PD_B")):
-    label(port, 0.3, base + preamp.track[min(key for key in preamp.track if key[2] == net)])
+    label(core, f"VIN{k + 1}", k * preamp.width + x, base + preamp.track[(channel, part, net)])
+channel, part, net, x, _ = next(s for s in rank.straps if s[2] == "VR")
+label(core, "VR", rank_x + x, rank.track[(channel, part, net)])
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/baomedi_core.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 core.write(str(out))
 print(f"{out}: {core.bbox().width() / 1000:.1f} um x {core.bbox().height() / 1000:.1f} um")
-if os.environ.get("LAYOUT_DEBUG"):
-    print("rank", rank_x, rank.height, rank.trunk, "\npreamp", base, preamp.height, preamp.trunk, "\ngap", gap_y)

@@ -46,10 +46,24 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, crossing, folder):
+def cells_with(extracted, folder):
+    """a copy of cells/ in which the drawn core is the extracted netlist"""
+    extracted = Path(extracted)
+    text = extracted.read_text()
+    if not text.lstrip().startswith("*") or ".subckt baomedi_core " not in text:
+        raise ValueError(f"{extracted}: not an extracted baomedi_core")
+    copy = folder / "cells"
+    copy.mkdir(parents=True, exist_ok=True)
+    for cell in (ROOT / "cells").glob("*.spice"):
+        (copy / cell.name).write_text(cell.read_text())
+    (copy / "baomedi_core.spice").write_text(text)
+    return copy
+
+
+def run(deck, crossing, folder, extracted=None):
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(deck).read_text().split("\n")
-    cells = f".include {ROOT}/cells/"
+    cells = f".include {cells_with(extracted, folder) if extracted else ROOT / 'cells'}/"
     body = [re.sub(r"^\.include cells/", cells, line) for line in text[1:]]
     (folder / "run.sp").write_text(text[0] + "\n" + header(*CROSSINGS[crossing]) + "\n".join(body))
     (folder / ".spiceinit").write_text(spiceinit())
@@ -66,9 +80,10 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
+    parser.add_argument("--extracted", help="netlist of the drawn core, from signoff extract")
     args = parser.parse_args()
     name = Path(args.deck).stem
-    code, errors, figures = run(args.deck, args.crossing, Path(args.out) / name / args.crossing)
+    code, errors, figures = run(args.deck, args.crossing, Path(args.out) / name / args.crossing, args.extracted)
     for line in figures:
         print(f"{name} {args.crossing}: {line}")
     if code or errors:

@@ -61,3 +61,37 @@ def test_figures_read_from_echo(tmp_path):
     code, errors, figures = crossing.run(deck, "ss_hot_low", tmp_path / "out")
     assert code == 0 and not errors
     assert figures == ["ratio = 0.75"]
+
+
+EXTRACTED = "* baomedi_core, extracted\n.subckt baomedi_core VDD VSS\nC0 VDD VSS 1f\n.ends\n"
+
+
+def test_extracted_core_replaces_the_schematic(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(EXTRACTED)
+    copy = crossing.cells_with(netlist, tmp_path / "run")
+    assert (copy / "baomedi_core.spice").read_text() == EXTRACTED
+    assert (copy / "baomedi_preamp.spice").read_text() == (crossing.ROOT / "cells/baomedi_preamp.spice").read_text()
+
+
+def test_extracted_deck_includes_the_copy(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(EXTRACTED)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells/baomedi.spice\n.end\n")
+    crossing.run(deck, "tt", tmp_path / "out", netlist)
+    run = (tmp_path / "out" / "run.sp").read_text()
+    assert f".include {tmp_path / 'out' / 'cells'}/baomedi.spice" in run
+
+
+@pytest.mark.parametrize("text", ["", "garbled\n", "* other\n.subckt baomedi_rank A\n.ends\n"])
+def test_garbled_extraction_fails(tmp_path, text):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(text)
+    with pytest.raises(ValueError):
+        crossing.cells_with(netlist, tmp_path / "run")
+
+
+def test_missing_extraction_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        crossing.cells_with(tmp_path / "absent.spice", tmp_path / "run")
