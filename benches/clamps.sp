@@ -32,10 +32,10 @@ echo "lower_clamp_max_v = $&lower_clamp_max_v"
 echo "upper_clamp_min_v = $&upper_clamp_min_v"
 echo "upper_clamp_max_v = $&upper_clamp_max_v"
 
-* clamp current into the median output; the lower clamp mirror has six copies
+* clamp current into the median output
 let leak = vector(4)
-let leak[0] = 6*@n.xl.xc.xp2.xmlm1.nsg13_hv_pmos[ids]
-let leak[1] = 6*@n.xh.xc.xp2.xmlm1.nsg13_hv_pmos[ids]
+let leak[0] = @n.xl.xc.xp2.xmlm1.nsg13_hv_pmos[ids] + @n.xl.xc.xp2.xmlm2.nsg13_hv_pmos[ids] + @n.xl.xc.xp2.xmlm3.nsg13_hv_pmos[ids]
+let leak[1] = @n.xh.xc.xp2.xmlm1.nsg13_hv_pmos[ids] + @n.xh.xc.xp2.xmlm2.nsg13_hv_pmos[ids] + @n.xh.xc.xp2.xmlm3.nsg13_hv_pmos[ids]
 let leak[2] = @n.xl.xc.xp2.xmcu.nsg13_hv_pmos[ids]
 let leak[3] = @n.xh.xc.xp2.xmcu.nsg13_hv_pmos[ids]
 let clamp_leak_na = 1e9*vecmax(abs(leak))

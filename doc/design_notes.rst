@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each failure met while designing the selector is kept here with its cause and fix.
-The figures come from the schematic, from the benches named in each note, run on the circuit as it stood before the fix and, where a note gives both, after it.
+The figures come from ``signoff sim`` runs of the benches named in each note, on the circuit as it stood before the fix and, where a note gives both, after it.
+They are schematic figures unless the note says that the core was extracted, in which case the bias, enable and follower blocks were still schematics.
 
 Folding sinks in triode
 -----------------------
@@ -140,3 +141,7 @@ Inner probes of a nested core
 signoff renames a probe such as xdut.x1.n to xdut.x1_n once x1 is an extracted cell, but only where the cell's instance stands at the top level of the deck.
 The loop bench placed the core inside its own subcircuit, so the probe of the mirror node was not renamed and the run failed on the extracted core.
 State 1 of the loop bench is now written out at the top level, and its probes reach the core's inner nodes under either netlist.
+
+The settle bench's first operating point at ss_cold, for case 1 (inputs 0.7 V, 0.72 V and 1.7 V), still converges only through ngspice's transient operating point, which signoff notes on the bench.
+Raising the DC iteration limit, more gmin or source steps, and a nodeset of the output at the median did not change that.
+The case holds its inputs for 12 us before the first edge, and its settled output lies 7 uV from the median, so the start does not reach the figure.

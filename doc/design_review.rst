@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
-The first whole circuit was then read as netlists and benches, which added the last four cases.
+The first whole circuit was then read as netlists and benches, which added the last five cases.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -60,7 +60,7 @@ Where a case is not covered yet, the row says so.
      - error50 (median at 1.65 V) and function (high level) at ss_cold
    * - The lower clamp as an NMOS follower needs a gate above VDD at high outputs (ss, 3.0 V, -20 C, VR near 2.5 V), so V1 rests near 1.85 V and the step of VIN1 from 0.7 V to 1.7 V with VIN2 = 1.66 V and VIN3 = 1.68 V takes over 4 us.
      - serious
-     - The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a 6:1 PMOS mirror into V_k. No clamp gate goes above VR + 0.2 V.
+     - The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a PMOS mirror into V_k (6:1 at first, 3:1 with a 0.125 uA tail since the core was extracted). No clamp gate goes above VR + 0.2 V.
      - settle bench, case 9 and its mirror, case 10, every corner
    * - The follower's isolbox is written as (VSS, VDD, VOUT) against the kit's terminal order (isosub, NWell, bn), so the isolated p-well sits on VSS and VOUT carries the substrate junction. A drawn follower would fail LVS.
      - serious
@@ -74,7 +74,11 @@ Where a case is not covered yet, the row says so.
      - moderate
      - A state off the median, or a clamp step that moves the output off the median, ends the deck with an error before any figure is printed, so the row fails as not measured.
      - loop bench. Moving state 4 to a median of 0.8 V against the expected 0.75 V, and stepping state 2 up instead of down, each failed the row at tt.
-   * - The lower clamp (NMOS pair against VRL, 6:1 PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
+   * - The lower clamp (NMOS pair against VRL, PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
      - moderate
-     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. The lower clamp keeps more than 65 degrees, and its step passes the rest level only while the clamp turns on, then settles without ringing.
+     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 77 degrees or more, and its step passes the rest level by 10 % or less while the clamp turns on.
      - loop bench at every corner (lower_clamp_pm_deg, lower_clamp_overshoot_pct, upper_clamp_overshoot_pct), figures in the datasheet
+   * - The core's schematics carry estimated wire loads (CW capacitors) that would double-count the wiring once the extraction replaces them, and LVS refuses them as ideal elements.
+     - moderate
+     - The CW capacitors left baomedi_preamp, baomedi_rank and baomedi_core when the core was drawn. Estimated loads stay on the top-level nets that no drawn cell holds (VR, VOUT and the bias lines).
+     - tests/test_cells.py: the drawn cells hold no wiring capacitor, and the top level keeps one on each undrawn net. LVS of baomedi_core in signoff/baomedi_core.toml.

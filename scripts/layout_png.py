@@ -19,4 +19,5 @@ while not layers.at_end():
     node.visible = (node.source_layer, node.source_datatype) in shown
     layers.next()
 view.zoom_fit()
-view.save_image(png, 900, 1360)
+box = view.active_cellview().cell.dbbox()
+view.save_image(png, 600, round(600 * box.height() / box.width()))

@@ -18,39 +18,50 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads, no layout yet), made by `signoff run signoff/baomedi.toml` on 2026-12-24 at the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
+The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance.
+Every figure below comes from `signoff run` on 2026-12-24 with that extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
+
+| Configuration | Verdict | Open items |
+|---|---|---|
+| signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the layout fault) | SIGNOFF PASS | none |
+| signoff/baomedi.toml (every row of the specification on the selector) | SIGNOFF OPEN | the model's agreement row, and the model, its fault and the own rule measurements, all in signoff/pending |
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | wrong median picks (function) | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.56 mV | 0.35 mV | 1.04 mV |
-| median error, two inputs 20 mV apart | 10 mV | 0.48 mV | 0.30 mV | 0.93 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.85 mV | | |
-| loop phase margin | 50 deg | 59.3 deg | 60.3 deg | 58.0 deg |
-| settling to 2 mV after a 1 V step | 4 us | 2.27 us | 2.11 us | 2.54 us |
-| wake-up to 2 mV of the median | 10 us | 7.05 us | 7.26 us | 6.73 us |
-| supply current, active | 8 uA | 7.10 uA | | |
-| supply current, powered down at 85 C | 50 nA | 0.19 nA | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 216 uV | 178 uV | 268 uV |
+| median error, inputs 50 mV apart | 5 mV | 0.29 mV | 0.17 mV | 0.62 mV |
+| median error, two inputs 20 mV apart | 10 mV | 0.25 mV | 0.15 mV | 0.57 mV |
+| offset sigma, 30 mismatch samples | 4 mV | 2.66 mV | | |
+| loop phase margin | 50 deg | 57.2 deg | 58.4 deg | 55.7 deg |
+| settling to 2 mV after a 1 V step | 4 us | 2.98 us | 2.89 us | 3.15 us |
+| wake-up to 2 mV of the median | 10 us | 6.79 us | 7.04 us | 6.54 us |
+| supply current, active | 8 uA | 7.39 uA | | |
+| supply current, powered down at 85 C | 50 nA | 0.18 nA | | |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 216 uV | 176 uV | 271 uV |
 | model against transistors | 1 mV | not built | | |
 
-The shortest benches were also run once at the corner crossings of the supply and temperature ranges, sf, fs and opposite passives, and every row held there (doc/crossings.rst).
-The verdict of that run is SIGNOFF OPEN: every failing item stands in signoff/pending, which holds the model, the layout of the core and the planted faults still to come.
-The core is not drawn yet, so the rows that the specification holds on extracted transistors are met only on the schematic.
+signoff prints these rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
+The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, and its DRC and LVS are clean (16,426 um2).
+The planted faults are caught: I_SUM built from five units fails the function row, and one input-pair finger strapped to the wrong input fails LVS.
+The corner crossings outside these three corners are recorded in doc/crossings.rst.
+No release can be cut while signoff/pending holds the model rows.
 
 ## Use
 
-The project needs the `signoff` command (the project's sign-off tool), ngspice 45 and the IHP SG13G2 kit under $PDK_ROOT.
+The project needs the `signoff` command (the project's sign-off tool), ngspice 45, KLayout's Python module (in $PYTHON_EXE) and the IHP SG13G2 kit under $PDK_ROOT.
 Only SIGNOFF PASS from `signoff run` is signed off.
 
 | Command | What it does |
 |---|---|
-| `make demo` | simulates the selector at tt with VIN1 = 0.9 V, VIN2 = 1.5 V and VIN3 swept from 0.7 V to 1.7 V, and writes the transfer curve to doc/transfer.png |
-| `make handover` | simulates the hand-over time against landing, 3 mV to 50 mV, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
+| `make demo` | draws the core, simulates the selector at tt with VIN1 = 0.9 V, VIN2 = 1.5 V and VIN3 swept from 0.7 V to 1.7 V, and writes the transfer curve to doc/transfer.png |
 | `make test` | installs the Python test packages if they are missing and runs the tests |
-| `make signoff` | runs `signoff run signoff/baomedi.toml`, every bench at every corner (under 2 minutes on 8 cores) |
+| `make layout` | writes build/gds/baomedi_core.gds from layout/baomedi_core.py |
+| `make layout-png` | draws the core and writes its picture to doc/core_layout.png |
+| `make handover` | simulates the hand-over time against landing, 3 mV to 50 mV, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
+| `make signoff` | draws the core and runs `signoff run` on signoff/baomedi_core.toml and signoff/baomedi.toml (about 1 and 5 minutes on 8 cores) |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff run signoff/baomedi.toml` whole, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, draws the core, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and both verdicts, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Layout of the repository
 
@@ -58,6 +69,7 @@ CI runs `.ci/run`, which installs what it uses, runs `make test`, runs `signoff 
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block: baomedi_bias, baomedi_preamp, baomedi_rank, baomedi_core, baomedi_follower, baomedi_enable and the top level baomedi |
 | benches/ | plain ngspice decks, one for each figure of the specification, plus transfer (the demo), handover, and branches, clamps and gates (operating points run outside CI) |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | datasheet, power-down levels, design review and design notes |
+| layout/ | baomedi_core.py, the klayout.db script that draws the core from the kit's PCells |
+| signoff/ | the locked limits, the configurations of the core and of the selector, and the pending list |
+| doc/ | datasheet, power-down levels, corner crossings, design review, design notes and the plots |
 | tests/ | unit tests of the plot script and of the netlist design rules, test inputs in tests/cases/, planted faults in tests/faults/ |
