@@ -18,6 +18,7 @@ GAP = 0.6      # active to active along a row
 PITCH = 0.7    # metal3 tracks and metal4 trunks
 EDGE = 0.4     # first device from the cell edge
 HALF = 0.105   # half a wire
+QUIET = {"VR"}  # nets whose tracks keep an empty track on each side
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -93,7 +94,7 @@ class Block:
         self.top = []
         for index, (well, entries) in enumerate(self.rows):
             below = self.nets(index - 1, "sd") + self.nets(index, "gate")
-            y += len(below) * PITCH + 1.6
+            y += (len(below) + 2 * len(QUIET & set(below))) * PITCH + 1.6
             x = EDGE + (1.6 if well else 0.0)
             height = 1.0
             for kind, w, l, drain, gate, source in entries:
@@ -111,7 +112,8 @@ class Block:
                     box(self.cell, "pSD", min(run) - 0.18, y - 0.4, max(run) + 0.18, y + height + 0.4)
             y += height
             self.top.append(y)
-        self.height = y + len(self.nets(len(self.rows) - 1, "sd")) * PITCH + 1.0
+        last = self.nets(len(self.rows) - 1, "sd")
+        self.height = y + (len(last) + 2 * len(QUIET & set(last))) * PITCH + 1.0
 
     def device(self, row, kind, w, l, x, y, drain, gate, source):
         place(self.cell, pcell("nmosHV" if kind == "n" else "pmosHV", w=f"{w}u", l=f"{l}u", ng=1), x, y)
@@ -147,8 +149,10 @@ class Block:
             y = (self.top[channel] if channel >= 0 else 1.0) + 0.6
             for part, row in (("sd", channel), ("gate", channel + 1)):
                 for net in self.nets(row, part):
+                    if net in QUIET:
+                        y += PITCH
                     self.track[(channel, part, net)] = y
-                    y += PITCH
+                    y += PITCH * (2 if net in QUIET else 1)
 
     def plan_trunks(self):
         """a metal4 trunk for each net on several tracks, near the median of its straps"""
