@@ -70,23 +70,23 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - ss_cold
      - ff_hot
    * - phase margin
-     - 57.2 deg
-     - 58.4 deg
-     - 55.7 deg
+     - 58.1 deg
+     - 59.3 deg
+     - 56.6 deg
    * - unity-gain frequency
      - 1.24 MHz
-     - 1.33 MHz
-     - 1.13 MHz
+     - 1.34 MHz
+     - 1.14 MHz
    * - DC loop gain
      - 80.2 dB
      - 85.3 dB
      - 71.3 dB
    * - VR pole
-     - 4.82 MHz
-     - 5.53 MHz
-     - 4.13 MHz
+     - 5.13 MHz
+     - 5.88 MHz
+     - 4.40 MHz
    * - follower (VOUT) pole
-     - 6.99 MHz
+     - 7.00 MHz
      - 7.55 MHz
      - 6.35 MHz
    * - PMOS mirror pole
@@ -94,8 +94,8 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 7.88 MHz
      - 4.91 MHz
 
-The extracted wiring on VR (about 33 fF in the core and 5 fF estimated at the top level) puts the VR pole at 3.6 to 4.1 times the unity-gain frequency, short of the 5.5 times of the phase budget.
-C1 was sized up to 0.33 pF for that reason, and the phase margin holds 55.7 degrees at ff_hot.
+The extracted wiring on VR (about 27 fF in the core and 5 fF estimated at the top level) puts the VR pole at 3.9 to 4.4 times the unity-gain frequency, short of the 5.5 times of the phase budget.
+C1 was sized up to 0.33 pF for that reason, and the phase margin holds 56.6 degrees at ff_hot.
 
 The lower clamp is a feedback loop of its own, in which the NMOS pair compares V_k with VRL and its 3:1 mirror drives V_k.
 The loop bench takes its loop gain from preamplifier 1 in the state with VIN1 = 0.9 V, 0.3 V below the output, where the input pair is fully switched and V_k follows VRL through the clamp alone.
@@ -119,13 +119,13 @@ The figures below come from the same signoff run, with the core extracted.
      - 1.06 MHz
      - 0.89 MHz
    * - lower clamp overshoot
-     - 8.1 %
-     - 6.8 %
-     - 9.7 %
+     - 8.0 %
+     - 6.6 %
+     - 9.6 %
    * - upper clamp overshoot
-     - 2.1 %
+     - 2.0 %
      - 1.6 %
-     - 2.9 %
+     - 2.8 %
 
 The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
@@ -145,9 +145,9 @@ Hand-over
 .. image:: handover.png
 
 When a preamplifier whose input was not the median becomes the median, it leaves its clamp with an overdrive equal to the landing, the distance of the new median from the old output.
-The plot gives the time from the input step to 90 % of the output's move, for landings from 3 mV to 50 mV, made by ``make handover`` (benches/handover.sp at tt, ss_cold and ff_hot, outside CI).
+The plot gives the time from the input step to 90 % of the output's move, for landings from 3 mV to 50 mV, made by ``make handover`` (benches/handover.sp at tt, ss_cold and ff_hot, outside CI, with the core extracted).
 The time grows as one over the landing.
-At 20 mV it is 2.4 us or less. It passes 4 us below landings of 8 mV to 11 mV when the input leaves the upper clamp, and below 5 mV to 6 mV when it leaves the lower clamp.
+At 20 mV it is 2.6 us or less. It passes 4 us below landings of 8 mV to 9 mV when the input leaves the lower clamp, and below 9 mV to 12 mV when it leaves the upper clamp.
 The settling row holds only for inputs at least 20 mV apart before and after the step.
 
 Current
@@ -186,7 +186,7 @@ Layout
 .. image:: core_layout.png
 
 The core is drawn by layout/baomedi_core.py (``make layout``) from the kit's SG13_dev PCells, one finger a PCell, in rows of transistors with metal3 tracks between them.
-It measures 111.4 um by 147.4 um, 16,426 um2 as signoff reports it, and its DRC and LVS are clean in signoff/baomedi_core.toml.
+It measures 111.4 um by 151.7 um, 16,894 um2 as signoff reports it, and its DRC and LVS are clean in signoff/baomedi_core.toml.
 Gates strap down and diffusions strap up on metal2 to the tracks, and metal4 trunks join a net's tracks.
 The three preamplifiers are one cell, placed side by side in one orientation, so their shared nets (the bias lines, supplies, VFB, VRL and GU) run on full-width tracks that join by abutment, and one metal4 spine on the left of the core takes them to the rank stage.
 The rank stage sits under the preamplifiers, and each preamplifier output reaches its rank pair by one metal4 riser.
@@ -213,7 +213,7 @@ C1 sits over each preamplifier's transistors on Metal5 and TopMetal1.
      - in the bottom rows of each preamplifier, next to the rank stage that makes VRL and GU
 
 The rank pairs sit in the top row of the rank stage with the tails and the I_SUM units under them, so VR and the tail nodes stay short.
-``signoff extract signoff/baomedi_core.toml baomedi_core`` puts about 33 fF on VR, 36 fF to 39 fF on each V_k, 46 fF on GU and 56 fF on VRL.
+``signoff extract signoff/baomedi_core.toml baomedi_core`` puts about 27 fF on VR, 33 fF to 36 fF on each V_k, 45 fF on GU and 56 fF on VRL, and VR's tracks keep an empty track on each side.
 Substrate and n-well ties lie within the kit's latch-up distances, as the kit's deck checks (LU.a, LU.b).
 
 Reliability exception

@@ -133,7 +133,8 @@ Phase margin on the extracted core
 ----------------------------------
 
 With the core extracted, the VR pole fell from 6.6 MHz to 4.1 MHz at ff_hot (about 33 fF of wiring on VR against the 10 fF estimate) and the PMOS mirror pole from 5.7 MHz to 4.9 MHz, which left 52.1 degrees at ff_hot.
-C1 grew from 13.9 um to 14.9 um a side (0.29 pF to 0.33 pF), which lowers the unity-gain frequency to 1.13 MHz at ff_hot and restores 55.7 degrees, while settling stays at 3.1 us or less.
+C1 grew from 13.9 um to 14.9 um a side (0.29 pF to 0.33 pF), which lowers the unity-gain frequency to 1.13 MHz at ff_hot and restores 55.7 degrees, while settling stays at 3.2 us or less.
+VR's tracks were then given an empty track on each side, which took VR's wiring from 33 fF to 27 fF and the margin at ff_hot to 56.6 degrees.
 
 Inner probes of a nested core
 -----------------------------
@@ -141,7 +142,3 @@ Inner probes of a nested core
 signoff renames a probe such as xdut.x1.n to xdut.x1_n once x1 is an extracted cell, but only where the cell's instance stands at the top level of the deck.
 The loop bench placed the core inside its own subcircuit, so the probe of the mirror node was not renamed and the run failed on the extracted core.
 State 1 of the loop bench is now written out at the top level, and its probes reach the core's inner nodes under either netlist.
-
-The settle bench's first operating point at ss_cold, for case 1 (inputs 0.7 V, 0.72 V and 1.7 V), still converges only through ngspice's transient operating point, which signoff notes on the bench.
-Raising the DC iteration limit, more gmin or source steps, and a nodeset of the output at the median did not change that.
-The case holds its inputs for 12 us before the first edge, and its settled output lies 7 uV from the median, so the start does not reach the figure.

@@ -32,17 +32,17 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and f
 | wrong median picks (function) | 0 | 0 | 0 | 0 |
 | median error, inputs 50 mV apart | 5 mV | 0.29 mV | 0.17 mV | 0.62 mV |
 | median error, two inputs 20 mV apart | 10 mV | 0.25 mV | 0.15 mV | 0.57 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.66 mV | | |
-| loop phase margin | 50 deg | 57.2 deg | 58.4 deg | 55.7 deg |
-| settling to 2 mV after a 1 V step | 4 us | 2.98 us | 2.89 us | 3.15 us |
-| wake-up to 2 mV of the median | 10 us | 6.79 us | 7.04 us | 6.54 us |
+| offset sigma, 30 mismatch samples | 4 mV | 2.64 mV | | |
+| loop phase margin | 50 deg | 58.1 deg | 59.3 deg | 56.6 deg |
+| settling to 2 mV after a 1 V step | 4 us | 2.98 us | 2.90 us | 3.15 us |
+| wake-up to 2 mV of the median | 10 us | 6.80 us | 7.04 us | 6.55 us |
 | supply current, active | 8 uA | 7.39 uA | | |
 | supply current, powered down at 85 C | 50 nA | 0.18 nA | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 216 uV | 176 uV | 271 uV |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 215 uV | 175 uV | 270 uV |
 | model against transistors | 1 mV | not built | | |
 
 signoff prints these rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
-The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, and its DRC and LVS are clean (16,426 um2).
+The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, and its DRC and LVS are clean (16,894 um2).
 The planted faults are caught: I_SUM built from five units fails the function row, and one input-pair finger strapped to the wrong input fails LVS.
 The corner crossings outside these three corners are recorded in doc/crossings.rst.
 No release can be cut while signoff/pending holds the model rows.
