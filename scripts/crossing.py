@@ -60,11 +60,27 @@ def cells_with(extracted, folder):
     return copy
 
 
+def flat_probes(line, nets):
+    """node paths into the core's inner cells, renamed as in the flat extraction (x1.n becomes x1_n)"""
+    def rename(match):
+        parts = match.group(0).split(".")
+        for k in range(1, len(parts) - 1):
+            if "_".join(parts[k:]).lower() in nets:
+                return ".".join(parts[:k]) + "." + "_".join(parts[k:])
+        return match.group(0)
+    return re.sub(r"(?<![\w.@])[A-Za-z]\w*(?:\.\w+){2,}", rename, line)
+
+
 def run(deck, crossing, folder, extracted=None):
+    # ngspice runs inside the folder, so the include of the copied cells must be absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(deck).read_text().split("\n")
     cells = f".include {cells_with(extracted, folder) if extracted else ROOT / 'cells'}/"
     body = [re.sub(r"^\.include cells/", cells, line) for line in text[1:]]
+    if extracted:
+        nets = {word.lower() for word in re.findall(r"[\w.]+", Path(extracted).read_text()) if "_" in word}
+        body = [flat_probes(line, nets) for line in body]
     (folder / "run.sp").write_text(text[0] + "\n" + header(*CROSSINGS[crossing]) + "\n".join(body))
     (folder / ".spiceinit").write_text(spiceinit())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)

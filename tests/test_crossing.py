@@ -1,4 +1,5 @@
 import os
+from pathlib import Path
 
 import pytest
 
@@ -82,6 +83,45 @@ def test_extracted_deck_includes_the_copy(tmp_path):
     crossing.run(deck, "tt", tmp_path / "out", netlist)
     run = (tmp_path / "out" / "run.sp").read_text()
     assert f".include {tmp_path / 'out' / 'cells'}/baomedi.spice" in run
+
+
+
+def test_relative_out_folder_includes_an_absolute_copy(tmp_path, monkeypatch):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(EXTRACTED)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells/baomedi.spice\n.end\n")
+    monkeypatch.chdir(tmp_path)
+    crossing.run(deck, "tt", Path("out"), netlist)
+    run = (tmp_path / "out" / "run.sp").read_text()
+    assert f".include {tmp_path / 'out' / 'cells'}/baomedi.spice" in run
+    assert (tmp_path / "out" / "cells" / "baomedi.spice").is_file()
+
+
+
+NETS = {"xp2_d1", "xp1_e1", "sg13_hv_nmos"}
+
+
+def test_inner_probe_takes_the_flat_name():
+    assert crossing.flat_probes("let h = db(v(xc1.xp2.d1)/v(f1))", NETS) == "let h = db(v(xc1.xp2_d1)/v(f1))"
+    assert crossing.flat_probes("let e = v(x2.xc.xp1.e1)", NETS) == "let e = v(x2.xc.xp1_e1)"
+
+
+def test_probes_outside_the_inner_cells_stay():
+    for line in ("let a = v(x2.xc.v1) - v(r2)", "let b = v(xc1.xp3.d1)", "let i = @n.xl.xc.xp2.xmlm1.nsg13_hv_pmos[ids]",
+                 ".include /tmp/cells/baomedi.spice", "XC1 out 0 cap_cmim w=18.26u l=18.26u"):
+        assert crossing.flat_probes(line, NETS) == line
+
+
+def test_extracted_deck_renames_inner_probes(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(EXTRACTED.replace("C0 VDD VSS 1f", "C0 xp2_d1 VSS 1f"))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include cells/baomedi.spice\n.control\nprint v(xc1.xp2.d1)\n.endc\n.end\n")
+    crossing.run(deck, "tt", tmp_path / "out", netlist)
+    assert "print v(xc1.xp2_d1)" in (tmp_path / "out" / "run.sp").read_text()
+    crossing.run(deck, "tt", tmp_path / "schematic")
+    assert "print v(xc1.xp2.d1)" in (tmp_path / "schematic" / "run.sp").read_text()
 
 
 @pytest.mark.parametrize("text", ["", "garbled\n", "* other\n.subckt baomedi_rank A\n.ends\n"])
