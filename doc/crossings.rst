@@ -2,8 +2,120 @@ Corner crossings
 ================
 
 Signoff holds every row at tt, ss_cold and ff_hot.
-Before the corners count as closed, the shortest benches of every block were also run once, outside CI, at the crossings that the specification's ranges allow: slow and hot at low supply, fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
-Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on the schematic.
+Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow: slow and hot at low supply, fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
+Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted build/extracted/baomedi_core.spice`` for the extracted core.
+
+Extracted core
+--------------
+
+Run on 2026-12-24 with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
+The lower-clamp column is the phase margin of the lower clamp loop from the loop bench, a figure that no row locks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - wrong picks
+     - error20 (mV)
+     - phase margin (deg)
+     - lower clamp margin (deg)
+     - settle (us)
+     - wake (us)
+     - power-down (nA)
+   * - ss_hot_low
+     - ss, 3.0 V, 85 C, wcs
+     - 0
+     - 0.34
+     - 60.7
+     - 79.5
+     - 3.88
+     - 7.41
+     - 0.09
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 0
+     - 0.33
+     - 57.1
+     - 77.4
+     - 3.41
+     - 6.74
+     - 0.42
+   * - ff_cold_high
+     - ff, 3.6 V, -20 C, bcs
+     - 0
+     - 0.28
+     - 55.9
+     - 75.9
+     - 2.34
+     - 6.28
+     - 0.10
+   * - sf_cold_low
+     - sf, 3.0 V, -20 C, wcs
+     - 0
+     - 0.15
+     - 58.8
+     - 77.9
+     - 2.85
+     - 6.93
+     - 0.03
+   * - fs_cold_low
+     - fs, 3.0 V, -20 C, wcs
+     - 0
+     - 0.15
+     - 59.3
+     - 77.9
+     - 2.81
+     - 6.75
+     - 0.03
+   * - sf_hot_high
+     - sf, 3.6 V, 85 C, bcs
+     - 0
+     - 0.53
+     - 56.6
+     - 77.5
+     - 3.25
+     - 6.85
+     - 0.28
+   * - fs_hot_high
+     - fs, 3.6 V, 85 C, bcs
+     - 0
+     - 0.53
+     - 57.0
+     - 77.6
+     - 3.17
+     - 6.65
+     - 0.20
+   * - ss_cold_bcs
+     - ss, 3.0 V, -20 C, bcs
+     - 0
+     - 0.15
+     - 55.7
+     - 75.8
+     - 2.70
+     - 6.85
+     - 0.03
+   * - ff_hot_wcs
+     - ff, 3.6 V, 85 C, wcs
+     - 0
+     - 0.58
+     - 60.0
+     - 79.4
+     - 3.65
+     - 6.78
+     - 0.62
+
+Every figure is inside its limit at every crossing.
+The slowest settling is at ss, 85 C and 3.0 V: 3.88 us against the 4 us limit, the thinnest margin of any figure in these runs, where the unity-gain frequency falls to 0.92 MHz.
+The lowest phase margin is 55.7 deg at ss, -20 C, 3.0 V with bcs passives, where the unity-gain frequency rises to 1.56 MHz; ff at -20 C and 3.6 V gives 55.9 deg at 1.61 MHz.
+The lower clamp keeps 75.8 deg or more, and the step of a clamped preamplifier overshoots by at most 11.4 % (lower clamp, ff, -20 C, 3.6 V) and 3.0 % (upper clamp).
+The power-down column is the supply_off bench at the crossing's own temperature, averaged from 15 us to 20 us after start with every node parked; the largest is 0.62 nA at ff, 3.6 V, 85 C with wcs passives.
+
+Schematic of the first circuit
+------------------------------
+
+Run earlier on 2026-12-24 on the schematic of the first circuit, before the repairs of the design review (isolbox terminal order, park switches on every floating node, 3:1 lower-clamp mirror, three-unit NBF line, C1 of 0.33 pF) and before the core was drawn.
+These figures no longer describe the product and are kept as the record of that run.
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +201,12 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING`` on 2026-12-24, on t
      - 7.01
      - 0.96
 
-The power-down column is the supply_off bench at the crossing's own temperature. It averages the current from 15 us to 20 us after start, so at -20 C it includes the slow discharge of nodes that settle only by leakage.
+The power-down column of this run averages the same window, so at -20 C it included the slow discharge of nodes that then settled only by leakage.
 
-The slowest settling is at ss, 85 C and 3.0 V, where the unity-gain frequency falls to 1.04 MHz.
-The lowest phase margin is at ff, -20 C and 3.6 V, where it rises to 1.84 MHz.
+Operating points
+----------------
 
-Two operating points were also run at crossings with decks that signoff does not hold.
-With 1 V across the inputs of a saturated preamplifier, the starved cascode branch carries 0.159 uA to 0.177 uA at ss_cold, sf and fs (both ends of supply and temperature) and ff_hot, against the 0.1 uA that the design review asks for (benches/branches.sp).
-At the median input the clamps leak at most 0.36 nA into the preamplifier output at tt, ss_cold, ff_hot, fs_hot_high and sf_hot_high, against 1 nA, and the saturated outputs rest 0.26 V to 0.30 V below and 0.22 V to 0.29 V above VR (benches/clamps.sp).
+Three operating points were run on 2026-12-24 at crossings with decks that signoff does not hold, on the schematic of the current circuit (extraction adds only capacitance, so the DC levels of the extracted core are the same, and these decks probe devices by name).
+With 1 V across the inputs of a saturated preamplifier, the starved cascode branch carries 0.128 uA to 0.131 uA at ss_cold, sf and fs (both ends of supply and temperature) and ff_hot, against the 0.1 uA that the design review asks for (benches/branches.sp).
+At the median input the clamps leak at most 0.39 nA into the preamplifier output at tt, ss_cold, ff_hot, fs_hot_high and sf_hot_high, against 1 nA, and the saturated outputs rest 0.25 V to 0.30 V below and 0.22 V to 0.29 V above VR (benches/clamps.sp).
 The enable inverters, the series switch and the park switches see at most 3.6 V across the gate oxide at ff_hot, in both EN states (benches/gates.sp).

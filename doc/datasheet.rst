@@ -54,7 +54,7 @@ The upper clamp is a PMOS from V_k to VSS whose gate GU comes from a replica bia
 The lower clamp is an NMOS pair with a 0.125 uA tail comparing V_k with VRL = VR - 0.28 V, whose reference side drives a 3:1 PMOS mirror into V_k.
 Both references come from one follower on VR with diodes of other current densities on its source, shared by the three preamplifiers.
 The clamp current returns to the rails and never to VR.
-The rest levels of the saturated outputs against VR are given in crossings.rst (benches/clamps.sp, an operating point run outside CI on the schematic).
+The saturated outputs rest 0.25 V to 0.30 V below and 0.22 V to 0.29 V above VR, and the clamps leak at most 0.39 nA into a preamplifier output at the median (benches/clamps.sp, operating points run outside CI on the schematic at five corners, listed in crossings.rst).
 
 Loop
 ----
@@ -130,6 +130,7 @@ The figures below come from the same signoff run, with the core extracted.
 The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
 The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
+At the nine corner crossings of crossings.rst, run outside CI on the extracted core, the lower clamp keeps 75.8 deg or more and overshoots by 11.4 % at most, at ff, -20 C and 3.6 V.
 
 Transfer curve
 --------------

@@ -29,7 +29,7 @@ Where a case is not covered yet, the row says so.
    * - Folding sinks equal to the tail leave one cascode branch empty in a saturated preamplifier, which slows recovery.
      - moderate
      - Sinks of 0.375 uA against a 0.25 uA tail (1.5 times).
-     - benches/branches.sp, run once outside CI at ss_cold, sf, fs and ff_hot (corner crossings): the starved branch keeps 0.159 uA or more.
+     - benches/branches.sp, run outside CI on the schematic at ss_cold, sf, fs and ff_hot (corner crossings, 2026-12-24): the starved branch keeps 0.128 uA or more.
    * - Random offset undercounted with 10 um2 weak-inversion sinks, loads and inputs (7.5 mV).
      - moderate
      - Input pair of 20 um2, weak-inversion mirror of 40 um2, strong-inversion sinks (W/L of 0.1 over 40 um2).
@@ -49,11 +49,11 @@ Where a case is not covered yet, the row says so.
    * - In power-down the generator's 100 MOhm to VDD lands on an IBIAS pin parked at VSS (33 nA).
      - moderate
      - A series switch opens the pin from the NMOS diode, so the pin floats to the generator's rail.
-     - supply_off bench at tt and 85 C, I(VDD) and I(IBIAS) printed apart, and once outside CI at ff, 3.6 V and 85 C (0.96 nA, corner crossings).
+     - supply_off bench at tt and 85 C, I(VDD) and I(IBIAS) printed apart, and outside CI at every hot crossing on the extracted core (0.62 nA at most, at ff, 3.6 V, 85 C with wcs passives; corner crossings, 2026-12-24).
    * - Rail-driven gates see up to 3.6 V against the kit's 3.3 V rating.
      - moderate
      - L of 0.6 um (NMOS) and 0.5 um (PMOS) or more on every gate driven by EN, PD or PD_B. The 0.3 V excess is a reliability exception of the datasheet.
-     - tests/test_cells.py checks the lengths. benches/gates.sp, run once outside CI at ff_hot, gives 3.6 V as the largest gate-oxide voltage in both EN states (corner crossings).
+     - tests/test_cells.py checks the lengths. benches/gates.sp, run outside CI on the schematic at ff_hot (2026-12-24), gives 3.6 V as the largest gate-oxide voltage in both EN states (corner crossings).
    * - With the input pair's n-well on VDD the tail keeps 0.35 V at VIN = 1.7 V, ss_cold and 3.0 V.
      - moderate
      - The input pair's n-well is tied to its tail node.

@@ -44,7 +44,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and f
 signoff prints these rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
 The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, and its DRC and LVS are clean (16,894 um2).
 The planted faults are caught: I_SUM built from five units fails the function row, and one input-pair finger strapped to the wrong input fails LVS.
-The corner crossings outside these three corners are recorded in doc/crossings.rst.
+The corner crossings outside these three corners (mixed sf and fs, both supply ends against both temperatures, passives against the transistors) were run outside CI on the extracted core on 2026-12-24 and meet every row; the tightest is settling at ss, 85 C and 3.0 V, 3.88 us against 4 us (doc/crossings.rst).
 No release can be cut while signoff/pending holds the model rows.
 
 ## Use
