@@ -76,7 +76,7 @@ Where a case is not covered yet, the row says so.
      - loop bench. Moving state 4 to a median of 0.8 V against the expected 0.75 V, and stepping state 2 up instead of down, each failed the row at tt.
    * - The lower clamp (NMOS pair against VRL, PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
      - moderate
-     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 77 degrees or more, and its step passes the rest level by 10 % or less while the clamp turns on.
+     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 77 degrees or more at tt, ss_cold and ff_hot, and its step passes the rest level by 10 % or less while the clamp turns on (signoff run of 2026-12-24); at the corner crossings, run outside CI on the extracted core, it keeps 75.8 degrees and overshoots by 11.4 % at most.
      - loop bench at every corner (lower_clamp_pm_deg, lower_clamp_overshoot_pct, upper_clamp_overshoot_pct), figures in the datasheet
    * - The core's schematics carry estimated wire loads (CW capacitors) that would double-count the wiring once the extraction replaces them, and LVS refuses them as ideal elements.
      - moderate
