@@ -11,7 +11,7 @@ view.set_config("text-visible", "false")
 view.load_layout(gds)
 view.max_hier()
 
-# front-end layers and the first metals only; the mim plates would hide the devices
+# active, poly, wells, pSD, metal1 to metal4 and the MIM outline; metal5 and TopMetal1, the capacitor's plates, would hide the devices
 shown = {(1, 0), (5, 0), (31, 0), (14, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0)}
 layers = view.begin_layers()
 while not layers.at_end():

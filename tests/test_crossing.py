@@ -85,7 +85,6 @@ def test_extracted_deck_includes_the_copy(tmp_path):
     assert f".include {tmp_path / 'out' / 'cells'}/baomedi.spice" in run
 
 
-
 def test_relative_out_folder_includes_an_absolute_copy(tmp_path, monkeypatch):
     netlist = tmp_path / "core.spice"
     netlist.write_text(EXTRACTED)
@@ -96,7 +95,6 @@ def test_relative_out_folder_includes_an_absolute_copy(tmp_path, monkeypatch):
     run = (tmp_path / "out" / "run.sp").read_text()
     assert f".include {tmp_path / 'out' / 'cells'}/baomedi.spice" in run
     assert (tmp_path / "out" / "cells" / "baomedi.spice").is_file()
-
 
 
 NETS = {"xp2_d1", "xp1_e1", "sg13_hv_nmos"}
