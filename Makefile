@@ -4,7 +4,7 @@ GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover test deps layout layout-png signoff clean
+.PHONY: demo handover noise model test deps layout layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -15,6 +15,15 @@ HANDOVER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.handover/spec/h
 handover: deps layout
 	signoff sim $(CONFIG) handover --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
+
+NOISE_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.noise/spec/noise
+
+noise: deps layout
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j 3
+	$(PYTHON) scripts/noise_plot.py doc/noise.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(NOISE_RUN)/$(corner)/noise.dat)
+
+model: layout
+	signoff sim $(CONFIG) model --corner tt
 
 test: deps
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests

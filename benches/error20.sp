@@ -1,10 +1,6 @@
 baomedi median error, two inputs 20 mV apart with the median one of them, the third far
 .include cells/baomedi.spice
-
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
+.include benches/fixture.sp
 
 * states of 6 us, 20 mV landings take the longest; each end of the range is a run of its own, starting from these values
 .param a1=0.75 b1=0.77 c1=1.7 a2=0.77 b2=1.7 c2=0.75 a3=1.7 b3=0.75 c3=0.77 a4=0.7 b4=0.72 c4=1.7
@@ -14,12 +10,6 @@ VC c 0 pwl(0 {c1} 10u {c1} 10.005u {c2} 16u {c2} 16.005u {c3} 22u {c3} 22.005u {
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

@@ -1,10 +1,6 @@
 baomedi median error, inputs 50 mV apart, six orders, median from 0.75 V to 1.65 V
 .include cells/baomedi.spice
-
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
+.include benches/fixture.sp
 
 * states of 5 us through the six orders; each set of levels is a run of its own
 .param lo=0.7 mi=0.75 hi=0.8
@@ -14,12 +10,6 @@ VC c 0 pwl(0 {hi} 6u {hi} 6.005u {mi} 11u {mi} 11.005u {hi} 16u {hi} 16.005u {lo
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

@@ -1,10 +1,6 @@
 baomedi function: six orders at three levels, a dead and a saturated column
 .include cells/baomedi.spice
-
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
+.include benches/fixture.sp
 
 * states of 3 us after the first: the other five orders, VIN1 dead, VIN2 saturated; each level is a run of its own
 .param lo=0.7 mi=0.85 hi=1.0
@@ -14,12 +10,6 @@ VC c 0 pwl(0 {hi} 9u {hi} 9.005u {mi} 12u {mi} 12.005u {hi} 15u {hi} 15.005u {lo
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

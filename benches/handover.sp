@@ -1,10 +1,6 @@
 baomedi hand-over time against landing, 3 mV to 50 mV, both directions, outside CI
 .include cells/baomedi.spice
-
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
+.include benches/fixture.sp
 
 * VIN2 holds the output at 1.2 V; VIN1 leaves its clamp at 10 us and lands delta away as the new median
 .param delta=0.003 start=0.7 far=1.7
@@ -14,12 +10,6 @@ VC c 0 {far}
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

@@ -1,10 +1,6 @@
 baomedi settling to 2 mV of the median after 1 V input steps, both edges
 .include cells/baomedi.spice
-
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
+.include benches/fixture.sp
 
 * inputs step at 12 us and back at 26 us; each case is a run of its own
 .param a0=0.7 a1=0.7 b0=0.72 b1=1.68 c0=1.7 c1=1.7
@@ -14,12 +10,6 @@ VC c 0 pwl(0 {c0} 12u {c0} 12.005u {c1} 26u {c1} 26.005u {c0})
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

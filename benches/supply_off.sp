@@ -1,23 +1,14 @@
 baomedi power-down current, generator off and its pin floating
 .include cells/baomedi.spice
+.include benches/fixture.sp
+.param enable=0
 
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
-
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 0
-REN en0 en 1k
 VA a 0 0.9
 VB b 0 1.2
 VC c 0 1.5
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-IB vgen ib 0
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

@@ -1,23 +1,13 @@
 baomedi transfer curve, VIN1 0.9 V, VIN2 1.5 V, VIN3 swept 0.7 V to 1.7 V
 .include cells/baomedi.spice
+.include benches/fixture.sp
 
-.subckt column src in
-R1 src in 20k
-C1 in 0 2p
-.ends
-
-VDD vdd 0 {vdd}
-VGEN vgen 0 {vdd}
-VEN en0 0 {vdd}
-REN en0 en 1k
 V1 s1 0 0.9
 V2 s2 0 1.5
 V3 s3 0 0.7
 X1 s1 in1 column
 X2 s2 in2 column
 X3 s3 in3 column
-IB vgen ib 0.5u
-RB vgen ib 100meg
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

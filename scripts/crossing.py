@@ -43,6 +43,7 @@ def spiceinit():
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    lines.append(f"set sourcepath = ( {ROOT} )")
     return "\n".join(lines) + "\n"
 
 

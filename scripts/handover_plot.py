@@ -47,6 +47,7 @@ def plot(tables, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import FixedLocator, FuncFormatter, NullFormatter
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
@@ -57,9 +58,13 @@ def plot(tables, png):
                   linestyle="--", label=f"{corner}, from the upper clamp")
     axes.axhline(4.0, color="0.5", linewidth=0.8)
     axes.set_xscale("log")
+    landings = sorted({landing for table in tables.values() for landing in table["landing_mv"]})
+    axes.xaxis.set_major_locator(FixedLocator(landings))
+    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
+    axes.xaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("landing from the old output (mV)")
     axes.set_ylabel("time to 90 % of the move (us)")
-    axes.set_title("baomedi hand-over time, schematic", fontsize=10)
+    axes.set_title("baomedi hand-over time", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6)
     figure.tight_layout()
@@ -72,12 +77,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="+", help="CORNER=handover.dat")
     args = parser.parse_args(argv)
 
-    tables = {}
-    for run in args.runs:
-        corner, _, path = run.partition("=")
-        if not path:
-            parser.error(f"{run}: expected CORNER=PATH")
-        tables[corner] = read_handover(path)
+    tables = figures.by_corner(parser, args.runs, read_handover)
     plot(tables, args.png)
     for corner, table in tables.items():
         print(f"{corner}: slowest hand-over {slowest(table):.3g} us")

@@ -1,0 +1,110 @@
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import figures
+
+COLUMNS = ("frequency", "onoise_spectrum")
+LOW_HZ = 1.0
+HIGH_HZ = 1e6
+
+# the end points of a decade sweep can miss the band edges by rounding
+EDGE = 1e-6
+
+
+def read_spectrum(path):
+    path = Path(path)
+    rows = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    number, names = rows.pop(0)
+    if tuple(names) != COLUMNS:
+        raise ValueError(f"{path}:{number}: columns {' '.join(names)}, expected {' '.join(COLUMNS)}")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} points, expected a spectrum")
+
+    frequency, density = [], []
+    for number, fields in rows:
+        if len(fields) != len(COLUMNS):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            hertz, volts = (float(field) for field in fields)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a number in {' '.join(fields)}") from None
+        if not (math.isfinite(hertz) and math.isfinite(volts)) or volts < 0:
+            raise ValueError(f"{path}:{number}: not a noise density: {' '.join(fields)}")
+        if hertz <= (frequency[-1] if frequency else 0):
+            raise ValueError(f"{path}:{number}: frequency not rising: {' '.join(fields)}")
+        frequency.append(hertz)
+        density.append(volts)
+    return frequency, density
+
+
+def rms(frequency, density, low=LOW_HZ, high=HIGH_HZ):
+    if len(frequency) != len(density):
+        raise ValueError(f"{len(frequency)} frequencies against {len(density)} densities")
+    if frequency[0] > low * (1 + EDGE) or frequency[-1] < high * (1 - EDGE):
+        raise ValueError(f"spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+                         f"expected {low:g} Hz to {high:g} Hz")
+
+    # trapezoids of the density squared, cut at the band edges
+    power = [volts * volts for volts in density]
+    total = 0.0
+    for k in range(1, len(frequency)):
+        start, stop = max(frequency[k - 1], low), min(frequency[k], high)
+        if stop <= start:
+            continue
+        slope = (power[k] - power[k - 1]) / (frequency[k] - frequency[k - 1])
+        first = power[k - 1] + slope * (start - frequency[k - 1])
+        last = power[k - 1] + slope * (stop - frequency[k - 1])
+        total += (stop - start) * (first + last) / 2
+    if total <= 0:
+        raise ValueError(f"no noise from {low:g} Hz to {high:g} Hz")
+    return math.sqrt(total)
+
+
+def plot(spectra, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.ticker import EngFormatter, FuncFormatter, LogLocator, NullFormatter
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
+    for colour, (corner, (frequency, density)) in zip(colours, spectra.items()):
+        axes.plot(frequency, [1e9 * volts for volts in density], color=colour, linewidth=1.2,
+                  label=f"{corner}, {1e6 * rms(frequency, density):.1f} uV rms")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.xaxis.set_major_formatter(EngFormatter(sep=""))
+    axes.yaxis.set_major_locator(LogLocator(subs=(1.0, 2.0, 5.0)))
+    axes.yaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
+    axes.xaxis.set_minor_formatter(NullFormatter())
+    axes.yaxis.set_minor_formatter(NullFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/sqrt(Hz))")
+    axes.set_title(f"baomedi output noise, {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figures.save(figure, png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Plot the baomedi output noise spectrum.")
+    parser.add_argument("png")
+    parser.add_argument("runs", nargs="+", help="CORNER=noise.dat")
+    args = parser.parse_args(argv)
+
+    spectra = figures.by_corner(parser, args.runs, read_spectrum)
+    totals = {corner: rms(*spectrum) for corner, spectrum in spectra.items()}
+    plot(spectra, args.png)
+    for corner, total in totals.items():
+        print(f"{corner}: {1e6 * total:.1f} uV rms from {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz")
+    print(f"wrote {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

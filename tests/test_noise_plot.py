@@ -1,0 +1,89 @@
+import math
+import re
+import struct
+from pathlib import Path
+
+import pytest
+
+import noise_plot
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+# 100 nV/sqrt(Hz) from 1 Hz to 1 MHz
+FLAT_RMS = 1e-7 * math.sqrt(1e6 - 1)
+
+
+def test_flat_spectrum():
+    frequency, density = noise_plot.read_spectrum(CASES / "noise_flat.dat")
+    assert frequency == [10.0**k for k in range(7)]
+    assert density == [1e-7] * 7
+    assert noise_plot.rms(frequency, density) == pytest.approx(FLAT_RMS, rel=1e-9)
+
+
+def test_band_is_cut_from_a_wider_spectrum():
+    assert noise_plot.rms([0.1, 1e7], [2e-7, 2e-7]) == pytest.approx(2 * FLAT_RMS, rel=1e-9)
+
+
+def test_sloped_power_is_exact():
+    # density squared rising linearly from 0 to 2e-14 V^2/Hz across the band
+    total = noise_plot.rms([1.0, 1e6], [0.0, math.sqrt(2e-14)])
+    assert total == pytest.approx(math.sqrt((1e6 - 1) * 1e-14), rel=1e-9)
+
+
+def test_narrow_spectrum_fails():
+    frequency, density = noise_plot.read_spectrum(CASES / "noise_narrow.dat")
+    with pytest.raises(ValueError, match="expected 1 Hz to 1e"):
+        noise_plot.rms(frequency, density)
+
+
+def test_silent_spectrum_fails():
+    with pytest.raises(ValueError):
+        noise_plot.rms([1.0, 1e6], [0.0, 0.0])
+
+
+@pytest.mark.parametrize("name", ["noise_empty", "noise_header_only", "noise_garbled_number",
+                                  "noise_garbled_row", "noise_swapped_columns", "noise_swapped_values"])
+def test_bad_spectra_fail(name):
+    with pytest.raises(ValueError):
+        noise_plot.read_spectrum(CASES / f"{name}.dat")
+
+
+def test_garbled_line_is_named():
+    with pytest.raises(ValueError, match=r"noise_garbled_row\.dat:5:"):
+        noise_plot.read_spectrum(CASES / "noise_garbled_row.dat")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        noise_plot.read_spectrum(tmp_path / "absent.dat")
+
+
+def test_main_fails_on_a_bad_run(tmp_path):
+    png = tmp_path / "noise.png"
+    with pytest.raises(ValueError):
+        noise_plot.main([str(png), f"tt={CASES / 'noise_flat.dat'}", f"ff_hot={CASES / 'noise_header_only.dat'}"])
+    with pytest.raises(SystemExit) as stop:
+        noise_plot.main([str(png), str(CASES / "noise_flat.dat")])
+    assert stop.value.code != 0
+    assert not png.exists()
+
+
+def test_main_prints_the_total(tmp_path, capsys):
+    png = tmp_path / "noise.png"
+    assert noise_plot.main([str(png), f"tt={CASES / 'noise_flat.dat'}"]) == 0
+    assert f"tt: {1e6 * FLAT_RMS:.1f} uV rms" in capsys.readouterr().out
+    header = png.read_bytes()[:24]
+    assert header[:8] == b"\x89PNG\r\n\x1a\n"
+    assert struct.unpack(">II", header[16:24]) == (600, 400)
+
+
+def test_bench_writes_the_band_and_columns():
+    deck = (ROOT / "benches" / "noise.sp").read_text()
+    sweep = re.search(r"^noise\s+v\(out\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+(\S+)\s*$", deck, re.MULTILINE)
+    assert sweep
+    assert sweep.groups() == ("1", "1meg")
+    assert (noise_plot.LOW_HZ, noise_plot.HIGH_HZ) == (1.0, 1e6)
+    assert re.search(r"^wrdata\s+noise\.dat\s+onoise_spectrum\s*$", deck, re.MULTILINE)
+    assert re.search(r"^set wr_singlescale\s*$", deck, re.MULTILINE)
+    assert re.search(r"^set wr_vecnames\s*$", deck, re.MULTILINE)
