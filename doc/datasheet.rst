@@ -4,7 +4,9 @@ Baomedi datasheet
 Baomedi selects the median of three column voltages and holds it on an internal 0.5 pF cap_cmim sample capacitor for the column ADC.
 It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
 The core (three preamplifiers and the rank stage) is drawn and extracted with its wiring capacitance, and the bias, enable and follower blocks are schematics with estimated wire loads.
-Every figure names the run that made it and says which netlist it comes from.
+
+Unless a section names another run, every figure comes from the CI run of 2026-12-24 (``.ci/run`` on a clean clone of commit 1fadefc, both configurations SIGNOFF PASS) with the extracted core in the whole selector.
+Figures marked model come from the model bench of that run, and figures from runs outside CI say so where they are given.
 
 Ports
 -----
@@ -56,11 +58,178 @@ Both references come from one follower on VR with diodes of other current densit
 The clamp current returns to the rails and never to VR.
 The saturated outputs rest 0.25 V to 0.30 V below and 0.22 V to 0.29 V above VR, and the clamps leak at most 0.39 nA into a preamplifier output at the median (benches/clamps.sp, operating points run outside CI on the schematic at five corners, listed in crossings.rst).
 
+Specification
+-------------
+
+Every row of the specification at the three signoff corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
+Rows given at tt alone are held there by the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 11 11 11 27
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - wrong median picks (function bench)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+   * - median error, inputs 50 mV apart
+     - 5 mV
+     - 0.29 mV
+     - 0.17 mV
+     - 0.62 mV
+     - extracted core, and the core alone in signoff/baomedi_core.toml
+   * - median error, two inputs 20 mV apart
+     - 10 mV
+     - 0.25 mV
+     - 0.15 mV
+     - 0.57 mV
+     - extracted core
+   * - offset sigma, 30 mismatch samples
+     - 4 mV
+     - 2.64 mV
+     -
+     -
+     - extracted core; model 2.99 mV
+   * - loop phase margin
+     - 50 deg
+     - 58.1 deg
+     - 59.3 deg
+     - 56.6 deg
+     - extracted core
+   * - settling to 2 mV after a 1 V step
+     - 4 us
+     - 2.98 us
+     - 2.90 us
+     - 3.15 us
+     - extracted core
+   * - wake-up to 2 mV of the median
+     - 10 us
+     - 6.80 us
+     - 7.04 us
+     - 6.55 us
+     - extracted core
+   * - supply current, active
+     - 8 uA
+     - 7.39 uA
+     -
+     -
+     - extracted core
+   * - supply current, powered down at 85 C
+     - 50 nA
+     - 0.18 nA
+     -
+     -
+     - extracted core
+   * - output noise, 1 Hz to 1 MHz (stretch)
+     - 300 uV
+     - 215 uV
+     - 175 uV
+     - 270 uV
+     - extracted core, from .noise; model 214 uV at tt
+   * - model against transistors, static median error
+     - 1 mV
+     - 0.00001 mV
+     -
+     -
+     - model and extracted core
+
+signoff prints the rows as met "on the schematic" because the bias, enable and follower blocks have no layout, and its note names them.
+The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
+The operating point of the same inputs gives 0.09 mV at tt, and the error50 bench with every state stretched to 15 us gives 0.14 mV at tt (run outside CI on 2026-12-24 on the extracted core).
+Outside the three corners, the corner crossings of crossings.rst meet every row on the extracted core.
+
+Model
+-----
+
+model/baomedi_model.py holds the selector's static error, offset and noise as equations, and model/model_bench.py is the signoff bench that simulates the blocks, writes their parameters to model_parameters.json in its run folder, evaluates the model and compares it with the whole selector.
+It runs at tt in CI (``make model`` runs it alone).
+
+For each input set of the error50 and error20 benches the bench closes the loop through a voltage source in series from VOUT to VFB and steps that source, so that VOUT runs from below the median input up past the level at which the median preamplifier is balanced.
+VFB stays at the median input, so the other preamplifiers keep their states, and each step gives the preamplifier's output V_k against its input VIN - VFB and the rank node VR against V_k.
+The follower is simulated alone with VR driven.
+The loop is then solved by its linear equations at the operating point:
+
+- V_k,need = VIN + V_sh + V_os,r, the preamplifier output that puts VOUT at VIN, with V_sh the follower's shift and V_os,r = V_k - VR the rank stage's systematic offset.
+- V_os,p = V_os,bal + (V_k,need - V_bal) / A_s, the preamplifier's input offset at that output. V_bal is the output at which the preamplifier is balanced (its output equals the mirror's diode side D1), V_os,bal its input there, and A_s the gain over the span.
+- e = -V_os,p T / (1 + T), with the loop gain T = A_p g_r g_f from the tangent gains of the preamplifier, rank stage and follower.
+
+The median preamplifier's own clamps stay connected in these sweeps, with their references made from VR as in the whole selector, so their leakage at the median input is part of V_os,bal and A_s.
+The table gives the parameters of two error50 sets at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - median 0.75 V
+     - median 1.65 V
+   * - preamplifier gain A_p, tangent
+     - 12,260
+     - 16,990
+   * - preamplifier gain A_s, balance to operating point
+     - 12,950
+     - 8,660
+   * - balance level V_bal
+     - 2.680 V
+     - 2.680 V
+   * - input offset at balance V_os,bal
+     - 14.8 uV
+     - 14.9 uV
+   * - rank gain g_r, offset V_os,r
+     - 0.988, -21.3 mV
+     - 0.989, -11.2 mV
+   * - follower gain g_f, shift V_sh
+     - 0.986, 0.552 V
+     - 0.987, 0.564 V
+   * - static error, model and transistors
+     - 0.0932 mV, 0.0933 mV
+     - 0.0402 mV, 0.0402 mV
+
+The error is the finite gain's part, (V_bal - V_k,need) / A_s (0.108 mV at a median of 0.75 V, 0.055 mV at 1.65 V), less the offset at balance (0.015 mV).
+It falls as the median rises because the output needed comes closer to the balance level.
+Over the thirteen input sets the worst static error is 0.096 mV at tt for both the model and the transistors (whole selector at its operating point), and the largest difference between them is 10 nV.
+Run outside CI on the same commit (``signoff sim signoff/baomedi.toml model --corner ss_cold,ff_hot``), the model gives 0.029 mV at ss_cold and 0.360 mV at ff_hot, and it differs from the transistors by 9.9 uV and 9 nV.
+
+The offset sigma is the root sum of squares of one mismatch run for each device group, 30 fixed seeds each, with the kit's mismatch switched off (mm_ok=0) on every other device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - sigma at tt (model)
+   * - input pairs
+     - 1.52 mV
+   * - PMOS mirrors
+     - 2.10 mV
+   * - folding sinks
+     - 1.48 mV
+   * - rank pairs
+     - 0.005 mV
+   * - every other device
+     - 0.018 mV
+   * - root sum of squares
+     - 2.99 mV
+
+The offset row's own 30 samples give 2.64 mV, within the spread that 30 samples allow.
+Rank-stage mismatch is divided by the preamplifier's gain, so the offset is the median preamplifier's own.
+
+The model's noise is v_n,out^2 = |H|^2 v_n,in^2 + |S|^2 v_n,f^2, integrated from 1 Hz to 1 MHz.
+v_n,in is the core's noise referred to the median input (through its 20 kOhm column), taken with the core opened at VFB at its operating point, and v_n,f the follower's own noise at VOUT.
+H = F G / (1 + F G_fb) and S = 1 / (1 + F G_fb) come from the AC gains to VR from the median input (G) and from VFB (G_fb), and the follower's gain F.
+The model gives 214 uV at tt against 215 uV from the noise bench, 175 uV at ss_cold (bench 175 uV) and 267 uV at ff_hot (bench 270 uV), the last two from the run outside CI named above.
+
 Loop
 ----
 
 The loop gain is measured by a voltage source in series between VOUT and VFB, with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
-The table gives the worst state at each corner, from the loop bench of the signoff run named in the README, with the core extracted.
+The table gives the worst state at each corner, from the loop bench of the CI run, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +270,7 @@ The lower clamp is a feedback loop of its own, in which the NMOS pair compares V
 The loop bench takes its loop gain from preamplifier 1 in the state with VIN1 = 0.9 V, 0.3 V below the output, where the input pair is fully switched and V_k follows VRL through the clamp alone.
 With unity feedback the loop gain is h/(1 - h), where h = V_k/VRL in the AC run that drives current into VR.
 The bench also steps VIN1 by 0.3 V from the state with two equal inputs at 1.2 V into each clamp, and prints how far V_k passes its final level, relative to its move against VR.
-The figures below come from the same signoff run, with the core extracted.
+The figures below come from the same run, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +306,7 @@ Transfer curve
 
 .. image:: transfer.png
 
-The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V, with the core extracted.
+The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V, with the core extracted (run outside CI).
 The error stays below 0.15 mV, and its largest value is at the corners of the curve where two inputs are equal.
 
 Hand-over
@@ -146,13 +315,21 @@ Hand-over
 .. image:: handover.png
 
 When a preamplifier whose input was not the median becomes the median, it leaves its clamp with an overdrive equal to the landing, the distance of the new median from the old output.
-The plot gives the time from the input step to 90 % of the output's move, for landings from 3 mV to 50 mV, made by ``make handover`` (benches/handover.sp at tt, ss_cold and ff_hot, outside CI, with the core extracted).
+The plot gives the time from the input step to 90 % of the output's move, for landings from 3 mV to 50 mV, made by ``make handover`` (benches/handover.sp at tt, ss_cold and ff_hot, run outside CI on 2026-12-24 with the core extracted).
 The time grows as one over the landing.
 At 20 mV it is 2.6 us or less. It passes 4 us below landings of 8 mV to 9 mV when the input leaves the lower clamp, and below 9 mV to 12 mV when it leaves the upper clamp.
-The settling row holds only for inputs at least 20 mV apart before and after the step.
 
-Current
--------
+Noise spectrum
+--------------
+
+.. image:: noise.png
+
+The output noise density with the inputs at 0.9 V, 1.2 V and 1.5 V, from the noise bench at tt, ss_cold and ff_hot, made by ``make noise`` (run outside CI on 2026-12-24 with the core extracted).
+Flicker noise sets the density below about 3 kHz, and above it the density is flat near 190 nV/sqrt(Hz) at tt up to the peaking near the loop's unity-gain frequency.
+ngspice's .noise is a small-signal estimate at the operating point, and the integrals of these spectra agree with the noise row.
+
+Current budget
+--------------
 
 The branch currents are set by mirror ratios from IBIAS in units of 0.125 uA.
 
@@ -177,7 +354,7 @@ The branch currents are set by mirror ratios from IBIAS in units of 0.125 uA.
      - 0.5 uA
 
 The branches add up to 7.07 uA.
-The supply bench measures 7.39 uA at tt, counted as I(VDD) plus I(IBIAS), in the signoff run named in the README, and the split of the difference between branches has not been measured.
+The supply bench of the CI run measures 7.39 uA at tt, counted as I(VDD) plus I(IBIAS), and the split of the difference between branches has not been measured.
 In power-down the supply_off bench of the same run measures 0.18 nA at tt and 85 C.
 Every node's level in power-down is listed in power_down.rst.
 
@@ -216,6 +393,39 @@ C1 sits over each preamplifier's transistors on Metal5 and TopMetal1.
 The rank pairs sit in the top row of the rank stage with the tails and the I_SUM units under them, so VR and the tail nodes stay short.
 ``signoff extract signoff/baomedi_core.toml baomedi_core`` puts about 27 fF on VR, 33 fF to 36 fF on each V_k, 45 fF on GU and 56 fF on VRL, and VR's tracks keep an empty track on each side.
 Substrate and n-well ties lie within the kit's latch-up distances, as the kit's deck checks (LU.a, LU.b).
+The project's own measurement (scripts/layout_rules.py, the rules bench of signoff/baomedi_core.toml in the CI run) puts the farthest point of any N+ area outside an n-well 16.86 um from a substrate tie, against 20 um, and finds no spacing below the wide-metal rules on Metal1 to Metal5 or TopMetal2.
+The only wide metal of the core is Metal1 pads under 1 um long and the Metal5 plates of C1, and none of them has a neighbour within the rule's reach.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/, which signoff applies to a copy of the project before it rebuilds the layout and reruns the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by, in the CI run
+   * - isum_five_units
+     - I_SUM built from five units of I_SS/2, schematic and layout
+     - function row, 24 wrong picks at every corner (the maximum is passed)
+   * - mirror_cascode_gate
+     - the cascode of the mirror's output side with its gate on D1 instead of PCAS, schematic and layout
+     - error50 row, 39.9 mV to 60.1 mV. The model's static error moves from 0.096 mV to 48.4 mV at tt (model bench on the patched copy, run outside CI)
+   * - input_finger_gate
+     - one finger of an input pair strapped to the wrong input in the layout
+     - LVS of signoff/baomedi_core.toml
+
+Integration notes
+-----------------
+
+- IBIAS takes 0.5 uA from a generator referred to VDD. The generator must stop when EN is low. The series switch opens the pin in power-down, and a generator left running drives the pin to its own compliance.
+- EN is a full-swing input. It drives the enable inverters, so every switch sees the rail on its gate.
+- The sample capacitor and the follower are inside the IP. The benches load VOUT with the 0.5 pF and 10 fF of estimated wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin.
+- The benches drive each input through 20 kOhm and 2 pF, a column line. Other sources have not been simulated.
+- The settling row holds for inputs at least 20 mV apart before and after a step. Landings closer than about 9 mV take longer than 4 us (see the hand-over plot).
+- The selector has no clocked logic, so it needs no clock, reset or digital timing.
 
 Reliability exception
 ---------------------
@@ -227,4 +437,4 @@ Limits of this release
 ----------------------
 
 The bias, enable and follower blocks are not drawn, so their figures carry estimated wire loads.
-The Python model of error, offset and noise is not written yet.
+Maximum and minimum selection through I_SUM, and a five-input version, are not part of this release.

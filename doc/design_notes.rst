@@ -142,3 +142,48 @@ Inner probes of a nested core
 signoff renames a probe such as xdut.x1.n to xdut.x1_n once x1 is an extracted cell, but only where the cell's instance stands at the top level of the deck.
 The loop bench placed the core inside its own subcircuit, so the probe of the mirror node was not renamed and the run failed on the extracted core.
 State 1 of the loop bench is now written out at the top level, and its probes reach the core's inner nodes under either netlist.
+
+Model sweeps across the preamplifier's steep transfer
+-----------------------------------------------------
+
+The first model bench opened the loop at VFB and swept VFB across the median preamplifier's transfer, coarse and then finer around the operating point and the balance point.
+With a gain near 10^4 each coarse step moved V_k by volts, Newton's method lost the solution, and ngspice fell back to gmin stepping about 16 times a set, so one input set took 13 s and the fourteen sets about 3 minutes at tt.
+The sweep now closes the loop through a voltage source in series from VOUT to VFB and steps that source by 10 mV, so V_k moves by about 10 mV a step while the preamplifier's input VIN - VFB is read at each point.
+VFB stays within a fraction of a millivolt of the median input, so the other preamplifiers keep their clamped states.
+A set now takes about 2 s.
+
+Mismatch samples in one deck
+----------------------------
+
+The first per-group mismatch run placed thirty copies of the selector in one deck, each with its own draw.
+Its operating point took 124 s, and 6 minutes with the nominal levels given as nodesets, against 1.7 s for one selector alone, most of it in gmin stepping.
+Each sample is now a deck of its own that starts from the nominal levels by .nodeset, which takes about 0.7 s with no gmin stepping.
+
+Mirror cascode gate on the diode line
+-------------------------------------
+
+This slip is kept as the planted fault mirror_cascode_gate (tests/faults/mirror_cascode_gate.patch), not as a design failure.
+With the output-side cascode XMK2 gated by D1 instead of PCAS, its source rises to near VDD and the output half of the mirror falls into triode, so each preamplifier needs tens of millivolts at its input to balance.
+The model figures come from the model bench at tt on the extracted core, run with ``signoff sim`` outside CI on 2026-12-24 on commit 1fadefc and on a copy of it with the patch applied. The error50 figures come from the CI run of the same commit, the faulty ones from its fault check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - as designed
+     - with the fault
+   * - model static error, worst of the 13 input sets, tt
+     - 0.096 mV
+     - 48.4 mV
+   * - transistor static error, same sets, tt
+     - 0.096 mV
+     - 48.4 mV
+   * - model against transistors, tt
+     - 0.00001 mV
+     - 0.0007 mV
+   * - model offset sigma, tt
+     - 2.99 mV
+     - 3.94 mV
+   * - error50 row, tt, ss_cold, ff_hot
+     - 0.29, 0.17, 0.62 mV
+     - 48.4, 39.9, 60.1 mV

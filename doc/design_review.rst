@@ -33,7 +33,7 @@ Where a case is not covered yet, the row says so.
    * - Random offset undercounted with 10 um2 weak-inversion sinks, loads and inputs (7.5 mV).
      - moderate
      - Input pair of 20 um2, weak-inversion mirror of 40 um2, strong-inversion sinks (W/L of 0.1 over 40 um2).
-     - offset bench, 30 samples at tt. The per-group runs for the model are not run yet.
+     - offset bench, 30 samples at tt (2.64 mV), and the model bench's runs of each device group, 30 fixed seeds each, at tt (2.99 mV in root sum of squares, CI run of 2026-12-24).
    * - One offset sample per level with equal inputs prints the sigma of a median of three offsets and could pass a 5 mV design.
      - serious
      - Each sample prints VOUT minus VIN2 with VIN1 = 0.9 V, VIN2 = 1.2 V and VIN3 = 1.5 V.

@@ -25,7 +25,7 @@ GROUPS = ("input_pair", "mirror", "folding_sinks", "rank_pairs", "others")
 CORE_CELLS = {"baomedi_core", "baomedi_preamp", "baomedi_rank"}
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|no such command|no such variable|Unable to open|failed!", re.M)
+                        r"Timestep too small|no such command|no such variable|Unable to open|failed!|Transient op", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -164,6 +164,7 @@ class Bench:
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.header = Path(environment["SIGNOFF_HEADER"]).read_text()
             self.netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(environment["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
         self.top = top_level((ROOT / "cells/baomedi.spice").read_text())
@@ -220,7 +221,7 @@ wrdata follower_noise.dat onoise_spectrum
         below the median input to beyond the level at which the median preamplifier is balanced; VFB
         stays at the median input, so the other preamplifiers keep their states"""
         vk, d1 = f"v(xdut.xc.v{median})", f"v(xdut.xc.xp{median}.d1)"
-        last = sorted(inputs)[1] - float(os.environ.get("SIGNOFF_VDD", "3.3")) + 0.8
+        last = sorted(inputs)[1] - self.vdd + 0.8
         self.run(name, f"""{self.sources(inputs)}
 VX fb out 0
 XDUT vdd 0 in1 in2 in3 out ib en fb vr baomedi_opened

@@ -125,3 +125,20 @@ def test_bench_outside_signoff_fails():
                             timeout=60)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_log_errors():
+    assert bench.ERROR_LINE.search("Note: Transient op started\n")
+    assert bench.ERROR_LINE.search("Error: no such vector v(out)\n")
+    assert bench.ERROR_LINE.search("meas dc level failed!\n")
+    clean = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv(out) = 1.2e+00\n"
+    assert not bench.ERROR_LINE.search(clean)
+
+
+def test_bench_needs_the_corner_supply(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    with pytest.raises(bench.SimulationError):
+        bench.Bench(environment)
