@@ -2,8 +2,6 @@ import json
 import math
 from pathlib import Path
 
-BOLTZMANN = 1.380649e-23
-
 PREAMP_KEYS = ("gain", "secant_gain", "offset_at_balance", "balance_level")
 RANK_KEYS = ("gain", "offset")
 FOLLOWER_KEYS = ("gain", "shift")
@@ -68,21 +66,24 @@ def output_density(input_density, follower_density, forward, feedback, follower)
 
 
 def integrated_noise(frequency, density, low=1.0, high=1e6):
-    """v_n = sqrt(integral of v_n,out^2 df from f_low to f_high), trapezoids between the points"""
-    points = [(f, d) for f, d in zip(frequency, density) if low * (1 - 1e-9) <= f <= high * (1 + 1e-9)]
-    if len(points) < 2 or points[0][0] > low * (1 + 1e-6) or points[-1][0] < high * (1 - 1e-6):
-        raise ValueError(f"the spectrum does not span {low:g} Hz to {high:g} Hz")
+    """v_n = sqrt(integral of v_n,out^2 df from f_low to f_high), trapezoids of the density squared
+    between the points, cut at the band's edges"""
+    if len(frequency) != len(density) or len(frequency) < 2:
+        raise ValueError(f"{len(frequency)} frequencies against {len(density)} densities")
+    if any(f2 <= f1 for f1, f2 in zip(frequency, frequency[1:])):
+        raise ValueError("frequencies must rise")
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise ValueError(f"spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, expected {low:g} Hz to {high:g} Hz")
+    power = [d ** 2 for d in density]
     total = 0.0
-    for (f1, d1), (f2, d2) in zip(points, points[1:]):
-        if f2 <= f1:
-            raise ValueError("frequencies must rise")
-        total += (f2 - f1) * (d1 ** 2 + d2 ** 2) / 2
+    for k in range(1, len(frequency)):
+        start, stop = max(frequency[k - 1], low), min(frequency[k], high)
+        if stop > start:
+            rise = (power[k] - power[k - 1]) / (frequency[k] - frequency[k - 1])
+            first = power[k - 1] + rise * (start - frequency[k - 1])
+            last = power[k - 1] + rise * (stop - frequency[k - 1])
+            total += (stop - start) * (first + last) / 2
     return math.sqrt(total)
-
-
-def resistor_density(resistance, temperature_c):
-    """sqrt(4 k T R)"""
-    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance)
 
 
 def noise(parameters):

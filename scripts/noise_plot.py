@@ -5,12 +5,12 @@ from pathlib import Path
 
 import figures
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import baomedi_model  # noqa: E402
+
 COLUMNS = ("frequency", "onoise_spectrum")
 LOW_HZ = 1.0
 HIGH_HZ = 1e6
-
-# the end points of a decade sweep can miss the band edges by rounding
-EDGE = 1e-6
 
 
 def read_spectrum(path):
@@ -42,26 +42,10 @@ def read_spectrum(path):
 
 
 def rms(frequency, density, low=LOW_HZ, high=HIGH_HZ):
-    if len(frequency) != len(density):
-        raise ValueError(f"{len(frequency)} frequencies against {len(density)} densities")
-    if frequency[0] > low * (1 + EDGE) or frequency[-1] < high * (1 - EDGE):
-        raise ValueError(f"spectrum from {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
-                         f"expected {low:g} Hz to {high:g} Hz")
-
-    # trapezoids of the density squared, cut at the band edges
-    power = [volts * volts for volts in density]
-    total = 0.0
-    for k in range(1, len(frequency)):
-        start, stop = max(frequency[k - 1], low), min(frequency[k], high)
-        if stop <= start:
-            continue
-        slope = (power[k] - power[k - 1]) / (frequency[k] - frequency[k - 1])
-        first = power[k - 1] + slope * (start - frequency[k - 1])
-        last = power[k - 1] + slope * (stop - frequency[k - 1])
-        total += (stop - start) * (first + last) / 2
+    total = baomedi_model.integrated_noise(frequency, density, low, high)
     if total <= 0:
         raise ValueError(f"no noise from {low:g} Hz to {high:g} Hz")
-    return math.sqrt(total)
+    return total
 
 
 def plot(spectra, png):

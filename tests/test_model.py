@@ -107,8 +107,8 @@ def test_integrated_noise_needs_the_whole_band_in_rising_order():
         model.integrated_noise([1.0, 1e6, 1e3, 1e6], [1e-7] * 4)
 
 
-def test_resistor_density():
-    assert model.resistor_density(20e3, 27.0) == pytest.approx(1.8207e-8, rel=1e-4)
+def test_integrated_noise_cuts_a_wider_spectrum_at_the_band():
+    assert model.integrated_noise([0.1, 1e7], [1e-7, 1e-7]) == pytest.approx(1e-7 * math.sqrt(1e6 - 1), rel=1e-9)
 
 
 def test_parameters_of_the_case():
