@@ -32,8 +32,12 @@ deps:
 	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
 
 # the script is run every time, so a patched copy of it always rebuilds
+# the kit's PCell library writes and deletes fixed files in TMPDIR, so each build gets a folder of its own
 layout:
-	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/baomedi_core.py $(GDS)
+	mkdir -p build/tmp
+	tmp=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
+	TMPDIR=$$tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/baomedi_core.py $(GDS); \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/core_layout.png
