@@ -53,7 +53,40 @@ X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2 step=0.3
 X4 vdd vgen en o4 f4 r4 opened a=0.7 b=0.75 c=0.8
 X5 vdd vgen en o5 f5 r5 opened a=1.6 b=1.65 c=1.7
 
+* clamp probes: copies of the median preamplifier's clamps in states 1, 4 and 5, on copies of its output and references
+* the copies draw nothing from the selectors, and their currents are the clamp currents into V2
+EK1 k1 0 xc1.v2 0 1
+EU1 gu1 0 xc1.gu 0 1
+EP1 p1 0 xc1.p 0 1
+EL1 vrl1 0 xc1.vrl 0 1
+VU1 k1 u1 0
+VL1 k1 l1 0
+XU1 vdd 0 u1 gu1 p1 baomedi_upper_clamp
+XL1 vdd 0 l1 vrl1 nb1 pd1 pdb1 baomedi_lower_clamp
+EK4 k4 0 x4.xc.v2 0 1
+EU4 gu4 0 x4.xc.gu 0 1
+EP4 p4 0 x4.xc.p 0 1
+EL4 vrl4 0 x4.xc.vrl 0 1
+EN4 nb4 0 x4.nb 0 1
+VU4 k4 u4 0
+VL4 k4 l4 0
+XU4 vdd 0 u4 gu4 p4 baomedi_upper_clamp
+XL4 vdd 0 l4 vrl4 nb4 pd1 pdb1 baomedi_lower_clamp
+EK5 k5 0 x5.xc.v2 0 1
+EU5 gu5 0 x5.xc.gu 0 1
+EP5 p5 0 x5.xc.p 0 1
+EL5 vrl5 0 x5.xc.vrl 0 1
+EN5 nb5 0 x5.nb 0 1
+VU5 k5 u5 0
+VL5 k5 l5 0
+XU5 vdd 0 u5 gu5 p5 baomedi_upper_clamp
+XL5 vdd 0 l5 vrl5 nb5 pd1 pdb1 baomedi_lower_clamp
+
 .control
+* a failed meas keeps its old value, or leaves no vector on its first use
+* so every meas is preset to this value, which no result can take, and checked before any figure is printed
+let missing = 1e30
+
 op
 let void = 0
 compose median values 1.2 1.2 1.2 0.75 1.65
@@ -75,10 +108,19 @@ if void
   quit 1
 end
 
+* clamp currents into the median output, with the median at 1.2 V, 0.75 V and 1.65 V
+let upper_clamp_na = 1e9*max(abs(i(vu1)), max(abs(i(vu4)), abs(i(vu5))))
+let lower_clamp_na = 1e9*max(abs(i(vl1)), max(abs(i(vl4)), abs(i(vl5))))
+echo "upper_clamp_na = $&upper_clamp_na"
+echo "lower_clamp_na = $&lower_clamp_na"
+
 * clamp steps
 tran 10n 2u
 let lower = v(x2.xc.v1) - v(r2)
 let upper = v(x3.xc.v1) - v(r3)
+foreach name lower0 lowerend lowerpeak upper0 upperend upperpeak out2 out3
+  let $name = missing
+end
 meas tran lower0 find lower at=190n
 meas tran lowerend find lower at=2u
 meas tran lowerpeak min lower from=200n to=2u
@@ -87,63 +129,97 @@ meas tran upperend find upper at=2u
 meas tran upperpeak max upper from=200n to=2u
 meas tran out2 find v(o2) at=2u
 meas tran out3 find v(o3) at=2u
+foreach name lower0 lowerend lowerpeak upper0 upperend upperpeak out2 out3
+  if $name = missing
+    echo "error: meas $name of the clamp steps failed, so the overshoot is unknown"
+    quit 1
+  end
+end
 if abs(out2 - 1.2) gt 0.01 or abs(out3 - 1.2) gt 0.01
   echo "error: a clamp step moved the output off the median, so its overshoot means nothing"
   quit 1
 end
-let lower_clamp_overshoot_pct = 100*(lowerend - lowerpeak)/(lower0 - lowerend)
-let upper_clamp_overshoot_pct = 100*(upperpeak - upperend)/(upperend - upper0)
-echo "lower_clamp_overshoot_pct = $&lower_clamp_overshoot_pct"
-echo "upper_clamp_overshoot_pct = $&upper_clamp_overshoot_pct"
+let overshoot = 100*(lowerend - lowerpeak)/(lower0 - lowerend)
+set lower_clamp_overshoot_pct = "$&overshoot"
+let overshoot = 100*(upperpeak - upperend)/(upperend - upper0)
+set upper_clamp_overshoot_pct = "$&overshoot"
 
 * loop gain with the voltage injection
 ac dec 40 1 100meg
 let pmin = 360
 let a0min = 1000
 let fumin = 1e12
-let fmir = 1e12
 let k = 0
 while k < 5
   let n = k + 1
   let t = -v(o$&n)/v(f$&n)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
-  meas ac fu when tdb=0
-  meas ac ph find tph at=fu
-  meas ac a0 find tdb at=1
-  let pm = 180 + ph
-  echo "state $&n: unity gain $&fu Hz, phase margin $&pm deg, dc loop gain $&a0 dB"
+  let fu$&n = missing
+  let ph$&n = missing
+  let a0$&n = missing
+  meas ac fu$&n when tdb=0
+  meas ac ph$&n find tph at=fu$&n
+  meas ac a0$&n find tdb at=1
+  if fu$&n = missing
+    echo "error: the loop gain of state $&n never crosses 0 dB, so it has no phase margin"
+    quit 1
+  end
+  if ph$&n = missing or a0$&n = missing
+    echo "error: the phase or the dc loop gain of state $&n was not measured"
+    quit 1
+  end
+  let unity = fu$&n
+  let pm = 180 + ph$&n
+  let gain = a0$&n
+  echo "state $&n: unity gain $&unity Hz, phase margin $&pm deg, dc loop gain $&gain dB"
   if pm lt pmin
     let pmin = pm
   end
-  if a0 lt a0min
-    let a0min = a0
+  if gain lt a0min
+    let a0min = gain
   end
-  if fu lt fumin
-    let fumin = fu
+  if unity lt fumin
+    let fumin = unity
   end
   let k = k + 1
 end
-echo "pm_deg = $&pmin"
-echo "loop_gain_db = $&a0min"
-echo "unity_gain_hz = $&fumin"
+set pm_deg = "$&pmin"
+set loop_gain_db = "$&a0min"
+set unity_gain_hz = "$&fumin"
+
+* mirror and VR poles of state 1
 let hmir = db(v(xc1.xp2.d1)/v(f1))
+let hvr = db(v(r1)/v(xc1.v2))
+foreach name hmir0 mirror_pole hvr0 vr_pole
+  let $name = missing
+end
 meas ac hmir0 find hmir at=10
 let lmir = hmir0 - 3
-meas ac mirror_pole_hz when hmir=lmir
-let hvr = db(v(r1)/v(xc1.v2))
+meas ac mirror_pole when hmir=lmir
 meas ac hvr0 find hvr at=10
 let lvr = hvr0 - 3
-meas ac vr_pole_hz when hvr=lvr
+meas ac vr_pole when hvr=lvr
+foreach name hmir0 mirror_pole hvr0 vr_pole
+  if $name = missing
+    echo "error: meas $name failed, so the pole is unknown"
+    quit 1
+  end
+end
+set mirror_pole_hz = "$&mirror_pole"
+set vr_pole_hz = "$&vr_pole"
 
 * follower pole, current driven into VR with the loop closed
 alter @ivr1[acmag]=1
 alter @vinj1[acmag]=0
 ac dec 40 1 100meg
 let hout = db(v(o1)/v(r1))
+foreach name hout0 vout_pole
+  let $name = missing
+end
 meas ac hout0 find hout at=10
 let lout = hout0 - 3
-meas ac vout_pole_hz when hout=lout
+meas ac vout_pole when hout=lout
 
 * lower clamp loop, preamplifier 1 of state 1
 * V1 follows VRL through the clamp with unity feedback, so the loop gain is h/(1 - h) with h = V1/VRL
@@ -152,9 +228,32 @@ let hclamp = v(xc1.v1)/v(xc1.vrl)
 let tclamp = hclamp/(1 - hclamp)
 let tclampdb = db(tclamp)
 let tclampph = 180/pi*cph(tclamp)
-meas ac lower_clamp_unity_hz when tclampdb=0
-meas ac clampph find tclampph at=lower_clamp_unity_hz
-let lower_clamp_pm_deg = 180 + clampph
-echo "lower_clamp_pm_deg = $&lower_clamp_pm_deg"
+foreach name clamp_unity clampph
+  let $name = missing
+end
+meas ac clamp_unity when tclampdb=0
+meas ac clampph find tclampph at=clamp_unity
+foreach name hout0 vout_pole clamp_unity clampph
+  if $name = missing
+    echo "error: meas $name failed, so the follower pole or the lower clamp margin is unknown"
+    quit 1
+  end
+end
+set vout_pole_hz = "$&vout_pole"
+set lower_clamp_unity_hz = "$&clamp_unity"
+let margin = 180 + clampph
+set lower_clamp_pm_deg = "$&margin"
+
+* figures, printed only once every meas above has passed
+echo "lower_clamp_overshoot_pct = $lower_clamp_overshoot_pct"
+echo "upper_clamp_overshoot_pct = $upper_clamp_overshoot_pct"
+echo "pm_deg = $pm_deg"
+echo "loop_gain_db = $loop_gain_db"
+echo "unity_gain_hz = $unity_gain_hz"
+echo "mirror_pole_hz = $mirror_pole_hz"
+echo "vr_pole_hz = $vr_pole_hz"
+echo "vout_pole_hz = $vout_pole_hz"
+echo "lower_clamp_unity_hz = $lower_clamp_unity_hz"
+echo "lower_clamp_pm_deg = $lower_clamp_pm_deg"
 .endc
 .end

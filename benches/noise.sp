@@ -1,4 +1,4 @@
-baomedi output noise, 1 Hz to 1 MHz, from .noise
+baomedi output noise, 1 Hz to 1 MHz and to 100 MHz, from .noise
 .include cells/baomedi.spice
 .include benches/fixture.sp
 
@@ -15,15 +15,22 @@ op
 let vout = v(out)
 echo "vout_op = $&vout"
 if abs(vout - 1.2) gt 0.01
-  echo "error: the operating point settled off the median"
+  echo "error: the operating point settled off the median, so its noise means nothing"
+  quit 1
 end
+
+* the row's band
 noise v(out) VB dec 20 1 1meg
-setplot noise1
+let noise_uv = 1e6*onoise_total
+echo "noise_uv = $&noise_uv"
+
+* the band that the column ADC samples, up past the follower pole, and the spectrum for the plot
+noise v(out) VB dec 20 1 100meg
+let noise_full_uv = 1e6*onoise_total
+echo "noise_full_uv = $&noise_full_uv"
+setplot noise3
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat onoise_spectrum
-setplot noise2
-let noise_uv = 1e6*onoise_total
-echo "noise_uv = $&noise_uv"
 .endc
 .end

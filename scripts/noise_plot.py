@@ -11,6 +11,7 @@ import baomedi_model  # noqa: E402
 COLUMNS = ("frequency", "onoise_spectrum")
 LOW_HZ = 1.0
 HIGH_HZ = 1e6
+FULL_HZ = 1e8
 
 
 def read_spectrum(path):
@@ -57,8 +58,10 @@ def plot(spectra, png):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
     for colour, (corner, (frequency, density)) in zip(colours, spectra.items()):
+        band, full = 1e6 * rms(frequency, density), 1e6 * rms(frequency, density, high=FULL_HZ)
         axes.plot(frequency, [1e9 * volts for volts in density], color=colour, linewidth=1.2,
-                  label=f"{corner}, {1e6 * rms(frequency, density):.1f} uV rms")
+                  label=f"{corner}, {band:.1f} uV rms to {HIGH_HZ / 1e6:g} MHz, {full:.1f} uV to {FULL_HZ / 1e6:g} MHz")
+    axes.axvline(HIGH_HZ, color="grey", linestyle=":", linewidth=1)
     axes.set_xscale("log")
     axes.set_yscale("log")
     axes.xaxis.set_major_formatter(EngFormatter(sep=""))
@@ -68,7 +71,7 @@ def plot(spectra, png):
     axes.yaxis.set_minor_formatter(NullFormatter())
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("output noise (nV/sqrt(Hz))")
-    axes.set_title(f"baomedi output noise, {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz", fontsize=10)
+    axes.set_title(f"baomedi output noise, {LOW_HZ:g} Hz to {FULL_HZ / 1e6:g} MHz", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -82,10 +85,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     spectra = figures.by_corner(parser, args.runs, read_spectrum)
-    totals = {corner: rms(*spectrum) for corner, spectrum in spectra.items()}
+    totals = {corner: (rms(*spectrum), rms(*spectrum, high=FULL_HZ)) for corner, spectrum in spectra.items()}
     plot(spectra, args.png)
-    for corner, total in totals.items():
-        print(f"{corner}: {1e6 * total:.1f} uV rms from {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz")
+    for corner, (band, full) in totals.items():
+        print(f"{corner}: {1e6 * band:.1f} uV rms from {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz, "
+              f"{1e6 * full:.1f} uV rms to {FULL_HZ / 1e6:g} MHz")
     print(f"wrote {args.png}")
     return 0
 
