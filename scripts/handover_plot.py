@@ -5,7 +5,16 @@ from pathlib import Path
 
 import figures
 
-COLUMNS = ("landing_mv", "above_us", "below_us")
+# hand-over cases in the deck's column order, with their legend text and line style
+CASES = {
+    "top_rise_us": ("near the top, rising", "-", "^", "full"),
+    "bottom_fall_us": ("near the bottom, falling", "--", "v", "full"),
+    "middle_rise_us": ("middle, rising", "-.", "^", "none"),
+    "middle_fall_us": ("middle, falling", ":", "v", "none"),
+}
+COLUMNS = ("landing_mv",) + tuple(CASES)
+COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple")
+LIMIT_US = 4.0
 
 
 def read_handover(path):
@@ -30,8 +39,13 @@ def read_handover(path):
             values = [float(field) for field in fields[1:]]
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in {line.strip()}") from None
-        if index != len(table["landing_mv"]) or not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path}:{number}: out of order or not finite: {line.strip()}")
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"{path}:{number}: not finite: {line.strip()}")
+        landings = table["landing_mv"]
+        if index != len(landings) or values[0] <= (landings[-1] if landings else 0.0):
+            raise ValueError(f"{path}:{number}: row out of order: {line.strip()}")
+        if min(values[1:]) < 0:
+            raise ValueError(f"{path}:{number}: negative time: {line.strip()}")
         for name, value in zip(COLUMNS, values):
             table[name].append(value)
     if not table["landing_mv"]:
@@ -40,34 +54,58 @@ def read_handover(path):
 
 
 def slowest(table):
-    return max(max(table["above_us"]), max(table["below_us"]))
+    """(time in us, case column, landing in mV) of the slowest hand-over; the first wins a tie"""
+    worst = None
+    for case in CASES:
+        for landing, time in zip(table["landing_mv"], table[case]):
+            if worst is None or time > worst[0]:
+                worst = (time, case, landing)
+    return worst
 
 
 def plot(tables, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.ticker import FixedLocator, FuncFormatter, NullFormatter
+    from matplotlib.lines import Line2D
+    from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator
+
+    if len(tables) > len(COLOURS):
+        raise ValueError(f"{len(tables)} corners, at most {len(COLOURS)} colours")
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
-    for colour, (corner, table) in zip(colours, tables.items()):
-        axes.plot(table["landing_mv"], table["above_us"], color=colour, marker="o", markersize=3,
-                  label=f"{corner}, from the lower clamp")
-        axes.plot(table["landing_mv"], table["below_us"], color=colour, marker="s", markersize=3,
-                  linestyle="--", label=f"{corner}, from the upper clamp")
-    axes.axhline(4.0, color="0.5", linewidth=0.8)
+    for colour, table in zip(COLOURS, tables.values()):
+        for case, (_, style, marker, fill) in CASES.items():
+            axes.plot(table["landing_mv"], table[case], color=colour, linestyle=style, linewidth=1,
+                      marker=marker, markersize=4, fillstyle=fill, clip_on=False)
+    axes.axhline(LIMIT_US, color="0.3", linewidth=1.2)
+
+    # the ticks are the landings simulated
     axes.set_xscale("log")
+    axes.set_xlim(1, 50)
+    axes.set_ylim(bottom=0)
     landings = sorted({landing for table in tables.values() for landing in table["landing_mv"]})
     axes.xaxis.set_major_locator(FixedLocator(landings))
     axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.set_xlabel("landing from the old output (mV)")
-    axes.set_ylabel("time to 90 % of the move (us)")
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.tick_params(labelsize=8)
+    axes.set_xlabel("landing from the old output (mV)", fontsize=9)
+    axes.set_ylabel("time to within 2 mV of the new median (us)", fontsize=9)
     axes.set_title("baomedi hand-over time", fontsize=10)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=6)
-    figure.tight_layout()
+    axes.grid(True, linewidth=0.3)
+
+    # one legend for the corners' colours, one for the cases' line styles
+    corners = [Line2D([], [], color=colour, linewidth=2) for colour in COLOURS[:len(tables)]]
+    first = axes.legend(corners, list(tables), title="corner", fontsize=7, title_fontsize=7,
+                        loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0)
+    axes.add_artist(first)
+    cases = [Line2D([], [], color="black", linestyle=style, linewidth=1, marker=marker, markersize=4,
+                    fillstyle=fill) for _, style, marker, fill in CASES.values()]
+    cases.append(Line2D([], [], color="0.3", linewidth=1.2))
+    labels = [label for label, *_ in CASES.values()] + [f"limit, {LIMIT_US:g} us"]
+    axes.legend(cases, labels, title="case", fontsize=7, title_fontsize=7,
+                loc="lower left", bbox_to_anchor=(1.02, 0.0), borderaxespad=0, handlelength=3)
+    figure.subplots_adjust(left=0.1, right=0.66, bottom=0.12, top=0.92)
     figures.save(figure, png)
 
 
@@ -80,7 +118,8 @@ def main(argv=None):
     tables = figures.by_corner(parser, args.runs, read_handover)
     plot(tables, args.png)
     for corner, table in tables.items():
-        print(f"{corner}: slowest hand-over {slowest(table):.3g} us")
+        time, case, landing = slowest(table)
+        print(f"{corner}: slowest hand-over {time:.3g} us, {CASES[case][0]}, {landing:g} mV landing")
     print(f"wrote {args.png}")
     return 0
 
