@@ -13,14 +13,14 @@ XDUT vdd 0 a b c out ib en baomedi
 
 .control
 set nmos = ( xe.xmn1 xe.xmn2 xb.xms xb.xmp1 xb.xmp2 xb.xmp3 xb.xmp6 xb.xmp7 xb.xmp8 xf.xmp )
-set nmos = ( $nmos xc.xp1.xmp1 xc.xp1.xmp7 xc.xp1.xmp8 xc.xp1.xmp9 )
-set nmos = ( $nmos xc.xp2.xmp1 xc.xp2.xmp7 xc.xp2.xmp8 xc.xp2.xmp9 )
-set nmos = ( $nmos xc.xp3.xmp1 xc.xp3.xmp7 xc.xp3.xmp8 xc.xp3.xmp9 )
-set nmos = ( $nmos xc.xr.xmp1 xc.xr.xmp2 xc.xr.xmp3 xc.xr.xmp4 xc.xr.xmp5 xc.xr.xmp6 xc.xr.xmp7 xc.xr.xmp8 xc.xr.xmp9 xc.xr.xmp10 )
+set nmos = ( $nmos xc.xp1.xmp1 xc.xp1.xmp7 xc.xp1.xmp8 xc.xp1.xcl.xmp9 )
+set nmos = ( $nmos xc.xp2.xmp1 xc.xp2.xmp7 xc.xp2.xmp8 xc.xp2.xcl.xmp9 )
+set nmos = ( $nmos xc.xp3.xmp1 xc.xp3.xmp7 xc.xp3.xmp8 xc.xp3.xcl.xmp9 )
+set nmos = ( $nmos xc.xr.xmp1 xc.xr.xmp2 xc.xr.xmp3 xc.xr.xmp4 xc.xr.xmp5 xc.xr.xmp6 xc.xr.xmp7 xc.xr.xmp8 )
 set pmos = ( xe.xmp1 xe.xmp2 xb.xmp4 xb.xmp5 )
-set pmos = ( $pmos xc.xp1.xmp2 xc.xp1.xmp3 xc.xp1.xmp4 xc.xp1.xmp5 xc.xp1.xmp6 )
-set pmos = ( $pmos xc.xp2.xmp2 xc.xp2.xmp3 xc.xp2.xmp4 xc.xp2.xmp5 xc.xp2.xmp6 )
-set pmos = ( $pmos xc.xp3.xmp2 xc.xp3.xmp3 xc.xp3.xmp4 xc.xp3.xmp5 xc.xp3.xmp6 )
+set pmos = ( $pmos xc.xp1.xcl.xmp2 xc.xp1.xmp3 xc.xp1.xmp4 xc.xp1.xmp5 xc.xp1.xmp6 )
+set pmos = ( $pmos xc.xp2.xcl.xmp2 xc.xp2.xmp3 xc.xp2.xmp4 xc.xp2.xmp5 xc.xp2.xmp6 )
+set pmos = ( $pmos xc.xp3.xcl.xmp2 xc.xp3.xmp3 xc.xp3.xmp4 xc.xp3.xmp5 xc.xp3.xmp6 )
 
 * largest of |VGS| and |VGD| over the enable inverters, the series switch and the park switches
 let worst = 0

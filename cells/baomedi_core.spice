@@ -1,9 +1,9 @@
 * baomedi_core
 .subckt baomedi_core VDD VSS VIN1 VIN2 VIN3 VFB VR NB NBF NCAS PB PCAS PD PD_B
-XP1 VDD VSS VIN1 VFB V1 VRL GU NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
-XP2 VDD VSS VIN2 VFB V2 VRL GU NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
-XP3 VDD VSS VIN3 VFB V3 VRL GU NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
-XR VDD VSS V1 V2 V3 VR VRL GU NB PB PD PD_B baomedi_rank
+XP1 VDD VSS VIN1 VFB V1 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
+XP2 VDD VSS VIN2 VFB V2 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
+XP3 VDD VSS VIN3 VFB V3 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
+XR VDD VSS V1 V2 V3 VR VRL GU P NB PB PD PD_B baomedi_rank
 .ends
 .include baomedi_preamp.spice
 .include baomedi_rank.spice

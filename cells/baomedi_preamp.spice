@@ -1,5 +1,5 @@
 * baomedi_preamp
-.subckt baomedi_preamp VDD VSS INP INN OUT VRL GU NB NBF NCAS PB PCAS PD PD_B
+.subckt baomedi_preamp VDD VSS INP INN OUT VRL GU P NB NBF NCAS PB PCAS PD PD_B
 
 * tail
 XMT T PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2 $ two pmos units, 0.25 uA
@@ -19,18 +19,35 @@ XMC1 D1 NCAS F1 VSS sg13_hv_nmos w=5u l=1u $ wide for a folding-node pole far ab
 XMC2 OUT NCAS F2 VSS sg13_hv_nmos w=5u l=1u
 
 * pmos cascoded mirror
-XML1 E1 D1 VDD VDD sg13_hv_pmos w=20u l=2u ng=2 $ 40 um2 for matching, weak inversion for its pole
-XML2 E2 D1 VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+XML1 E1 D1 VDD VDD sg13_hv_pmos w=10u l=2u ng=2 $ 20 um2 for matching, weak inversion, and little gate for its pole
+XML2 E2 D1 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
 * dominant pole
-XC1 OUT VSS cap_cmim w=14.9u l=14.9u $ 0.33 pF, f_u near 1.25 MHz at tt with the drawn wiring
+XC1 OUT VSS cap_cmim w=13.4u l=13.4u $ 0.27 pF, f_u near 1.5 MHz at tt with the drawn wiring
+
+* output clamps
+XCU VDD VSS OUT GU P baomedi_upper_clamp
+XCL VDD VSS OUT VRL NB PD PD_B baomedi_lower_clamp
+
+* park
+XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
+XMP3 D1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP4 T PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ the pair then holds F1 and F2 at T
+XMP5 E1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP6 E2 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XMP7 S1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+.ends
 
 * upper clamp, its replica sits on GU in the rank stage
-XMCU VSS GU OUT VDD sg13_hv_pmos w=2u l=1u $ copy of the replica, so it conducts from VR + 0.2 V
+.subckt baomedi_upper_clamp VDD VSS OUT GU P
+XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 160th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
+.ends
 
 * lower clamp, pair against VRL = VR - 0.28 V
+.subckt baomedi_lower_clamp VDD VSS OUT VRL NB PD PD_B
 XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off 0.28 V before the threshold
 XMLB CD VRL CT VSS sg13_hv_nmos w=4u l=1u
 XMLT CT NB VSS VSS sg13_hv_nmos w=1.5u l=6u $ one nmos unit, 0.125 uA, so CD falls fast and the mirror needs only three copies
@@ -38,15 +55,6 @@ XMLD CD CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u $ three copies give 0.375 uA against the 0.25 uA a saturated output sinks
 XMLM2 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM3 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u
-
-* park
-XMP1 OUT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths
-XMP2 CD PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-XMP3 D1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-XMP4 T PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ the pair then holds F1 and F2 at T
-XMP5 E1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-XMP6 E2 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-XMP7 S1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMP2 CD PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u $ rail-driven gates, 3.3 V lengths
 XMP9 CT PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 .ends

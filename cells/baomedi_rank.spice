@@ -1,5 +1,5 @@
 * baomedi_rank
-.subckt baomedi_rank VDD VSS V1 V2 V3 VR VRL GU NB PB PD PD_B
+.subckt baomedi_rank VDD VSS V1 V2 V3 VR VRL GU P NB PB PD PD_B
 
 * rank pairs
 XMA1 VDD V1 T1 VSS sg13_hv_nmos w=4u l=1u $ L=1u keeps DIBL from pulling the median pair off VR
@@ -19,16 +19,14 @@ XMU3 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 
 * clamp references, follower from VR with diodes of other densities on its source
 XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u $ dense, 0.19 uA
-XMF2 VRL VRL S VSS sg13_hv_nmos w=20u l=1u ng=2 $ weak inversion, VRL sits 0.28 V below VR
-XMF3A P P SP1 VSS sg13_hv_nmos w=0.3u l=10u $ three dense segments at 62 nA, P sits 0.2 V above VR
-XMF3B SP1 P SP2 VSS sg13_hv_nmos w=0.3u l=10u
-XMF3C SP2 P S VSS sg13_hv_nmos w=0.3u l=10u
+XMF2 VRL VRL S VSS sg13_hv_nmos w=12u l=1u ng=2 $ weak inversion, VRL sits 0.26 V below VR
+XMF3 P P S VSS sg13_hv_nmos w=0.33u l=10u $ density of XMF1 on the same source, so P copies VR at every level
 XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
 XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit
 XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit, shared with the replica
 
 * replica of the upper clamp
-XMRU GU GU P VDD sg13_hv_pmos w=2u l=1u $ same as XMCU in each preamplifier
+XMRU GU GU P P sg13_hv_pmos w=48u l=1u ng=8 $ 160 times XMCU, in the clamps' n-well on P
 XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the clamp's turn-on current
 
 * park
@@ -40,6 +38,4 @@ XMP5 T1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP6 T2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP7 T3 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMP8 S PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-XMP9 SP1 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
-XMP10 SP2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 .ends

@@ -43,7 +43,7 @@ Nodes listed at VSS print 0.1 uV or less, and nodes listed at VDD print 3.300 V.
    * - D1, CD
      - baomedi_preamp
      - VDD
-     - PMOS park switches XMP3 and XMP2 (mirror and clamp-mirror gates)
+     - PMOS park switches XMP3 and, in the lower clamp, XMP2 (mirror and clamp-mirror gates)
    * - T, E1, E2
      - baomedi_preamp
      - VDD
@@ -55,15 +55,15 @@ Nodes listed at VSS print 0.1 uV or less, and nodes listed at VDD print 3.300 V.
    * - S1, S2, CT
      - baomedi_preamp
      - VSS
-     - NMOS park switches XMP7 to XMP9
+     - NMOS park switches XMP7, XMP8 and, in the lower clamp, XMP9
    * - VR, VRL, P, GU
      - baomedi_rank
      - VSS
-     - NMOS park switches XMP1 to XMP4
-   * - T1, T2, T3, S, SP1, SP2
+     - NMOS park switches XMP1 to XMP4. P is also the n-well of the upper clamps and their replica, which then sits at VSS with their sources
+   * - T1, T2, T3, S
      - baomedi_rank
      - VSS
-     - NMOS park switches XMP5 to XMP10
+     - NMOS park switches XMP5 to XMP8
    * - VOUT, VFB
      - baomedi_follower
      - VSS

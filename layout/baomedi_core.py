@@ -227,7 +227,8 @@ n, p = "n", "p"
 # preamplifier: clamps at the bottom beside the rank stage, which makes their references;
 # sinks as a cross-quad over two rows, input pair and mirror in ABBA with dummies
 preamp_rows = [
-    ("VDD", [tap("VDD"), dev("XMCU", p, 2, 1, "VSS", "GU", "OUT"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]
+    ("P", [tap("P"), dev("XMCU", p, 0.3, 1, "VSS", "GU", "OUT"), tap("P")]),
+    ("VDD", [tap("VDD"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]
      + [dev(f"XMLM{k}", p, 1, 2, "OUT", "CD", "VDD") for k in range(1, 4)]
      + [dev("XMP2", p, 0.5, 0.5, "CD", "PD_B", "VDD"), tap("VDD")]),
     (None, [tap("VSS"), dev("XMLA", n, 4, 1, "VDD", "OUT", "CT"), dev("XMLB", n, 4, 1, "CD", "VRL", "CT"),
@@ -245,19 +246,19 @@ preamp_rows = [
            dev("XM1", p, 10, 1, "F1", "INP", "T"), dev("XM2", p, 10, 1, "F2", "INN", "T"),
            dev("XM2", p, 10, 1, "F2", "INN", "T"), dev("XM1", p, 10, 1, "F1", "INP", "T"),
            dummy(p, 10, 1, "T"), tap("T")]),
-    ("VDD", [tap("VDD"), dummy(p, 10, 2, "VDD"),
-             dev("XML1", p, 10, 2, "E1", "D1", "VDD"), dev("XML2", p, 10, 2, "E2", "D1", "VDD"),
-             dev("XML2", p, 10, 2, "E2", "D1", "VDD"), dev("XML1", p, 10, 2, "E1", "D1", "VDD"),
-             dummy(p, 10, 2, "VDD"), dev("XMK1", p, 10, 1, "D1", "PCAS", "E1"),
+    ("VDD", [tap("VDD"), dummy(p, 5, 2, "VDD"),
+             dev("XML1", p, 5, 2, "E1", "D1", "VDD"), dev("XML2", p, 5, 2, "E2", "D1", "VDD"),
+             dev("XML2", p, 5, 2, "E2", "D1", "VDD"), dev("XML1", p, 5, 2, "E1", "D1", "VDD"),
+             dummy(p, 5, 2, "VDD"), dev("XMK1", p, 10, 1, "D1", "PCAS", "E1"),
              dev("XMK2", p, 10, 1, "OUT", "PCAS", "E2"), tap("VDD")]),
     ("VDD", [tap("VDD"), dev("XMT", p, 2, 4, "T", "PB", "VDD"), dev("XMT", p, 2, 4, "T", "PB", "VDD"),
              dev("XMP3", p, 0.5, 0.5, "D1", "PD_B", "VDD"), dev("XMP4", p, 0.5, 0.5, "T", "PD_B", "VDD"),
              dev("XMP5", p, 0.5, 0.5, "E1", "PD_B", "VDD"), dev("XMP6", p, 0.5, 0.5, "E2", "PD_B", "VDD"),
              tap("VDD")]),
 ]
-SHARED = ["VDD", "VSS", "INN", "VRL", "GU", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"]
+SHARED = ["VDD", "VSS", "INN", "VRL", "GU", "P", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"]
 preamp = Block("baomedi_preamp", 34.0, preamp_rows, spine=SHARED, full=SHARED, ports={"OUT": "bottom"})
-preamp.capacitor(14.9, "OUT", "VSS", 9.5, 28.0)
+preamp.capacitor(13.4, "OUT", "VSS", 9.5, 28.0)
 preamp.wire()
 
 # rank stage: the pairs on top beside the preamplifiers, tails and I_SUM units right under them, so VR and
@@ -270,22 +271,21 @@ for k in (1, 2, 3):
     half_b = dev(f"XMB{k}", n, 2, 1, "VR", "VR", f"T{k}")
     pairs += [half_a, half_b, half_b, half_a]
 parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
-         for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S", "SP1", "SP2"), 1)]
+         for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S"), 1)]
 rank_rows = [
-    (None, [tap("VSS"), dev("XMF3A", n, 0.3, 10, "P", "P", "SP1"), dev("XMF3B", n, 0.3, 10, "SP1", "P", "SP2"),
-            tap("VSS"), dev("XMF3C", n, 0.3, 10, "SP2", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
+    ("P", [tap("P"), *[dev("XMRU", p, 6, 1, "GU", "GU", "P") for _ in range(8)], tap("P")]),
+    (None, [tap("VSS"), dev("XMF3", n, 0.33, 10, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
             dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), tap("VSS"),
-            dev("XMF2", n, 10, 1, "VRL", "VRL", "S"), dev("XMF2", n, 10, 1, "VRL", "VRL", "S"),
-            *parks[1:4], *parks[7:], tap("VSS")]),
+            dev("XMF2", n, 6, 1, "VRL", "VRL", "S"), dev("XMF2", n, 6, 1, "VRL", "VRL", "S"), *parks[1:4], *parks[7:], tap("VSS")]),
     ("VDD", [tap("VDD"), dev("XMFL", p, 2, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
-             dev("XMRU", p, 2, 1, "GU", "GU", "P"), tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"),
+             tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"),
              *units[::-1], dummy(p, 1.5, 1, "VDD"), tap("VDD")]),
     (None, [tap("VSS"), dummy(n, 2.25, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 2.25, 1, "VSS"),
             tap("VSS"), *parks[4:7], tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS"),
             dev("XMF1", n, 1, 10, "VDD", "VR", "S"), parks[0], tap("VSS")]),
 ]
-rank = Block("baomedi_rank", 96.0, rank_rows, spine=["VRL", "GU", "NB", "PB", "PD", "VDD", "VSS"],
+rank = Block("baomedi_rank", 96.0, rank_rows, spine=["VRL", "GU", "P", "NB", "PB", "PD", "VDD", "VSS"],
              ports={"V1": "top", "V2": "top", "V3": "top"})
 rank.wire()
 

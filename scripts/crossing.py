@@ -57,7 +57,8 @@ def cells_with(extracted, folder):
     copy.mkdir(parents=True, exist_ok=True)
     for cell in (ROOT / "cells").glob("*.spice"):
         (copy / cell.name).write_text(cell.read_text())
-    (copy / "baomedi_core.spice").write_text(text)
+    # the benches' clamp probes instantiate the clamp cells of the preamplifier's file
+    (copy / "baomedi_core.spice").write_text(text + "\n.include baomedi_preamp.spice\n")
     return copy
 
 

@@ -71,7 +71,7 @@ def test_extracted_core_replaces_the_schematic(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text(EXTRACTED)
     copy = crossing.cells_with(netlist, tmp_path / "run")
-    assert (copy / "baomedi_core.spice").read_text() == EXTRACTED
+    assert (copy / "baomedi_core.spice").read_text() == EXTRACTED + "\n.include baomedi_preamp.spice\n"
     assert (copy / "baomedi_preamp.spice").read_text() == (crossing.ROOT / "cells/baomedi_preamp.spice").read_text()
 
 
