@@ -8,7 +8,130 @@ Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted
 Extracted core
 --------------
 
-Run on 2026-12-24 with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
+Run on 2026-12-24 on commit 086733e, with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
+The settle bench holds the hand-over landings of 1 mV to 10 mV from both clamps.
+The lower-clamp column is the phase margin of the lower clamp loop from the loop bench, and the static error is the settle bench's final error, figures that no row locks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - wrong picks
+     - error20 (mV)
+     - phase margin (deg)
+     - lower clamp margin (deg)
+     - settle (us)
+     - settle static error (mV)
+     - wake (us)
+     - power-down (nA)
+   * - ss_hot_low
+     - ss, 3.0 V, 85 C, wcs
+     - 0
+     - 0.34
+     - 57.8
+     - 77.2
+     - **5.14**
+     - 1.33
+     - 6.24
+     - 0.09
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 0
+     - 0.36
+     - 54.4
+     - 74.5
+     - 3.77
+     - 1.40
+     - 5.62
+     - 0.41
+   * - ff_cold_high
+     - ff, 3.6 V, -20 C, bcs
+     - 0
+     - 0.25
+     - 56.1
+     - 73.0
+     - 2.53
+     - 0.30
+     - 5.67
+     - 0.10
+   * - sf_cold_low
+     - sf, 3.0 V, -20 C, wcs
+     - 0
+     - 0.19
+     - 56.0
+     - 75.3
+     - 3.53
+     - 0.86
+     - 6.09
+     - 0.03
+   * - fs_cold_low
+     - fs, 3.0 V, -20 C, wcs
+     - 0
+     - 0.14
+     - 56.4
+     - 75.3
+     - 3.43
+     - 0.62
+     - 5.97
+     - 0.03
+   * - sf_hot_high
+     - sf, 3.6 V, 85 C, bcs
+     - 0
+     - 0.46
+     - 53.8
+     - 74.6
+     - 3.76
+     - 0.79
+     - 5.94
+     - 0.27
+   * - fs_hot_high
+     - fs, 3.6 V, 85 C, bcs
+     - 0
+     - 0.46
+     - 54.2
+     - 74.7
+     - 3.97
+     - 0.63
+     - 5.83
+     - 0.20
+   * - ss_cold_bcs
+     - ss, 3.0 V, -20 C, bcs
+     - 0
+     - 0.16
+     - 53.0
+     - 72.6
+     - 3.00
+     - 0.70
+     - 5.94
+     - 0.03
+   * - ff_hot_wcs
+     - ff, 3.6 V, 85 C, wcs
+     - 0
+     - 0.51
+     - 57.0
+     - 77.1
+     - **4.50**
+     - 0.71
+     - 5.97
+     - 0.62
+
+The settling row is missed at two crossings, both hot.
+At ss, 85 C and 3.0 V a landing of 6 mV that leaves the lower clamp near 1.69 V takes 5.14 us (landings of 4 mV and 5 mV take 4.63 us and 5.11 us), because the unity-gain frequency falls to 1.09 MHz and the lower clamp leaks only 0.07 nA into the median output at the top of the range, so the preamplifier crawls about 0.2 V on gm1 times the landing.
+At ff, 85 C and 3.6 V with wcs passives a landing of 4 mV that leaves the upper clamp near 0.71 V takes 4.50 us, where the wcs MIM capacitance puts the unity-gain frequency at 1.15 MHz and the upper clamp leaks 0.19 nA at the bottom of the range.
+The clamps' leakage at the median varies about threefold over the input range, against the median output's offset from VR, which moves by 15 mV to 20 mV over the range, and no placement of either clamp closes both ends at these two crossings within the 1 mV static budget.
+The same two crossings at 3.0 V leave 1.33 mV and 1.40 mV of static error with two inputs equal at 1.70 V, against that budget.
+Both misses are listed in signoff/pending.
+Every other figure is inside its limit at every crossing.
+The lowest phase margin is 53.0 deg at ss, -20 C, 3.0 V with bcs passives, where the unity-gain frequency rises to 1.84 MHz.
+The lower clamp keeps 72.6 deg or more, and the step of a clamped preamplifier overshoots by at most 16.0 % (lower clamp, same crossing) and 2.4 % (upper clamp).
+The power-down column is the supply_off bench at the crossing's own temperature, averaged from 15 us to 20 us after start with every node parked; the largest is 0.62 nA at ff, 3.6 V, 85 C with wcs passives.
+
+Extracted core of the previous circuit
+--------------------------------------
+
+
+Run earlier on 2026-12-24 on the circuit of commit 0051feb, before the clamps were moved and C1 reduced, with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
 The lower-clamp column is the phase margin of the lower clamp loop from the loop bench, a figure that no row locks.
 
 .. list-table::
@@ -105,8 +228,8 @@ The lower-clamp column is the phase margin of the lower clamp loop from the loop
      - 6.78
      - 0.62
 
-Every figure is inside its limit at every crossing.
-The slowest settling is at ss, 85 C and 3.0 V: 3.88 us against the 4 us limit, the thinnest margin of any figure in these runs, where the unity-gain frequency falls to 0.92 MHz.
+Every figure was inside its limit at every crossing, with the settle bench of that time, which held landings of 20 mV and more only.
+The slowest settling was at ss, 85 C and 3.0 V: 3.88 us against the 4 us limit, the thinnest margin of any figure in these runs, where the unity-gain frequency falls to 0.92 MHz.
 The lowest phase margin is 55.7 deg at ss, -20 C, 3.0 V with bcs passives, where the unity-gain frequency rises to 1.56 MHz; ff at -20 C and 3.6 V gives 55.9 deg at 1.61 MHz.
 The lower clamp keeps 75.8 deg or more, and the step of a clamped preamplifier overshoots by at most 11.4 % (lower clamp, ff, -20 C, 3.6 V) and 3.0 % (upper clamp).
 The power-down column is the supply_off bench at the crossing's own temperature, averaged from 15 us to 20 us after start with every node parked; the largest is 0.62 nA at ff, 3.6 V, 85 C with wcs passives.

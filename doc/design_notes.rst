@@ -187,3 +187,78 @@ The model figures come from the model bench at tt on the extracted core, run wit
    * - error50 row, tt, ss_cold, ff_hot
      - 0.29, 0.17, 0.62 mV
      - 48.4, 39.9, 60.1 mV
+
+Hand-over landings a few millivolts from the old output
+-------------------------------------------------------
+
+The settle bench first held only landings of 20 mV and more.
+With landings of 1 mV to 10 mV added (settle cases 11 to 24), the hand-over cases took up to 4.17 us leaving the lower clamp and 5.83 us leaving the upper clamp at tt on the schematic, against the 4 us limit.
+A preamplifier that becomes the median leaves its clamp on its clamp's current until that current falls to gm1 times the landing, and from there it crawls to VR on gm1 times the landing alone.
+The crawl is C1 times s ln(landing / e_leak) over gm1 times the landing, where s is the clamp's slope and e_leak its leakage at the median referred to the input.
+The upper clamp leaked 0.002 nA to 0.06 nA at the median, far below its share of the 0.41 mV budget, so it crawled its whole distance.
+The three attempts below were each run with the hand-over cases of the settle bench (cases 11 to 24) through ``signoff sim`` on the schematic, at tt first and then at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - lower clamp, worst landing
+     - upper clamp, worst landing
+   * - before, tt
+     - 4.17 us (5 mV)
+     - 5.83 us (4 mV)
+   * - attempt 1, tt
+     - 4.43 us (5 mV)
+     - 3.17 us (6 mV)
+   * - attempt 2, tt, ss_cold, ff_hot
+     - 3.58, 3.85, 3.24 us
+     - 3.25, 2.91, 3.98 us
+   * - attempt 3, tt, ss_cold, ff_hot
+     - 2.86, 3.09, 2.62 us
+     - 2.68, 2.40, 3.26 us
+   * - attempt 3 with both clamps pulled back, tt, ss_cold, ff_hot
+     - 3.16, 3.41, 2.79 us
+     - 3.09, 2.76, 3.77 us
+
+Attempt 1 placed the upper clamp at its leakage budget.
+P became a copy of VR, made by one diode (XMF3) at the current density of the follower XMF1 on the same source, so the two gate voltages cancel with their body effect at every level.
+The clamp XMCU is now a fraction of its replica XMRU, so it leaks a set share of the replica's 62 nA with its output at VR, and it keeps its source-driven slope of U_T.
+The upper hand-over fell to 3.17 us, but the lower one grew by about 0.3 us, because the climbing preamplifier's own upper clamp now takes part of gm1 times the landing near VR.
+
+Attempt 2 moved the lower clamp about 35 mV closer to VR (XMF2 from 40 um to 6 um wide, so a saturated output rests 0.22 V to 0.24 V below VR instead of 0.26 V to 0.29 V), which raised the lower clamp's leakage at the median from 0.01 to 0.50 nA to 0.04 to 1.23 nA over the three corners and three levels (benches/clamps.sp on the schematic).
+The two clamps push the median output in opposite directions, so their net leakage stays within 0.93 nA.
+
+Attempt 3 raised the unity-gain frequency by 21 % with C1 of 0.27 pF (13.4 um a side) in place of 0.33 pF.
+The PMOS mirror was the lowest pole at ff_hot (4.9 MHz), so its devices went from 40 um2 to 20 um2, which moved that pole to 7.9 MHz and kept the phase margin at 57.4 deg on the schematic at ff_hot.
+
+The last row is the circuit that was kept, after the static error of two equal inputs described in the next note.
+With the core extracted it settles within 3.41 us at tt, 3.68 us at ss_cold and 3.81 us at ff_hot over every case of the settle bench.
+
+Upper clamp reference out of headroom at low levels
+---------------------------------------------------
+
+In attempt 1 the upper clamp first kept its n-well on VDD.
+At the low end of the range its body effect put the replica's source-gate voltage near 1.2 V, so GU fell to 0.06 V to 0.11 V and the replica's sink XMRS, a half NMOS unit, left saturation.
+It carried 43 nA to 54 nA instead of 62 nA, the surplus flowed into XMF3, and P rose 45 mV (tt) to 72 mV (ff_hot) above VR, against 11 mV to 14 mV at the top of the range (benches/clamps.sp with the currents of XMRS, XMF3 and XMF1 printed, schematic).
+The clamp leakage at the median then varied 20 times over the range.
+XMCU and XMRU now sit in an n-well on P, so their thresholds carry no body bias and GU stays 0.29 V to 0.60 V below VR (benches/clamps.sp on the schematic of the kept circuit).
+XMCU keeps its slope of U_T because its well is held at P while its source moves.
+Its source-well junction is forward biased by the rest level of a clamped output over P, at most 0.23 V (ff_hot), which passes negligible current in a device of 0.3 um by 1 um.
+
+Static error with two equal inputs at the ends of the range
+-----------------------------------------------------------
+
+With attempt 3 and the clamps at their first budget (replica 80 times the clamp, XMF2 of 6 um), the extracted selector left 1.45 mV of static error when two inputs were equal at 1.70 V (settle cases 3 and 17), and 1.12 mV at 0.70 V at ff_hot (case 24).
+Two equal inputs share the rank current, so each of their preamplifier outputs sits about n U_T ln 3 from VR, 30 mV to 40 mV nearer one clamp.
+The upper clamp then leaked 5 nA into each (settle bench, printed clamp current), against the 1 mV static budget.
+Both clamps were pulled back by a factor of two in leakage: the replica is now 160 times the clamp (XMRU of 48 um) and XMF2 is 12 um wide.
+A saturated output now rests 0.24 V to 0.27 V below VR on the lower clamp and 0.18 V to 0.23 V above it on the upper clamp, and with one median input the clamps leak 0.02 nA to 0.59 nA (lower) and 0.09 nA to 0.44 nA (upper) into it, at most 0.43 nA net (benches/clamps.sp on the schematic, medians of 0.75 V, 1.2 V and 1.65 V at tt, ss_cold and ff_hot).
+The static error of the settle bench is now 0.75 mV at most (tt, two inputs equal at 1.70 V), and the worst hand-over rose from 3.26 us to 3.77 us at ff_hot on the schematic.
+A longer input half of the rank pairs (XMA at L = 2 um) was also tried, to take the level dependence out of the median output against VR, but the median output still moved about 20 mV against VR over the range and the change was not kept.
+
+Clamp probes under an extracted core outside signoff
+----------------------------------------------------
+
+The settle and loop benches read the clamp current at the median from copies of the clamp cells on copies of V_k, GU, P and VRL, because the extracted core is flat and holds no clamp device by name.
+signoff keeps the schematic's cells beside the extracted core, but scripts/crossing.py replaced baomedi_core.spice by the extracted netlist alone, so the clamp cells would have been missing from its runs.
+Its copy of the extracted core now includes the preamplifier's file, which holds the clamp cells.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
-The first whole circuit was then read as netlists and benches, which added the last five cases.
+The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -20,8 +20,8 @@ Where a case is not covered yet, the row says so.
      - settle bench, cases 3 and 4, both edges, every corner
    * - A hand-over that lands close to the old output crawls (about 20 us for a 10 mV landing without a clamp).
      - serious
-     - The clamp shortens the crossing to C1 times the clamp distance over gm1 times the landing. The settling row is held for inputs at least 20 mV apart before and after the step.
-     - settle bench, cases 5 to 8 (20 mV and 50 mV landings, both directions), every corner. The hand-over time against landing from 3 mV to 50 mV is recorded outside CI by ``make handover`` and plotted in the datasheet.
+     - The clamp shortens the crossing to C1 times the clamp distance over gm1 times the landing. The first plan also held the settling row only for inputs at least 20 mV apart; that floor is withdrawn (see the hand-over rows below).
+     - settle bench, cases 5 to 8 (20 mV and 50 mV landings, both directions) and cases 11 to 24 (1 mV to 10 mV), every corner. The hand-over time against landing from 1 mV to 50 mV is recorded outside CI by ``make handover`` and plotted in the datasheet.
    * - The first phase budget treated VR as a diode node and left out the PMOS mirror and folding nodes, about 42 to 50 degrees at ff_hot.
      - serious
      - Lags budgeted to 35 degrees or less: VR pole at 5.5 f_u or more, follower pole at 5 f_u or more, mirror pole at 3.5 f_u or more.
@@ -32,8 +32,8 @@ Where a case is not covered yet, the row says so.
      - benches/branches.sp, run outside CI on the schematic at ss_cold, sf, fs and ff_hot (corner crossings, 2026-12-24): the starved branch keeps 0.128 uA or more.
    * - Random offset undercounted with 10 um2 weak-inversion sinks, loads and inputs (7.5 mV).
      - moderate
-     - Input pair of 20 um2, weak-inversion mirror of 40 um2, strong-inversion sinks (W/L of 0.1 over 40 um2).
-     - offset bench, 30 samples at tt (2.64 mV), and the model bench's runs of each device group, 30 fixed seeds each, at tt (2.99 mV in root sum of squares, CI run of 2026-12-24).
+     - Input pair of 20 um2, weak-inversion mirror of 20 um2 (40 um2 until C1 was reduced and the mirror pole had to rise), strong-inversion sinks (W/L of 0.1 over 40 um2).
+     - offset bench, 30 samples at tt (2.07 mV), and the model bench's runs of each device group, 30 fixed seeds each, at tt (2.91 mV in root sum of squares), signoff run of 2026-12-24 on commit 086733e.
    * - One offset sample per level with equal inputs prints the sigma of a median of three offsets and could pass a 5 mV design.
      - serious
      - Each sample prints VOUT minus VIN2 with VIN1 = 0.9 V, VIN2 = 1.2 V and VIN3 = 1.5 V.
@@ -60,7 +60,7 @@ Where a case is not covered yet, the row says so.
      - error50 (median at 1.65 V) and function (high level) at ss_cold
    * - The lower clamp as an NMOS follower needs a gate above VDD at high outputs (ss, 3.0 V, -20 C, VR near 2.5 V), so V1 rests near 1.85 V and the step of VIN1 from 0.7 V to 1.7 V with VIN2 = 1.66 V and VIN3 = 1.68 V takes over 4 us.
      - serious
-     - The lower clamp is an NMOS pair comparing V_k with VRL = VR - 0.28 V, whose reference side drives a PMOS mirror into V_k (6:1 at first, 3:1 with a 0.125 uA tail since the core was extracted). No clamp gate goes above VR + 0.2 V.
+     - The lower clamp is an NMOS pair comparing V_k with VRL, about 0.26 V below VR, whose reference side drives a PMOS mirror into V_k (6:1 at first, 3:1 with a 0.125 uA tail since the core was extracted). No clamp gate goes above VR.
      - settle bench, case 9 and its mirror, case 10, every corner
    * - The follower's isolbox is written as (VSS, VDD, VOUT) against the kit's terminal order (isosub, NWell, bn), so the isolated p-well sits on VSS and VOUT carries the substrate junction. A drawn follower would fail LVS.
      - serious
@@ -82,3 +82,39 @@ Where a case is not covered yet, the row says so.
      - moderate
      - The CW capacitors left baomedi_preamp, baomedi_rank and baomedi_core when the core was drawn. Estimated loads stay on the top-level nets that no drawn cell holds (VR, VOUT and the bias lines).
      - tests/test_cells.py: the drawn cells hold no wiring capacitor, and the top level keeps one on each undrawn net. LVS of baomedi_core in signoff/baomedi_core.toml.
+   * - The settling row sets no least separation, but the bench held only landings of 20 mV and more. A non-median input that lands 3 mV to 10 mV from the old output took up to 7.4 us (upper clamp, ff_hot) on the extracted core, and flat image regions make such landings common.
+     - serious
+     - The floor is withdrawn. The clamps were moved and the unity-gain frequency raised in three recorded attempts (design notes, hand-over landings), which brought the worst landing to 3.41 us, 3.68 us and 3.81 us at tt, ss_cold and ff_hot. Two hot corner crossings still miss (5.14 us and 4.50 us) and are listed in signoff/pending.
+     - settle bench, landings of 1, 2.5, 3, 4, 5, 6 and 10 mV leaving both clamps, both edges, every corner, with the peak error of each; ``make handover`` from 1 mV to 50 mV near both ends and mid-range (run outside CI on commit 086733e, 3.74 us at worst); corner crossings in crossings.rst
+   * - The loop bench reused its measurement names over the states, so a state whose loop gain never crosses 0 dB kept the previous state's figures.
+     - moderate
+     - Each state has its own measurement names, every measurement is preset to a value no result can take and checked, and a failed one ends the deck with an error before any figure is printed.
+     - loop bench. Copies with one state's loop gain below 0 dB, an unreachable pole threshold and a clamp measurement past the transient each ended the run with an error at tt, and the phase-margin row was reported as not measured (run outside CI on 2026-12-24)
+   * - The noise bench echoed an error for an operating point off the median and still printed the noise figure.
+     - moderate
+     - The deck quits with an error in that case, as the loop bench does.
+     - noise bench. A copy with VB at 1.6 V (output at 1.50 V) ended with an error and printed no figure (run outside CI on 2026-12-24)
+   * - The noise row integrates to 1 MHz, inside the loop's peaking, while the ADC samples the noise up to the follower's bandwidth.
+     - minor
+     - The noise bench also prints the output noise from 1 Hz to 100 MHz (noise_full_uv), and the datasheet gives it for the ADC's noise budget.
+     - noise bench at every corner: 596 uV, 517 uV and 691 uV at tt, ss_cold and ff_hot (signoff run on commit 086733e)
+   * - The documents named a commit for figures that a later commit had changed, and a 15 us error50 figure had no deck.
+     - minor
+     - Each figure names the run and commit that made it. The 15 us sentence was removed.
+     - read again for this release
+   * - A clamp at its leakage budget still leaves a crawl of s ln(landing / e_leak) on gm1 times the landing, and a clamp farther than its budget (the upper clamp, 0.21 V to 0.32 V) crawls its whole distance. The worst landing lies near 4 mV to 6 mV.
+     - serious
+     - The upper clamp is driven by its source (slope U_T), in an n-well on P, a copy of VR made by a diode at the follower's current density, and leaks a set fraction of its replica's 62 nA at the median. The lower clamp was moved closer, and C1 went from 0.33 pF to 0.27 pF. With one median input the clamps leak 0.02 nA to 0.59 nA (lower) and 0.09 nA to 0.44 nA (upper) at tt, ss_cold and ff_hot.
+     - settle bench, landings of 3, 4, 5, 6 and 10 mV at both clamps, every corner; settle and loop benches print the clamp currents at the median at every corner; benches/clamps.sp outside CI
+   * - The accuracy table summed to 1.04 mV at tt and 1.11 mV at 85 C once 1 nA of clamp leakage was counted through gm1.
+     - moderate
+     - Clamp leakage 0.41 mV and folded-cascode systematic offset 0.35 mV, 0.96 mV in all. Both clamps were pulled back by a factor of two in leakage when two equal inputs at the ends of the range left 1.45 mV.
+     - error50 and error20 at every corner (0.54 mV and 0.50 mV at worst); the static error printed by settle (0.75 mV at worst, two inputs equal at 1.70 V) and wake (0.33 mV); crossings.rst lists 1.33 mV and 1.40 mV at two hot crossings at 3.0 V, listed in signoff/pending
+   * - A clamp enabled only once its rank pair has switched buys about 12 % of hand-over time at best.
+     - moderate
+     - Not used. The clamps are always on.
+     - none needed
+   * - An output current boosted at 3 mV to 5 mV of overdrive doubles the loop's crossover in the last millivolts and costs about 27 degrees.
+     - moderate
+     - No boost is used, so the small-signal pole table holds at every landing.
+     - loop bench at every corner; settle bench's peak error of each landing

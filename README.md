@@ -21,9 +21,9 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | Configuration | Verdict | Open items |
 |---|---|---|
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
-| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | none |
+| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists two corner crossings outside the signoff corners |
 
-Both verdicts and every figure below come from `.ci/run` on a clean clone of commit 1fadefc on 2026-12-24, with an empty signoff/pending.
+Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e ; `.ci/run` on a clean clone of the final commit of this release, with an empty HOME, gives the same verdicts.
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
 The model row compares the Python model with that same netlist.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
@@ -31,23 +31,26 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and f
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | wrong median picks (function) | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.29 mV | 0.17 mV | 0.62 mV |
-| median error, two inputs 20 mV apart | 10 mV | 0.25 mV | 0.15 mV | 0.57 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.64 mV (model 2.99 mV) | | |
-| loop phase margin | 50 deg | 58.1 deg | 59.3 deg | 56.6 deg |
-| settling to 2 mV after a 1 V step | 4 us | 2.98 us | 2.90 us | 3.15 us |
-| wake-up to 2 mV of the median | 10 us | 6.80 us | 7.04 us | 6.55 us |
+| median error, inputs 50 mV apart | 5 mV | 0.24 mV | 0.16 mV | 0.54 mV |
+| median error, two inputs 20 mV apart | 10 mV | 0.21 mV | 0.16 mV | 0.50 mV |
+| offset sigma, 30 mismatch samples | 4 mV | 2.07 mV (model 2.91 mV) | | |
+| loop phase margin | 50 deg | 55.4 deg | 56.3 deg | 53.8 deg |
+| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 3.41 us | 3.68 us | 3.81 us |
+| wake-up to 2 mV of the median | 10 us | 5.96 us | 6.19 us | 5.71 us |
 | supply current, active | 8 uA | 7.39 uA | | |
 | supply current, powered down at 85 C | 50 nA | 0.18 nA | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 215 uV (model 214 uV) | 175 uV | 270 uV |
-| model against transistors, static median error | 1 mV | 0.00001 mV | | |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 203 uV (model 202 uV) | 166 uV | 253 uV |
+| model against transistors, static median error | 1 mV | 0.00002 mV | | |
 
 signoff prints these rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
-The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, its DRC and LVS are clean (16,894 um2), and the project's own measurement puts every N+ area within 16.86 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
-The model and the transistors both give a static error of 0.096 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
-Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row (and moves the model's error to 48.4 mV), and one input-pair finger strapped to the wrong input fails LVS.
+The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
+Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp is placed where its leakage at the median takes its share of the 1 mV static budget, and C1 is 0.27 pF (doc/design_notes.rst records the three attempts).
+The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, its DRC and LVS are clean (17,661 um2), and the project's own measurement puts every N+ area within 16.86 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
+The model and the transistors both give a static error of 0.148 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
+Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row (and moves the model's error to 25.9 mV), and one input-pair finger strapped to the wrong input fails LVS.
 The selector has no clocked logic (its enable inverters are transistor cells), so no logic bench, Icarus reset test or OpenROAD flow applies.
-The corner crossings outside these three corners (mixed sf and fs, both supply ends against both temperatures, passives against the transistors) were run outside CI on the extracted core on 2026-12-24 and meet every row; the tightest is settling at ss, 85 C and 3.0 V, 3.88 us against 4 us (doc/crossings.rst).
+The corner crossings outside these three corners (mixed sf and fs, both supply ends against both temperatures, passives against the transistors) were run outside CI on the extracted core on 2026-12-24 (doc/crossings.rst).
+Two of them miss the settling row, 5.14 us at ss, 85 C, 3.0 V and 4.50 us at ff, 85 C, 3.6 V with wcs passives, and two equal inputs at 1.70 V leave up to 1.40 mV of static error at the hot crossings at 3.0 V; signoff/pending lists them.
 doc/datasheet.rst is the reference manual, with the model's parameters, the plots and the integration notes.
 
 ## Use
@@ -61,10 +64,10 @@ Only SIGNOFF PASS from `signoff run` is signed off.
 | `make test` | installs the Python test packages if they are missing and runs the tests |
 | `make layout` | writes build/gds/baomedi_core.gds from layout/baomedi_core.py |
 | `make layout-png` | draws the core and writes its picture to doc/core_layout.png |
-| `make handover` | simulates the hand-over time against landing, 3 mV to 50 mV, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
-| `make noise` | simulates the output noise spectrum at tt, ss_cold and ff_hot and writes doc/noise.png (outside CI) |
+| `make handover` | simulates the hand-over time against landing, 1 mV to 50 mV near both ends and mid-range, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
+| `make noise` | simulates the output noise spectrum to 100 MHz at tt, ss_cold and ff_hot and writes doc/noise.png (outside CI) |
 | `make model` | runs the model bench at tt: block simulations, the model's error, offset and noise, and its agreement with the whole selector |
-| `make signoff` | draws the core and runs `signoff run` on signoff/baomedi_core.toml and signoff/baomedi.toml (about 6 minutes in all on 8 cores) |
+| `make signoff` | draws the core and runs `signoff run` on signoff/baomedi_core.toml and signoff/baomedi.toml (about 11 minutes in all on 8 cores) |
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, draws the core, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and both verdicts, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
