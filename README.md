@@ -23,7 +23,8 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists two corner crossings outside the signoff corners |
 
-Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e ; `.ci/run` on a clean clone of the final commit of this release, with an empty HOME, gives the same verdicts.
+Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e.
+`.ci/run` on a clean clone of the final commit of this release, with an empty HOME, gives the same verdicts.
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
 The model row compares the Python model with that same netlist.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
