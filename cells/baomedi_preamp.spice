@@ -46,9 +46,9 @@ XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 160th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
 .ends
 
-* lower clamp, pair against VRL = VR - 0.28 V
+* lower clamp, pair against VRL, 0.24 V to 0.29 V below VR
 .subckt baomedi_lower_clamp VDD VSS OUT VRL NB PD PD_B
-XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off 0.28 V before the threshold
+XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off a quarter volt before the threshold
 XMLB CD VRL CT VSS sg13_hv_nmos w=4u l=1u
 XMLT CT NB VSS VSS sg13_hv_nmos w=1.5u l=6u $ one nmos unit, 0.125 uA, so CD falls fast and the mirror needs only three copies
 XMLD CD CD VDD VDD sg13_hv_pmos w=1u l=2u

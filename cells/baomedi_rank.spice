@@ -17,17 +17,17 @@ XMU1 VR PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, 0.1875 uA
 XMU2 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 XMU3 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
 
-* clamp references, follower from VR with diodes of other densities on its source
+* clamp references, follower from VR with diodes on its source
 XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u $ dense, 0.19 uA
-XMF2 VRL VRL S VSS sg13_hv_nmos w=12u l=1u ng=2 $ weak inversion, VRL sits 0.26 V below VR
-XMF3 P P S VSS sg13_hv_nmos w=0.33u l=10u $ density of XMF1 on the same source, so P copies VR at every level
+XMF2 VRL VRL S VSS sg13_hv_nmos w=12u l=1u ng=2 $ weak inversion, VRL sits 0.24 V to 0.29 V below VR
+XMF3 P P S VSS sg13_hv_nmos w=0.33u l=10u $ density of XMF1 on the same source, so P stays within 40 mV above VR at every level
 XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
 XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit
 XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit, shared with the replica
 
 * replica of the upper clamp
 XMRU GU GU P P sg13_hv_pmos w=48u l=1u ng=8 $ 160 times XMCU, in the clamps' n-well on P
-XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the clamp's turn-on current
+XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the replica's 62 nA
 
 * park
 XMP1 VR PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u $ rail-driven gates, 3.3 V lengths

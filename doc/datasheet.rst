@@ -53,10 +53,10 @@ The follower, an NMOS in an isolated p-well tied to VOUT, sets VOUT = VR - VGS, 
 
 Every preamplifier output is clamped near VR, so a preamplifier whose input is not the median rests just past the rank threshold.
 The upper clamp XMCU is a PMOS with its source on V_k, its drain on VSS and its gate on GU.
-GU comes from the replica XMRU, a PMOS diode 160 times the clamp that carries 62 nA from P, and P is a copy of VR made by a diode of the same current density as the follower on VR, on the same source.
+GU comes from the replica XMRU, a PMOS diode 160 times the clamp that carries 62 nA from P, and P follows VR through a diode of the same current density as the follower on VR, on the same source, so it stays 9 mV to 36 mV above VR over the range and the three corners.
 The clamp and its replica sit in an n-well of their own on P, so the clamp is driven by its source with a slope of U_T and its threshold carries no body bias at any level.
 It leaks a set fraction of the replica's current with its output at VR.
-The lower clamp is an NMOS pair with a 0.125 uA tail comparing V_k with VRL, about 0.26 V below VR, whose reference side drives a 3:1 PMOS mirror into V_k.
+The lower clamp is an NMOS pair with a 0.125 uA tail comparing V_k with VRL, 0.24 V to 0.29 V below VR, whose reference side drives a 3:1 PMOS mirror into V_k.
 Both references come from one follower on VR with diodes on its source, shared by the three preamplifiers.
 The clamp current returns to the rails and never to VR.
 Each clamp is placed so that its leakage into the median output takes a share of the 1 mV static error budget, and no more, because the hand-over of a preamplifier that becomes the median crawls from where its clamp's current falls below gm1 times the landing (see Hand-over).

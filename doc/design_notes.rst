@@ -221,7 +221,7 @@ The three attempts below were each run with the hand-over cases of the settle be
      - 3.09, 2.76, 3.77 us
 
 Attempt 1 placed the upper clamp at its leakage budget.
-P became a copy of VR, made by one diode (XMF3) at the current density of the follower XMF1 on the same source, so the two gate voltages cancel with their body effect at every level.
+P became a copy of VR, made by one diode (XMF3) at the current density of the follower XMF1 on the same source, so the two gate voltages cancel with their body effect at every level (P stays 9 mV to 36 mV above VR in the kept circuit, operating points at tt, ss_cold and ff_hot on the schematic).
 The clamp XMCU is now a fraction of its replica XMRU, so it leaks a set share of the replica's 62 nA with its output at VR, and it keeps its source-driven slope of U_T.
 The upper hand-over fell to 3.17 us, but the lower one grew by about 0.3 us, because the climbing preamplifier's own upper clamp now takes part of gm1 times the landing near VR.
 

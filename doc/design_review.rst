@@ -60,7 +60,7 @@ Where a case is not covered yet, the row says so.
      - error50 (median at 1.65 V) and function (high level) at ss_cold
    * - The lower clamp as an NMOS follower needs a gate above VDD at high outputs (ss, 3.0 V, -20 C, VR near 2.5 V), so V1 rests near 1.85 V and the step of VIN1 from 0.7 V to 1.7 V with VIN2 = 1.66 V and VIN3 = 1.68 V takes over 4 us.
      - serious
-     - The lower clamp is an NMOS pair comparing V_k with VRL, about 0.26 V below VR, whose reference side drives a PMOS mirror into V_k (6:1 at first, 3:1 with a 0.125 uA tail since the core was extracted). No clamp gate goes above VR.
+     - The lower clamp is an NMOS pair comparing V_k with VRL, 0.24 V to 0.29 V below VR, whose reference side drives a PMOS mirror into V_k (6:1 at first, 3:1 with a 0.125 uA tail since the core was extracted). No clamp gate goes above VR.
      - settle bench, case 9 and its mirror, case 10, every corner
    * - The follower's isolbox is written as (VSS, VDD, VOUT) against the kit's terminal order (isosub, NWell, bn), so the isolated p-well sits on VSS and VOUT carries the substrate junction. A drawn follower would fail LVS.
      - serious
