@@ -59,10 +59,13 @@ EK1 k1 0 xc1.v2 0 1
 EU1 gu1 0 xc1.gu 0 1
 EP1 p1 0 xc1.p 0 1
 EL1 vrl1 0 xc1.vrl 0 1
+EN1 nbc1 0 nb1 0 1
+EPD pdc 0 pd1 0 1
+EPB pdbc 0 pdb1 0 1
 VU1 k1 u1 0
 VL1 k1 l1 0
 XU1 vdd 0 u1 gu1 p1 baomedi_upper_clamp
-XL1 vdd 0 l1 vrl1 nb1 pd1 pdb1 baomedi_lower_clamp
+XL1 vdd 0 l1 vrl1 nbc1 pdc pdbc baomedi_lower_clamp
 EK4 k4 0 x4.xc.v2 0 1
 EU4 gu4 0 x4.xc.gu 0 1
 EP4 p4 0 x4.xc.p 0 1
@@ -71,7 +74,7 @@ EN4 nb4 0 x4.nb 0 1
 VU4 k4 u4 0
 VL4 k4 l4 0
 XU4 vdd 0 u4 gu4 p4 baomedi_upper_clamp
-XL4 vdd 0 l4 vrl4 nb4 pd1 pdb1 baomedi_lower_clamp
+XL4 vdd 0 l4 vrl4 nb4 pdc pdbc baomedi_lower_clamp
 EK5 k5 0 x5.xc.v2 0 1
 EU5 gu5 0 x5.xc.gu 0 1
 EP5 p5 0 x5.xc.p 0 1
@@ -80,7 +83,7 @@ EN5 nb5 0 x5.nb 0 1
 VU5 k5 u5 0
 VL5 k5 l5 0
 XU5 vdd 0 u5 gu5 p5 baomedi_upper_clamp
-XL5 vdd 0 l5 vrl5 nb5 pd1 pdb1 baomedi_lower_clamp
+XL5 vdd 0 l5 vrl5 nb5 pdc pdbc baomedi_lower_clamp
 
 .control
 * a failed meas keeps its old value, or leaves no vector on its first use

@@ -5,7 +5,7 @@ Baomedi selects the median of three column voltages and holds it on an internal 
 It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
 The core (three preamplifiers and the rank stage) is drawn and extracted with its wiring capacitance, and the bias, enable and follower blocks are schematics with estimated wire loads.
 
-Unless a section names another run, every figure comes from the signoff run of 2026-12-24 of both configurations (``signoff run signoff/baomedi_core.toml`` and ``signoff run signoff/baomedi.toml``, both SIGNOFF PASS) on the circuit of commit 086733e, with the extracted core in the whole selector.
+Unless a section names another run, every figure but the loop bench's comes from the signoff run of 2026-12-24 of both configurations (``signoff run signoff/baomedi_core.toml`` and ``signoff run signoff/baomedi.toml``, both SIGNOFF PASS) on the circuit of commit 086733e, with the extracted core in the whole selector.
 Figures marked model come from the model bench of that run, and figures from runs outside CI say so where they are given.
 
 Ports
@@ -108,7 +108,7 @@ Rows given at tt alone are held there by the specification.
      - 50 deg
      - 55.4 deg
      - 56.3 deg
-     - 53.8 deg
+     - 53.9 deg
      - extracted core
    * - settling to 2 mV after a 1 V step, every landing
      - 4 us
@@ -238,7 +238,7 @@ Loop
 ----
 
 The loop gain is measured by a voltage source in series between VOUT and VFB, with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
-The table gives the worst state at each corner, from the loop bench of the signoff run, with the core extracted.
+The table gives the worst state at each corner, from the loop bench of ``.ci/run`` on the final commit of this release, with the core extracted. Its clamp probes there take NB, PD and PD_B through copies, which moved the figures of the signoff run on commit 086733e by 0.03 deg and 0.01 MHz at most.
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,7 @@ The table gives the worst state at each corner, from the loop bench of the signo
    * - phase margin
      - 55.4 deg
      - 56.3 deg
-     - 53.8 deg
+     - 53.9 deg
    * - unity-gain frequency
      - 1.47 MHz
      - 1.58 MHz
@@ -260,8 +260,8 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 70.9 dB
      - 68.9 dB
    * - VR pole
-     - 5.17 MHz
-     - 5.93 MHz
+     - 5.18 MHz
+     - 5.94 MHz
      - 4.43 MHz
    * - follower (VOUT) pole
      - 6.99 MHz
@@ -277,7 +277,7 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 0.59, 0.44 nA
 
 The extracted wiring on VR (about 26 fF in the core and 5 fF estimated at the top level) puts the VR pole at 3.3 to 3.8 times the unity-gain frequency, short of the 5.5 times of the phase budget.
-C1 of 0.27 pF raises the unity-gain frequency for the hand-over, and the mirror of 20 um2 a device keeps its pole above 5 times the unity-gain frequency, so the phase margin holds 53.8 degrees at ff_hot.
+C1 of 0.27 pF raises the unity-gain frequency for the hand-over, and the mirror of 20 um2 a device keeps its pole above 5 times the unity-gain frequency, so the phase margin holds 53.9 degrees at ff_hot.
 The clamp currents are those of the median preamplifier's clamp copies in the states with the median at 1.2 V, 0.75 V and 1.65 V, the largest of the three.
 The DC loop gain is lower than the 80 dB of the plan because the clamps' references follow VR with a gain a little off one, so part of the clamps' leakage conductance loads V_k.
 
@@ -297,9 +297,9 @@ The figures below come from the same run, with the core extracted.
    * - lower clamp phase margin
      - 74.9 deg
      - 75.4 deg
-     - 74.6 deg
+     - 74.5 deg
    * - lower clamp unity-gain frequency
-     - 1.18 MHz
+     - 1.19 MHz
      - 1.29 MHz
      - 1.08 MHz
    * - lower clamp overshoot

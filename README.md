@@ -23,8 +23,8 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists two corner crossings outside the signoff corners |
 
-Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e.
-`.ci/run` on a clean clone of the final commit of this release, with an empty HOME, gives the same verdicts.
+Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e, except the phase margin, which comes from `.ci/run` on a clean clone of the final commit of this release with an empty HOME.
+That run gives the same verdicts, and its loop bench, whose clamp probes no longer load a bias line, moved the phase margin by 0.03 deg at most.
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
 The model row compares the Python model with that same netlist.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
@@ -35,7 +35,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and f
 | median error, inputs 50 mV apart | 5 mV | 0.24 mV | 0.16 mV | 0.54 mV |
 | median error, two inputs 20 mV apart | 10 mV | 0.21 mV | 0.16 mV | 0.50 mV |
 | offset sigma, 30 mismatch samples | 4 mV | 2.07 mV (model 2.91 mV) | | |
-| loop phase margin | 50 deg | 55.4 deg | 56.3 deg | 53.8 deg |
+| loop phase margin | 50 deg | 55.4 deg | 56.3 deg | 53.9 deg |
 | settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 3.41 us | 3.68 us | 3.81 us |
 | wake-up to 2 mV of the median | 10 us | 5.96 us | 6.19 us | 5.71 us |
 | supply current, active | 8 uA | 7.39 uA | | |
