@@ -49,7 +49,7 @@ def rms(frequency, density, low=LOW_HZ, high=HIGH_HZ):
     return total
 
 
-def plot(spectra, png):
+def plot(spectra, totals, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -58,7 +58,7 @@ def plot(spectra, png):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
     for colour, (corner, (frequency, density)) in zip(colours, spectra.items()):
-        band, full = 1e6 * rms(frequency, density), 1e6 * rms(frequency, density, high=FULL_HZ)
+        band, full = (1e6 * total for total in totals[corner])
         axes.plot(frequency, [1e9 * volts for volts in density], color=colour, linewidth=1.2,
                   label=f"{corner}, {band:.1f} uV rms to {HIGH_HZ / 1e6:g} MHz, {full:.1f} uV to {FULL_HZ / 1e6:g} MHz")
     axes.axvline(HIGH_HZ, color="grey", linestyle=":", linewidth=1)
@@ -86,7 +86,7 @@ def main(argv=None):
 
     spectra = figures.by_corner(parser, args.runs, read_spectrum)
     totals = {corner: (rms(*spectrum), rms(*spectrum, high=FULL_HZ)) for corner, spectrum in spectra.items()}
-    plot(spectra, args.png)
+    plot(spectra, totals, args.png)
     for corner, (band, full) in totals.items():
         print(f"{corner}: {1e6 * band:.1f} uV rms from {LOW_HZ:g} Hz to {HIGH_HZ / 1e6:g} MHz, "
               f"{1e6 * full:.1f} uV rms to {FULL_HZ / 1e6:g} MHz")
