@@ -262,3 +262,13 @@ Clamp probes under an extracted core outside signoff
 The settle and loop benches read the clamp current at the median from copies of the clamp cells on copies of V_k, GU, P and VRL, because the extracted core is flat and holds no clamp device by name.
 signoff keeps the schematic's cells beside the extracted core, but scripts/crossing.py replaced baomedi_core.spice by the extracted netlist alone, so the clamp cells would have been missing from its runs.
 Its copy of the extracted core now includes the preamplifier's file, which holds the clamp cells.
+
+Hand-over at two hot corner crossings
+-------------------------------------
+
+With the kept circuit, the settle bench misses 4 us at two crossings outside the signoff corners (scripts/crossing.py on the extracted core of commit 086733e).
+At ss, 85 C and 3.0 V a 6 mV landing that leaves the lower clamp near 1.69 V takes 5.14 us, because the lower clamp leaks only 0.07 nA into the median output there and the unity-gain frequency is 1.09 MHz.
+At ff, 85 C and 3.6 V with wcs passives a 4 mV landing that leaves the upper clamp near 0.71 V takes 4.50 us, with 0.19 nA of upper-clamp leakage and 1.15 MHz.
+The cause is that each clamp's leakage at the median varies about threefold over the input range, following the median output's offset from VR (15 mV to 20 mV over the range), while the clamps are referred to VR.
+Moving either clamp closer would break the 1 mV static budget at the other end of the range.
+It is not fixed. A reference that follows the median output rather than VR was not tried, and both crossings stand in signoff/pending.
