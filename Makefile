@@ -4,7 +4,7 @@ GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover noise model test deps layout layout-png signoff clean
+.PHONY: demo handover noise model test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -38,6 +38,10 @@ layout:
 	tmp=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
 	TMPDIR=$$tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/baomedi_core.py $(GDS); \
 	status=$$?; rm -rf $$tmp; exit $$status
+
+# the top level's well junctions must carry the drawn wells' area and perimeter
+wells: layout
+	$(PYTHON) scripts/wells.py build/gds/baomedi_core_wells.txt cells/baomedi.spice
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/core_layout.png

@@ -11,5 +11,9 @@ VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
 VEN en0 0 {enable*vdd}
 REN en0 en 1k
-IB vgen ib {enable*0.5u}
-RB vgen ib 100meg
+* the bias generator delivers exactly ibias while EN is high; its 100 MOhm output resistance is
+* switched in only while EN is low, where the open pin floats to the generator's rail
+.param ibias=0.5u
+IB vgen ib {enable*ibias}
+SRB vgen ib vgen en0 generator_off
+.model generator_off sw vt=1 ron=100meg roff=1e16

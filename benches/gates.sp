@@ -4,8 +4,10 @@ baomedi gate-oxide voltage of every rail-driven device, both EN states, outside 
 .param enable=1
 VDD vdd 0 {vdd}
 VEN en 0 {enable*vdd}
+* exactly 0.5 uA from the generator while EN is high; its 100 MOhm output resistance only while EN is low
 IB vdd ib {enable*0.5u}
-RB vdd ib 100meg
+SRB vdd ib vdd en generator_off
+.model generator_off sw vt=1 ron=100meg roff=1e16
 VA a 0 0.9
 VB b 0 1.2
 VC c 0 1.5

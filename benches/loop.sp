@@ -1,12 +1,16 @@
 baomedi loop gain, voltage injected in series between VOUT and VFB
 .include cells/baomedi.spice
 
+* the selector runs throughout, so the bias generator delivers exactly ibias and its output resistance is out
+.param ibias=0.5u
+
 .subckt column src in
 R1 src in 20k
 C1 in 0 2p
 .ends
 
-* the top level, opened at the feedback net, with current probes for the pole frequencies
+* the top level, opened at the feedback net, with current probes for the pole frequencies; it carries the
+* top level's own estimated loads (baomedi_loads), so the loop is measured on the selector as it is built
 .subckt opened vdd vgen en out fb vr a=0.9 b=1.2 c=1.5 step=0
 VA a 0 pwl(0 {a} 200n {a} 205n {a + step})
 VB b 0 {b}
@@ -14,13 +18,13 @@ VC c 0 {c}
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
-IB vgen ib 0.5u
-RB vgen ib 100meg
+IB vgen ib {ibias}
 XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
-XC vdd 0 in1 in2 in3 fb vr nb nbf ncas pb pcas pd pd_b baomedi_core
+XC vdd 0 in1 in2 in3 fb vr nb nbf ncas pb pcas pd pd_b p tp1 tp2 tp3 baomedi_core
 XF vdd 0 vr out nb pd baomedi_follower
 XCS out 0 cap_cmim w=18.26u l=18.26u
+XW 0 vr out nb nbf ncas pb pcas p tp1 tp2 tp3 baomedi_loads
 VINJ fb out dc 0 ac 1
 IVR 0 vr dc 0 ac 0
 .ends
@@ -36,13 +40,13 @@ VC1 c1 0 1.5
 XLA1 a1 in11 column
 XLB1 b1 in21 column
 XLC1 c1 in31 column
-IB1 vgen ib1 0.5u
-RB1 vgen ib1 100meg
+IB1 vgen ib1 {ibias}
 XE1 vdd 0 en pd1 pdb1 baomedi_enable
 XB1 vdd 0 ib1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 baomedi_bias
-XC1 vdd 0 in11 in21 in31 f1 r1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 baomedi_core
+XC1 vdd 0 in11 in21 in31 f1 r1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 pw1 tp11 tp21 tp31 baomedi_core
 XF1 vdd 0 r1 o1 nb1 pd1 baomedi_follower
 XCS1 o1 0 cap_cmim w=18.26u l=18.26u
+XW1 0 r1 o1 nb1 nbf1 ncas1 pb1 pcas1 pw1 tp11 tp21 tp31 baomedi_loads
 VINJ1 f1 o1 dc 0 ac 1
 IVR1 0 r1 dc 0 ac 0
 
@@ -57,7 +61,7 @@ X5 vdd vgen en o5 f5 r5 opened a=1.6 b=1.65 c=1.7
 * the copies draw nothing from the selectors, and their currents are the clamp currents into V2
 EK1 k1 0 xc1.v2 0 1
 EU1 gu1 0 xc1.gu 0 1
-EP1 p1 0 xc1.p 0 1
+EP1 p1 0 pw1 0 1
 EL1 vrl1 0 xc1.vrl 0 1
 EN1 nbc1 0 nb1 0 1
 EPD pdc 0 pd1 0 1
@@ -68,7 +72,7 @@ XU1 vdd 0 u1 gu1 p1 baomedi_upper_clamp
 XL1 vdd 0 l1 vrl1 nbc1 pdc pdbc baomedi_lower_clamp
 EK4 k4 0 x4.xc.v2 0 1
 EU4 gu4 0 x4.xc.gu 0 1
-EP4 p4 0 x4.xc.p 0 1
+EP4 p4 0 x4.p 0 1
 EL4 vrl4 0 x4.xc.vrl 0 1
 EN4 nb4 0 x4.nb 0 1
 VU4 k4 u4 0
@@ -77,7 +81,7 @@ XU4 vdd 0 u4 gu4 p4 baomedi_upper_clamp
 XL4 vdd 0 l4 vrl4 nb4 pdc pdbc baomedi_lower_clamp
 EK5 k5 0 x5.xc.v2 0 1
 EU5 gu5 0 x5.xc.gu 0 1
-EP5 p5 0 x5.xc.p 0 1
+EP5 p5 0 x5.p 0 1
 EL5 vrl5 0 x5.xc.vrl 0 1
 EN5 nb5 0 x5.nb 0 1
 VU5 k5 u5 0

@@ -15,7 +15,7 @@ XDUT vdd 0 in1 in2 in3 out ib en baomedi
 * clamp probes: copies of each preamplifier's clamps on copies of its output and references
 * the copies draw nothing from the selector, and their currents are the clamp currents into V1 to V3
 EGU gu 0 xdut.xc.gu 0 1
-EP pp 0 xdut.xc.p 0 1
+EP pp 0 xdut.p 0 1
 EVRL vrl 0 xdut.xc.vrl 0 1
 ENB nb 0 xdut.nb 0 1
 EPD pd 0 xdut.pd 0 1

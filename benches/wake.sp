@@ -18,8 +18,11 @@ VDD vdd 0 {vdd}
 VGEN vgen 0 {vdd}
 VEN en0 0 pwl(0 0 1u 0 1.005u {vdd})
 REN en0 en 1k
-IB vgen ib pwl(0 0 1u 0 1.005u 0.5u)
-RB vgen ib 100meg
+* exactly ibias from the generator once EN is high; its 100 MOhm output resistance only while EN is low
+.param ibias=0.5u
+IB vgen ib pwl(0 0 1u 0 1.005u {ibias})
+SRB vgen ib vgen en0 generator_off
+.model generator_off sw vt=1 ron=100meg roff=1e16
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
 .control

@@ -1,8 +1,10 @@
 * baomedi_core
-.subckt baomedi_core VDD VSS VIN1 VIN2 VIN3 VFB VR NB NBF NCAS PB PCAS PD PD_B
-XP1 VDD VSS VIN1 VFB V1 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
-XP2 VDD VSS VIN2 VFB V2 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
-XP3 VDD VSS VIN3 VFB V3 VRL GU P NB NBF NCAS PB PCAS PD PD_B baomedi_preamp
+* P and the input pairs' tails TP1 to TP3 are ports so that the top level can load them with the junctions
+* of their n-wells, which the extraction does not give
+.subckt baomedi_core VDD VSS VIN1 VIN2 VIN3 VFB VR NB NBF NCAS PB PCAS PD PD_B P TP1 TP2 TP3
+XP1 VDD VSS VIN1 VFB V1 VRL GU P NB NBF NCAS PB PCAS PD PD_B TP1 baomedi_preamp
+XP2 VDD VSS VIN2 VFB V2 VRL GU P NB NBF NCAS PB PCAS PD PD_B TP2 baomedi_preamp
+XP3 VDD VSS VIN3 VFB V3 VRL GU P NB NBF NCAS PB PCAS PD PD_B TP3 baomedi_preamp
 XR VDD VSS V1 V2 V3 VR VRL GU P NB PB PD PD_B baomedi_rank
 .ends
 .include baomedi_preamp.spice

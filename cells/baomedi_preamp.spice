@@ -1,5 +1,5 @@
 * baomedi_preamp
-.subckt baomedi_preamp VDD VSS INP INN OUT VRL GU P NB NBF NCAS PB PCAS PD PD_B
+.subckt baomedi_preamp VDD VSS INP INN OUT VRL GU P NB NBF NCAS PB PCAS PD PD_B T
 
 * tail
 XMT T PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2 $ two pmos units, 0.25 uA

@@ -77,6 +77,7 @@ class Block:
         self.straps = []
         self.reach = {}
         self.pmos = {}
+        self.wells = []
         self.draw_rows()
         self.plan_tracks()
         self.plan_trunks()
@@ -105,9 +106,14 @@ class Block:
                     height = max(height, w)
                 x += GAP
             assert x - GAP <= self.width - EDGE - (1.6 if well else 0.0), (self.cell.name, index, x)
+            if well == "VDD":
+                box(self.cell, "NWell", 0.0, y - 0.62, self.width, y + height + 0.62)
+            elif well:
+                # a well on a signal net loads it with its junction, so it ends 0.62 um past its first and last active
+                edges = (EDGE + 1.6 - 0.62, y - 0.62, x - GAP + 0.62, y + height + 0.62)
+                box(self.cell, "NWell", *edges)
+                self.wells.append((well, *edges))
             if well:
-                inset = 0.0 if well == "VDD" else 1.0
-                box(self.cell, "NWell", inset, y - 0.62, self.width - inset, y + height + 0.62)
                 for run in filter(None, self.pmos[index]):
                     box(self.cell, "pSD", min(run) - 0.18, y - 0.4, max(run) + 0.18, y + height + 0.4)
             y += height
@@ -342,15 +348,33 @@ box(core, "ThickGateOx", spine_left, 0, 3 * preamp.width, base + preamp.height)
 
 # port labels on metal3
 for net, port in (("VDD", "VDD"), ("VSS", "VSS"), ("INN", "VFB"), ("NB", "NB"), ("NBF", "NBF"), ("NCAS", "NCAS"),
-                  ("PB", "PB"), ("PCAS", "PCAS"), ("PD", "PD"), ("PD_B", "PD_B")):
+                  ("PB", "PB"), ("PCAS", "PCAS"), ("PD", "PD"), ("PD_B", "PD_B"), ("P", "P")):
     label(core, port, 0.3, base + preamp.tracks_of(net)[0])
 for k in range(3):
-    channel, part, net, x, _ = next(s for s in preamp.straps if s[2] == "INP")
-    label(core, f"VIN{k + 1}", k * preamp.width + x, base + preamp.track[(channel, part, net)])
+    for net, port in (("INP", f"VIN{k + 1}"), ("T", f"TP{k + 1}")):
+        channel, part, net, x, _ = next(s for s in preamp.straps if s[2] == net)
+        label(core, port, k * preamp.width + x, base + preamp.track[(channel, part, net)])
 channel, part, net, x, _ = next(s for s in rank.straps if s[2] == "VR")
 label(core, "VR", rank_x + x, rank.track[(channel, part, net)])
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/baomedi_core.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 core.write(str(out))
+
+# the n-wells on signal nets, as drawn (each merged with the taps' own wells), for their junction estimate
+drawn = db.Region(core.begin_shapes_rec(layout.layer(*LAYER["NWell"]))).merged()
+wells = {}
+for block, x0, y0, nets in [(rank, rank_x, 0.0, {"P": "P"})] + [
+        (preamp, k * preamp.width, base, {"P": "P", "T": f"TP{k + 1}"}) for k in range(3)]:
+    for net, x1, y1, x2, y2 in block.wells:
+        inner = db.Region(db.Box(*[int(round(v * 1000)) for v in (x0 + x1 + 0.1, y0 + y1 + 0.1, x0 + x2 - 0.1, y0 + y2 - 0.1)]))
+        found = list(drawn.interacting(inner).each())
+        assert len(found) == 1, (block.cell.name, net)
+        area, edge = wells.get(nets[net], (0.0, 0.0))
+        wells[nets[net]] = (area + found[0].area() * 1e-6, edge + found[0].perimeter() * 1e-3)
+with out.with_name(out.stem + "_wells.txt").open("w") as table:
+    table.write("# n-wells of baomedi_core on signal nets, from layout/baomedi_core.py: net, area um2, perimeter um\n")
+    for net, (area, edge) in sorted(wells.items()):
+        table.write(f"{net} {area:.2f} {edge:.2f}\n")
+        print(f"n-well on {net}: {area:.2f} um2, {edge:.2f} um")
 print(f"{out}: {core.bbox().width() / 1000:.1f} um x {core.bbox().height() / 1000:.1f} um")

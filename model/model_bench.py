@@ -82,6 +82,21 @@ def top_level(text):
     return lines[start:end + 1]
 
 
+def other_subckts(text):
+    """every subckt of cells/baomedi.spice besides the top level (its estimated loads), which the opened
+    top level instantiates as the top level does"""
+    lines = [line for line in text.split("\n") if not line.lower().startswith(".include")]
+    kept, inside = [], False
+    for line in lines:
+        if line.lower().startswith(".subckt "):
+            inside = not line.lower().startswith(".subckt baomedi ")
+        if inside:
+            kept.append(line)
+        if line.lower().startswith(".ends"):
+            inside = False
+    return "\n".join(kept) + "\n"
+
+
 def opened(top, core_ports):
     """the top level opened at VFB (a port of its own) with VR brought out, and the follower stage
     alone, driven at VR; both keep the sample capacitor and the estimated wire loads"""
@@ -167,14 +182,15 @@ class Bench:
             self.vdd = float(environment["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
-        self.top = top_level((ROOT / "cells/baomedi.spice").read_text())
+        top_text = (ROOT / "cells/baomedi.spice").read_text()
+        self.top = top_level(top_text)
         core = re.search(r"^\.subckt baomedi_core (.*)$", self.netlist, re.M | re.I)
         if not core:
             raise SimulationError("the netlist holds no baomedi_core")
         self.core_ports = core.group(1).split()
         self.nets = {word.lower() for word in re.findall(r"[\w.]+", self.netlist) if "_" in word}
         fixture = f".include {ROOT / 'benches/fixture.sp'}\n"
-        self.circuit = opened(self.top, self.core_ports) + "\n".join(self.top) + "\n" + fixture
+        self.circuit = opened(self.top, self.core_ports) + "\n".join(self.top) + "\n" + other_subckts(top_text) + fixture
 
     def probe(self, text):
         return flat_probes(text, self.nets)

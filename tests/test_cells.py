@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CELL_FILES = sorted((ROOT / "cells").glob("*.spice"))
 
-# nets of the top level that no drawn cell holds keep estimated wire loads
-WIRING_NETS = {"baomedi": {"VR", "VOUT", "NB", "NBF", "NCAS", "PB", "PCAS"}}
+# nets of the top level that no drawn cell holds keep estimated wire loads, in the top level's loads subckt
+WIRING_NETS = {("baomedi", "baomedi_loads"): {"VR", "VOUT", "NB", "NBF", "NCAS", "PB", "PCAS"}}
 
 
 def drawn_cells():
@@ -55,10 +55,20 @@ def test_control_gate_length(path):
     assert netlist.gate_length_violations(netlist.read_netlist(path)) == []
 
 
-@pytest.mark.parametrize("cell", sorted(WIRING_NETS))
-def test_wiring_capacitors(cell):
-    subckt = netlist.read_netlist(ROOT / "cells" / f"{cell}.spice").subckts[cell]
-    assert WIRING_NETS[cell] <= netlist.wiring_capacitor_nets(subckt)
+@pytest.mark.parametrize("cell, loads", sorted(WIRING_NETS))
+def test_wiring_capacitors(cell, loads):
+    subckt = netlist.read_netlist(ROOT / "cells" / f"{cell}.spice").subckts[loads]
+    assert WIRING_NETS[(cell, loads)] <= netlist.wiring_capacitor_nets(subckt)
+
+
+def test_top_level_and_loop_bench_carry_the_loads():
+    """the loop bench opens the top level, so each of its copies must instantiate the same loads"""
+    top = netlist.read_netlist(ROOT / "cells" / "baomedi.spice").subckts["baomedi"]
+    assert sum(instance.model == "baomedi_loads" for instance in top.instances) == 1
+    deck = (ROOT / "benches" / "loop.sp").read_text().lower().splitlines()
+    cores = [line for line in deck if line.startswith("x") and line.split()[-1] == "baomedi_core"]
+    loads = [line for line in deck if line.startswith("x") and line.split()[-1] == "baomedi_loads"]
+    assert len(cores) == 2 and len(loads) == 2
 
 
 def test_drawn_cells_found():

@@ -119,6 +119,13 @@ def test_opened_top_level():
     assert "VIN1" not in stage.split("\n")[0]
 
 
+def test_other_subckts_keep_the_loads_and_drop_the_top_level():
+    text = bench.other_subckts((ROOT / "cells/baomedi.spice").read_text())
+    assert text.lower().startswith(".subckt baomedi_loads ")
+    assert ".subckt baomedi " not in text.lower() and ".include" not in text.lower()
+    assert text.lower().count(".ends") == 1
+
+
 def test_bench_outside_signoff_fails():
     result = subprocess.run([sys.executable, str(ROOT / "model/model_bench.py")], capture_output=True, text=True,
                             env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")},
