@@ -4,7 +4,7 @@ GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover noise model test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-mismatch noise model test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -15,6 +15,11 @@ HANDOVER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.handover/spec/h
 handover: deps layout
 	signoff sim $(CONFIG) handover --corner tt,ss_cold,ff_hot -j 3
 	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
+
+# the hand-over landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed mismatch samples, each settled to
+# its own final value; a record for the datasheet, from a configuration of its own that CI does not run
+handover-mismatch: deps layout
+	signoff sim benches/handover_mismatch.toml handover_mismatch --corner tt --samples 16
 
 NOISE_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.noise/spec/noise
 
