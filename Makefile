@@ -4,7 +4,7 @@ GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-mismatch noise model test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-mismatch bias-sensitivity noise model test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -20,6 +20,11 @@ handover: deps layout
 # its own final value; a record for the datasheet, from a configuration of its own that CI does not run
 handover-mismatch: deps layout
 	signoff sim benches/handover_mismatch.toml handover_mismatch --corner tt --samples 16
+
+# settle and wake with the bias generator at 0.45 uA and 0.55 uA, at tt and ss_hot: the datasheet's bias
+# sensitivity, outside CI
+bias-sensitivity: deps layout
+	signoff sim $(CONFIG) settle wake --corner tt,ss_hot --at ibias=0.45u,0.55u
 
 NOISE_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.noise/spec/noise
 
