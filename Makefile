@@ -2,6 +2,11 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
+CORNERS = tt ss_cold ff_hot ss_hot ff_hot_wcs
+comma = ,
+empty =
+space = $(empty) $(empty)
+CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
 .PHONY: demo handover handover-mismatch bias-sensitivity noise model test deps layout wells layout-png signoff clean
@@ -13,8 +18,8 @@ demo: deps layout
 HANDOVER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.handover/spec/handover
 
 handover: deps layout
-	signoff sim $(CONFIG) handover --corner tt,ss_cold,ff_hot -j 3
-	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
+	signoff sim $(CONFIG) handover --corner $(CORNER_LIST) -j 5
+	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,$(CORNERS),$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
 
 # the hand-over landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed mismatch samples, each settled to
 # its own final value; a record for the datasheet, from a configuration of its own that CI does not run
@@ -29,8 +34,8 @@ bias-sensitivity: deps layout
 NOISE_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.noise/spec/noise
 
 noise: deps layout
-	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j 3
-	$(PYTHON) scripts/noise_plot.py doc/noise.png $(foreach corner,tt ss_cold ff_hot,$(corner)=$(NOISE_RUN)/$(corner)/noise.dat)
+	signoff sim $(CONFIG) noise --corner $(CORNER_LIST) -j 5
+	$(PYTHON) scripts/noise_plot.py doc/noise.png $(foreach corner,$(CORNERS),$(corner)=$(NOISE_RUN)/$(corner)/noise.dat)
 
 model: layout
 	signoff sim $(CONFIG) model --corner tt

@@ -1,7 +1,9 @@
 Corner crossings
 ================
 
-Signoff holds every row at tt, ss_cold and ff_hot.
+This record was made when signoff held every row at tt, ss_cold and ff_hot.
+Signoff now holds five corners, and two of the crossings below, ss_hot_low (ss, 3.0 V, 85 C, wcs, now the corner ss_hot) and ff_hot_wcs (ff, 3.6 V, 85 C, wcs, a corner of the same name), are signoff corners.
+Every figure here predates the stated bias (the benches then fed IBIAS about 6 % above 0.5 uA) and the modelled well junctions, and has not been run again; the datasheet gives the five corners on the current circuit.
 Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow: slow and hot at low supply, fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
 Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted build/extracted/baomedi_core.spice`` for the extracted core.
 

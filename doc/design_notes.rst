@@ -271,4 +271,33 @@ At ss, 85 C and 3.0 V a 6 mV landing that leaves the lower clamp near 1.69 V tak
 At ff, 85 C and 3.6 V with wcs passives a 4 mV landing that leaves the upper clamp near 0.71 V takes 4.50 us, with 0.19 nA of upper-clamp leakage and 1.15 MHz.
 The cause is that each clamp's leakage at the median varies about threefold over the input range, following the median output's offset from VR (15 mV to 20 mV over the range), while the clamps are referred to VR.
 Moving either clamp closer would break the 1 mV static budget at the other end of the range.
-It is not fixed. A reference that follows the median output rather than VR was not tried, and both crossings stand in signoff/pending.
+It is not fixed. A reference that follows the median output rather than VR was not tried.
+Both crossings are now signoff corners (ss_hot and ff_hot_wcs), and with the stated bias and the wells modelled they give 5.28 us and 4.78 us (signoff run of commit b56f1c5); the settling row stands in signoff/pending.
+
+Bench bias 6 % above the stated current
+---------------------------------------
+
+benches/fixture.sp fed IBIAS from a 0.5 uA source with a 100 MOhm return to VDD in parallel, meant for power-down, and wake.sp and loop.sp copied the pair.
+While the selector ran, the pin took 0.5 uA plus (VDD - V_IBIAS)/100 MOhm, about 530 nA at ff_hot, so every figure rested on about 6 % of extra bias.
+The generator now delivers exactly 0.5 uA while EN is high, and a switch puts the 100 MOhm in only while EN is low, where the open pin floats to the generator's rail.
+At the stated bias the worst settling at ff_hot rose from 3.81 us to 4.05 us, and the supply bench fell from 7.39 uA to 7.03 uA at tt (signoff runs of commits 086733e and b56f1c5).
+tests/test_benches.py fails a bench that puts a resistor on the pin or a switch that closes while EN is high.
+
+Wells on signal nets left out of every netlist
+----------------------------------------------
+
+The clamp and replica wells on P and each input pair's well on its tail carry an n-well junction to the substrate, but no simulated netlist had it: the extract section of the kit's Magic technology leaves well capacitance to be done, and the MOS models have no well diode.
+P is driven by a 62 nA branch, so the junction there slows P at wake-up and in every large step.
+The wells on P were also drawn across the whole block width, about 900 um2 and 400 um of edge.
+They are now drawn to their devices (0.62 um past the first and last active of the row), which leaves 201 um2 and 109 um of edge on P and 197 um2 and 58 um on each tail.
+P and the tails TP1 to TP3 became ports of the core, and the top level's baomedi_loads gives each the kit's deep n-well diode ddnwpsub at the area and perimeter that make layout prints, as an estimate; an AC run of the two junctions alone at tt (outside CI, not kept) gives 40 fF to 52 fF on P and 25 fF to 33 fF on each tail over 1 V to 3 V.
+CI compares the modelled junctions with the drawn wells (scripts/wells.py).
+With the wells modelled and the bias at 0.5 uA, settle case 1 takes 2.83 us at tt and 3.32 us at ss_hot, and the wake-up 6.98 us and 7.08 us (signoff run of commit b56f1c5).
+
+Loop bench lighter than the selector
+------------------------------------
+
+benches/loop.sp builds its own copies of the top level to open the loop, and those copies left out the top level's wire loads (CWVR, CWVOUT and the bias lines).
+The phase margin and the VR pole were therefore measured on a lighter circuit than the selector.
+The loads are now a subcircuit of their own, baomedi_loads in cells/baomedi.spice, with the well junctions, and the loop bench instantiates it on each copy.
+With the loads, the wells and the stated bias, the phase margin at ff_hot is 53.4 degrees (53.9 degrees before, signoff runs of commits b56f1c5 and 086733e).

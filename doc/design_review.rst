@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
+The last five rows come from the review of the benches against the five-corner lock.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -76,7 +77,7 @@ Where a case is not covered yet, the row says so.
      - loop bench. Moving state 4 to a median of 0.8 V against the expected 0.75 V, and stepping state 2 up instead of down, each failed the row at tt.
    * - The lower clamp (NMOS pair against VRL, PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
      - moderate
-     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 77 degrees or more at tt, ss_cold and ff_hot, and its step passes the rest level by 10 % or less while the clamp turns on (signoff run of 2026-12-24); at the corner crossings, run outside CI on the extracted core, it keeps 75.8 degrees and overshoots by 11.4 % at most.
+     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 74.9 degrees or more at the five corners, and its step passes the rest level by 15.3 % or less while the clamp turns on (signoff run of 2026-12-25 on commit b56f1c5); at the corner crossings, run outside CI on the extracted core of commit 086733e, it keeps 72.6 degrees and overshoots by 16.0 % at most.
      - loop bench at every corner (lower_clamp_pm_deg, lower_clamp_overshoot_pct, upper_clamp_overshoot_pct), figures in the datasheet
    * - The core's schematics carry estimated wire loads (CW capacitors) that would double-count the wiring once the extraction replaces them, and LVS refuses them as ideal elements.
      - moderate
@@ -84,8 +85,8 @@ Where a case is not covered yet, the row says so.
      - tests/test_cells.py: the drawn cells hold no wiring capacitor, and the top level keeps one on each undrawn net. LVS of baomedi_core in signoff/baomedi_core.toml.
    * - The settling row sets no least separation, but the bench held only landings of 20 mV and more. A non-median input that lands 3 mV to 10 mV from the old output took up to 7.4 us (upper clamp, ff_hot) on the extracted core, and flat image regions make such landings common.
      - serious
-     - The floor is withdrawn. The clamps were moved and the unity-gain frequency raised in three recorded attempts (design notes, hand-over landings), which brought the worst landing to 3.41 us, 3.68 us and 3.81 us at tt, ss_cold and ff_hot. Two hot corner crossings still miss (5.14 us and 4.50 us) and are listed in signoff/pending.
-     - settle bench, landings of 1, 2.5, 3, 4, 5, 6 and 10 mV leaving both clamps, both edges, every corner, with the peak error of each; ``make handover`` from 1 mV to 50 mV near both ends and mid-range (run outside CI on commit 086733e, 3.74 us at worst); corner crossings in crossings.rst
+     - The floor is withdrawn. The clamps were moved and the unity-gain frequency raised in three recorded attempts (design notes, hand-over landings), which brought the worst landing to 3.41 us, 3.68 us and 3.81 us at tt, ss_cold and ff_hot with the bench's bias 6 % high. At the stated bias, with the wells modelled, it is 3.52 us, 3.78 us, 4.05 us, 5.28 us and 4.78 us at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs (signoff run of 2026-12-25 on commit b56f1c5), and the settling row stands in signoff/pending.
+     - settle bench, landings of 1, 2.5, 3, 4, 5, 6 and 10 mV leaving both clamps, both edges, every corner, with the peak error of each; ``make handover`` from 1 mV to 50 mV near both ends and mid-range at the five corners (outside CI); corner crossings in crossings.rst
    * - The loop bench reused its measurement names over the states, so a state whose loop gain never crosses 0 dB kept the previous state's figures.
      - moderate
      - Each state has its own measurement names, every measurement is preset to a value no result can take and checked, and a failed one ends the deck with an error before any figure is printed.
@@ -109,7 +110,7 @@ Where a case is not covered yet, the row says so.
    * - The accuracy table summed to 1.04 mV at tt and 1.11 mV at 85 C once 1 nA of clamp leakage was counted through gm1.
      - moderate
      - Clamp leakage 0.41 mV and folded-cascode systematic offset 0.35 mV, 0.96 mV in all. Both clamps were pulled back by a factor of two in leakage when two equal inputs at the ends of the range left 1.45 mV.
-     - error50 and error20 at every corner (0.54 mV and 0.50 mV at worst); the static error printed by settle (0.75 mV at worst, two inputs equal at 1.70 V) and wake (0.33 mV); crossings.rst lists 1.33 mV and 1.40 mV at two hot crossings at 3.0 V, listed in signoff/pending
+     - error50 and error20 at every corner (0.59 mV and 0.55 mV at worst); the static error printed by settle (0.80 mV at worst at four corners and 1.31 mV at ss_hot, two inputs equal at 1.70 V, listed in signoff/pending) and wake (0.37 mV); crossings.rst lists 1.33 mV and 1.40 mV at two hot crossings at 3.0 V on commit 086733e, listed in signoff/pending
    * - A clamp enabled only once its rank pair has switched buys about 12 % of hand-over time at best.
      - moderate
      - Not used. The clamps are always on.
@@ -118,3 +119,23 @@ Where a case is not covered yet, the row says so.
      - moderate
      - No boost is used, so the small-signal pole table holds at every landing.
      - loop bench at every corner; settle bench's peak error of each landing
+   * - The three signoff corners missed the slowest point of the specification's range (ss, 3.0 V, 85 C, wcs passives), where the corner crossings had found 5.14 us of settling.
+     - serious
+     - The lock holds five corners: tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs. The settling row misses at ff_hot, ss_hot and ff_hot_wcs and stands in signoff/pending with its best figures, so the selector is SIGNOFF OPEN.
+     - every row at the five corners in CI (signoff run of 2026-12-25 on commit b56f1c5: 5.28 us at ss_hot, 4.78 us at ff_hot_wcs, 4.05 us at ff_hot)
+   * - The benches fed IBIAS from 0.5 uA in parallel with a 100 MOhm return to VDD, so the pin took 0.5 uA plus (VDD - V_IBIAS)/100 MOhm, 530 nA at ff_hot, and the signed-off 3.81 us at ff_hot rested on 6 % of extra bias.
+     - serious
+     - The bench generator delivers exactly 0.5 uA while EN is high, and its 100 MOhm is switched in only while EN is low (benches/fixture.sp; wake.sp and loop.sp build the same generator). Settle and wake are recorded at 0.45 uA and 0.55 uA.
+     - settle, wake and loop at the five corners; ``make bias-sensitivity`` at tt and ss_hot (outside CI, datasheet's bias sensitivity); tests/test_benches.py checks that every bench's generator is switched this way
+   * - The upper clamp XMCU is 0.3 um by 1 um, so its threshold sigma is about 8 mV, and the settling row is judged at nominal matching only.
+     - serious
+     - Not fixed yet: the clamp devices are to be sized for the leakage spread together with the clamp references. The hand-over under mismatch is kept as a make target and a datasheet record.
+     - ``make handover-mismatch`` (benches/handover_mismatch.toml, outside CI): landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed samples, each settled to its own final value; 2.42 us to 4.06 us, 1 of 16 above 4 us (run of 2026-12-25 on commit b56f1c5)
+   * - No simulated netlist carried the n-well junction of the wells on P (clamp and replica wells) or on each input pair's tail: the kit's Magic extraction leaves well capacitance to be done and the MOS models have no well diode.
+     - serious
+     - P and the three tail wells TP1 to TP3 are ports of the core, and the top level's baomedi_loads gives each the kit's deep n-well diode ddnwpsub at its drawn area and perimeter, named as an estimate. The clamp wells are drawn to their devices, so the well on P is 201 um2 and 109 um of edge, and each tail well 197 um2 and 58 um.
+     - settle cases 1 and 2 and wake at every corner with the wells modelled (datasheet); ``make wells`` and CI compare the modelled junctions with the drawn wells (scripts/wells.py, tests/test_wells.py)
+   * - The loop bench rebuilt the top level without its wire loads (CWVR, CWVOUT and the bias lines), so the phase margin and the VR pole were measured on a lighter circuit than the selector.
+     - minor
+     - The loop bench instantiates the top level's baomedi_loads, with the well junctions, on each of its copies of the selector.
+     - loop bench at the five corners: 53.4 deg at worst (ff_hot)

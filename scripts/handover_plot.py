@@ -13,7 +13,7 @@ CASES = {
     "middle_fall_us": ("middle, falling", ":", "v", "none"),
 }
 COLUMNS = ("landing_mv",) + tuple(CASES)
-COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple")
+COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
 LIMIT_US = 4.0
 
 

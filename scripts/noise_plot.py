@@ -12,6 +12,7 @@ COLUMNS = ("frequency", "onoise_spectrum")
 LOW_HZ = 1.0
 HIGH_HZ = 1e6
 FULL_HZ = 1e8
+COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange")
 
 
 def read_spectrum(path):
@@ -55,9 +56,10 @@ def plot(spectra, totals, png):
     import matplotlib.pyplot as plt
     from matplotlib.ticker import EngFormatter, FuncFormatter, LogLocator, NullFormatter
 
+    if len(spectra) > len(COLOURS):
+        raise ValueError(f"{len(spectra)} corners, at most {len(COLOURS)} colours")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    colours = ("tab:blue", "tab:green", "tab:red", "tab:purple")
-    for colour, (corner, (frequency, density)) in zip(colours, spectra.items()):
+    for colour, (corner, (frequency, density)) in zip(COLOURS, spectra.items()):
         band, full = (1e6 * total for total in totals[corner])
         axes.plot(frequency, [1e9 * volts for volts in density], color=colour, linewidth=1.2,
                   label=f"{corner}, {band:.1f} uV rms to {HIGH_HZ / 1e6:g} MHz, {full:.1f} uV to {FULL_HZ / 1e6:g} MHz")

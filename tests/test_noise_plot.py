@@ -104,6 +104,15 @@ def test_main_prints_both_totals(tmp_path, capsys):
     assert struct.unpack(">II", header[16:24]) == (600, 400)
 
 
+def test_more_corners_than_colours_fail(tmp_path):
+    png = tmp_path / "noise.png"
+    runs = [f"c{k}={CASES / 'noise_flat_full.dat'}" for k in range(len(noise_plot.COLOURS) + 1)]
+    with pytest.raises(ValueError, match="at most 5 colours"):
+        noise_plot.main([str(png)] + runs)
+    assert not png.exists()
+    assert noise_plot.main([str(png)] + runs[:-1]) == 0
+
+
 def test_bench_writes_the_bands_and_columns():
     deck = (ROOT / "benches" / "noise.sp").read_text()
     sweeps = re.findall(r"^noise\s+v\(out\)\s+\w+\s+dec\s+\d+\s+(\S+)\s+(\S+)\s*$", deck, re.MULTILINE)

@@ -21,38 +21,40 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | Configuration | Verdict | Open items |
 |---|---|---|
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
-| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists two corner crossings outside the signoff corners |
+| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF OPEN (not signed off) | the settling row misses 4 us at ss_hot, ff_hot_wcs and ff_hot; signoff/pending lists it, the 1 mV static budget missed at ss_hot, and the corner crossings outside the five corners |
 
-Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-24 on the circuit of commit 086733e, except the phase margin, which comes from `.ci/run` on a clean clone of the final commit of this release with an empty HOME.
-That run gives the same verdicts, and its loop bench, whose clamp probes no longer load a bias line, moved the phase margin by 0.03 deg at most.
+Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-25 on commit b56f1c5.
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
+The n-wells of the core that are not on a supply (the clamp wells on P and the input pairs' wells on their tails) are ports of the core, and the top level gives each the kit's deep n-well junction diode at its drawn area and perimeter, an estimate, since the kit's extraction leaves well capacitance out.
+Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
 The model row compares the Python model with that same netlist.
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs) and ff_hot (ff, 3.6 V, 85 C, passives bcs).
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs), ss_hot (ss, 3.0 V, 85 C, passives wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, passives wcs).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| wrong median picks (function) | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.24 mV | 0.16 mV | 0.54 mV |
-| median error, two inputs 20 mV apart | 10 mV | 0.21 mV | 0.16 mV | 0.50 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.07 mV (model 2.91 mV) | | |
-| loop phase margin | 50 deg | 55.4 deg | 56.3 deg | 53.9 deg |
-| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 3.41 us | 3.68 us | 3.81 us |
-| wake-up to 2 mV of the median | 10 us | 5.96 us | 6.19 us | 5.71 us |
-| supply current, active | 8 uA | 7.39 uA | | |
-| supply current, powered down at 85 C | 50 nA | 0.18 nA | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 203 uV (model 202 uV) | 166 uV | 253 uV |
-| model against transistors, static median error | 1 mV | 0.00002 mV | | |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_wcs |
+|---|---|---|---|---|---|---|
+| wrong median picks (function) | 0 | 0 | 0 | 0 | 0 | 0 |
+| median error, inputs 50 mV apart | 5 mV | 0.25 mV | 0.16 mV | 0.58 mV | 0.32 mV | 0.59 mV |
+| median error, two inputs 20 mV apart | 10 mV | 0.22 mV | 0.16 mV | 0.54 mV | 0.34 mV | 0.55 mV |
+| offset sigma, 30 mismatch samples | 4 mV | 2.09 mV (model 2.94 mV) | | | | |
+| loop phase margin | 50 deg | 54.9 deg | 55.8 deg | 53.4 deg | 57.5 deg | 56.7 deg |
+| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 3.52 us | 3.78 us | **4.05 us** | **5.28 us** | **4.78 us** |
+| wake-up to 2 mV of the median | 10 us | 6.98 us | 7.11 us | 6.83 us | 7.08 us | 7.03 us |
+| supply current, active | 8 uA | 7.03 uA | | | | |
+| supply current, powered down at 85 C | 50 nA | 0.23 nA | | | | |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 211 uV (model 209 uV) | 171 uV | 265 uV | 286 uV | 278 uV |
+| model against transistors, static median error | 1 mV | 0.00002 mV | | | | |
 
-signoff prints these rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
+Figures in bold miss their limit.
+signoff prints the other rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
-Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp is placed where its leakage at the median takes its share of the 1 mV static budget, and C1 is 0.27 pF (doc/design_notes.rst records the three attempts).
-The core alone (signoff/baomedi_core.toml) gives the same error50 figures on its extracted netlist, its DRC and LVS are clean (17,661 um2), and the project's own measurement puts every N+ area within 16.86 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
-The model and the transistors both give a static error of 0.148 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
-Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row (and moves the model's error to 25.9 mV), and one input-pair finger strapped to the wrong input fails LVS.
+Such a preamplifier crawls from its clamp on gm1 times the landing, so the slowest cases are landings of 4 mV to 6 mV, and the crawl grows at 85 C, where the clamps' leakage at the median spreads farthest from its budget and the loop's unity-gain frequency falls to 1.04 MHz (ss_hot).
+The static error printed by the settle bench is 0.80 mV at most at four corners and 1.31 mV at ss_hot, with two inputs equal at 1.70 V, against the 1 mV budget that keeps the 2 mV windows reachable.
+The core alone (signoff/baomedi_core.toml) gives the error50 figures on its extracted netlist, its DRC and LVS are clean (17,661 um2), and the project's own measurement puts every N+ area within 16.86 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
+The model and the transistors both give a static error of 0.143 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
+Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row, and one input-pair finger strapped to the wrong input fails LVS.
 The selector has no clocked logic (its enable inverters are transistor cells), so no logic bench, Icarus reset test or OpenROAD flow applies.
-The corner crossings outside these three corners (mixed sf and fs, both supply ends against both temperatures, passives against the transistors) were run outside CI on the extracted core on 2026-12-24 (doc/crossings.rst).
-Two of them miss the settling row, 5.14 us at ss, 85 C, 3.0 V and 4.50 us at ff, 85 C, 3.6 V with wcs passives, and two equal inputs at 1.70 V leave up to 1.40 mV of static error at the hot crossings at 3.0 V; signoff/pending lists them.
-doc/datasheet.rst is the reference manual, with the model's parameters, the plots and the integration notes.
+The corner crossings outside the five corners (mixed sf and fs, and passives against the transistors) were run outside CI on the extracted core of commit 086733e, before the stated bias and the well junctions (doc/crossings.rst).
+doc/datasheet.rst is the reference manual, with the model's parameters, the plots, the records made outside CI (bias sensitivity, hand-over under mismatch) and the integration notes.
 
 ## Use
 
@@ -65,12 +67,15 @@ Only SIGNOFF PASS from `signoff run` is signed off.
 | `make test` | installs the Python test packages if they are missing and runs the tests |
 | `make layout` | writes build/gds/baomedi_core.gds from layout/baomedi_core.py |
 | `make layout-png` | draws the core and writes its picture to doc/core_layout.png |
-| `make handover` | simulates the hand-over time against landing, 1 mV to 50 mV near both ends and mid-range, at tt, ss_cold and ff_hot, and writes doc/handover.png (outside CI) |
-| `make noise` | simulates the output noise spectrum to 100 MHz at tt, ss_cold and ff_hot and writes doc/noise.png (outside CI) |
+| `make handover` | simulates the hand-over time against landing, 1 mV to 50 mV near both ends and mid-range, at the five corners, and writes doc/handover.png (outside CI) |
+| `make handover-mismatch` | simulates the settle bench's hand-over landings of 3 to 6 mV from both clamps at tt over 16 fixed-seed mismatch samples, each settled to its own final value (benches/handover_mismatch.toml, outside CI) |
+| `make bias-sensitivity` | simulates settle and wake at tt and ss_hot with IBIAS at 0.45 uA and 0.55 uA (outside CI) |
+| `make wells` | draws the core and checks that the well junctions of the top level carry the drawn wells' area and perimeter (CI runs it) |
+| `make noise` | simulates the output noise spectrum to 100 MHz at the five corners and writes doc/noise.png (outside CI) |
 | `make model` | runs the model bench at tt: block simulations, the model's error, offset and noise, and its agreement with the whole selector |
-| `make signoff` | draws the core and runs `signoff run` on signoff/baomedi_core.toml and signoff/baomedi.toml (about 11 minutes in all on 8 cores) |
+| `make signoff` | draws the core and runs `signoff run` on signoff/baomedi_core.toml and signoff/baomedi.toml (about 7 minutes in all on 8 cores) |
 
-CI runs `.ci/run`, which installs what it uses, runs `make test`, draws the core, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and both verdicts, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+CI runs `.ci/run`, which installs what it uses, runs `make test`, draws the core, checks the modelled well junctions against the drawn wells, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending and both verdicts, and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Layout of the repository
 
