@@ -25,7 +25,7 @@ XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
 * dominant pole
-XC1 OUT VSS cap_cmim w=13.4u l=13.4u $ 0.27 pF, f_u near 1.5 MHz at tt with the drawn wiring
+XC1 OUT VSS cap_cmim w=11.2u l=11.2u $ 0.19 pF, f_u of 1.3 MHz or more at 85 C for the hand-over
 
 * output clamps
 XCU VDD VSS OUT GU P baomedi_upper_clamp
@@ -43,13 +43,13 @@ XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
 * upper clamp, its replica sits on GU in the rank stage
 .subckt baomedi_upper_clamp VDD VSS OUT GU P
-XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 160th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
+XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 70th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
 .ends
 
-* lower clamp, pair against VRL, 0.24 V to 0.29 V below VR
+* lower clamp, a pair 8:1 against VRL, about 5 n U_T below VR
 .subckt baomedi_lower_clamp VDD VSS OUT VRL NB PD PD_B
-XMLA VDD OUT CT VSS sg13_hv_nmos w=4u l=1u $ weak inversion, the pair is off a quarter volt before the threshold
-XMLB CD VRL CT VSS sg13_hv_nmos w=4u l=1u
+XMLA VDD OUT CT VSS sg13_hv_nmos w=8u l=1u ng=8 $ eight fingers of XMLB's: the 8:1 ratio is n U_T ln 8 of the clamp's distance, which scales with temperature
+XMLB CD VRL CT VSS sg13_hv_nmos w=1u l=1u $ one finger of XMLA's shape
 XMLT CT NB VSS VSS sg13_hv_nmos w=1.5u l=6u $ one nmos unit, 0.125 uA, so CD falls fast and the mirror needs only three copies
 XMLD CD CD VDD VDD sg13_hv_pmos w=1u l=2u
 XMLM1 OUT CD VDD VDD sg13_hv_pmos w=1u l=2u $ three copies give 0.375 uA against the 0.25 uA a saturated output sinks

@@ -4,29 +4,31 @@
 * rank pairs
 XMA1 VDD V1 T1 VSS sg13_hv_nmos w=4u l=1u $ L=1u keeps DIBL from pulling the median pair off VR
 XMB1 VR VR T1 VSS sg13_hv_nmos w=4u l=1u $ small, VR carries 50 fF or less
-XMT1 T1 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ I_SS, three nmos units, 0.375 uA
+XMT1 T1 NB VSS VSS sg13_hv_nmos w=6u l=6u ng=4 $ I_SS, four nmos units, 0.5 uA, so the VR pole keeps its ratio to the raised f_u
 XMA2 VDD V2 T2 VSS sg13_hv_nmos w=4u l=1u
 XMB2 VR VR T2 VSS sg13_hv_nmos w=4u l=1u
-XMT2 T2 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
+XMT2 T2 NB VSS VSS sg13_hv_nmos w=6u l=6u ng=4
 XMA3 VDD V3 T3 VSS sg13_hv_nmos w=4u l=1u
 XMB3 VR VR T3 VSS sg13_hv_nmos w=4u l=1u
-XMT3 T3 NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3
+XMT3 T3 NB VSS VSS sg13_hv_nmos w=6u l=6u ng=4
 
 * I_SUM, three matched units of I_SS/2
-XMU1 VR PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, 0.1875 uA
-XMU2 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
-XMU3 VR PB VDD VDD sg13_hv_pmos w=3u l=4u
+XMU1 VR PB VDD VDD sg13_hv_pmos w=4u l=4u $ two pmos units, 0.25 uA
+XMU2 VR PB VDD VDD sg13_hv_pmos w=4u l=4u
+XMU3 VR PB VDD VDD sg13_hv_pmos w=4u l=4u
 
-* clamp references, follower from VR with diodes on its source
-XMF1 VDD VR S VSS sg13_hv_nmos w=1u l=10u $ dense, 0.19 uA
-XMF2 VRL VRL S VSS sg13_hv_nmos w=12u l=1u ng=2 $ weak inversion, VRL sits 0.24 V to 0.29 V below VR
-XMF3 P P S VSS sg13_hv_nmos w=0.33u l=10u $ density of XMF1 on the same source, so P stays within 40 mV above VR at every level
-XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
-XMFL VRL PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit
+* clamp references, follower from VR with diodes on its source; the geometries are chosen so that P - VR
+* rises and VR - VRL falls with the level by about what the median output gains on VR (11 mV over the range),
+* so that each clamp's leakage at the median stays within a factor of about 2 over level and corner
+XMF1 VDD VR S VSS sg13_hv_nmos w=0.3u l=1u $ dense, 0.125 uA; L=1u like XMF2, so their body effects track as S moves
+XMF2 VRL VRL S VSS sg13_hv_nmos w=64u l=1u ng=8 $ weak inversion at 62 nA: VRL about 5 n U_T below VR
+XMF3 P P S VSS sg13_hv_nmos w=0.6u l=4u $ longer than XMF1, so P - VR rises about 13 mV over the range
+XMFS S NB VSS VSS sg13_hv_nmos w=3u l=6u ng=2 $ two nmos units take all three branches
+XMFL VRL PB VDD VDD sg13_hv_pmos w=1u l=4u $ half a pmos unit, 62 nA, for XMF2's low density
 XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit, shared with the replica
 
 * replica of the upper clamp
-XMRU GU GU P P sg13_hv_pmos w=48u l=1u ng=8 $ 160 times XMCU, in the clamps' n-well on P
+XMRU GU GU P P sg13_hv_pmos w=21u l=1u ng=3 $ 70 times XMCU, in the clamps' n-well on P: the upper clamp's leakage at the median
 XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the replica's 62 nA
 
 * park

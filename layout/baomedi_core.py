@@ -237,9 +237,8 @@ preamp_rows = [
     ("VDD", [tap("VDD"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]
      + [dev(f"XMLM{k}", p, 1, 2, "OUT", "CD", "VDD") for k in range(1, 4)]
      + [dev("XMP2", p, 0.5, 0.5, "CD", "PD_B", "VDD"), tap("VDD")]),
-    (None, [tap("VSS"), dev("XMLA", n, 4, 1, "VDD", "OUT", "CT"), dev("XMLB", n, 4, 1, "CD", "VRL", "CT"),
-            dev("XMLT", n, 1.5, 6, "CT", "NB", "VSS"), dev("XMP9", n, 0.5, 0.6, "CT", "PD", "VSS"),
-            dev("XMP1", n, 0.5, 0.6, "OUT", "PD", "VSS"), tap("VSS")]),
+    (None, [tap("VSS"), *[dev("XMLA", n, 1, 1, "VDD", "OUT", "CT") for _ in range(8)], dev("XMLB", n, 1, 1, "CD", "VRL", "CT"),
+            dev("XMLT", n, 1.5, 6, "CT", "NB", "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"),
             dev("XMS2B", n, 2, 10, "S2", "NBF", "VSS"), dev("XMS1B", n, 2, 10, "S1", "NBF", "VSS"),
             dummy(n, 2, 1, "VSS"), tap("VSS")]),
@@ -247,7 +246,8 @@ preamp_rows = [
             dev("XMS1A", n, 2, 10, "F1", "NBF", "S1"), dev("XMS2A", n, 2, 10, "F2", "NBF", "S2"),
             dummy(n, 2, 1, "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dev("XMC1", n, 5, 1, "D1", "NCAS", "F1"), dev("XMC2", n, 5, 1, "OUT", "NCAS", "F2"),
-            dev("XMP7", n, 0.5, 0.6, "S1", "PD", "VSS"), dev("XMP8", n, 0.5, 0.6, "S2", "PD", "VSS"), tap("VSS")]),
+            dev("XMP7", n, 0.5, 0.6, "S1", "PD", "VSS"), dev("XMP8", n, 0.5, 0.6, "S2", "PD", "VSS"),
+            dev("XMP9", n, 0.5, 0.6, "CT", "PD", "VSS"), dev("XMP1", n, 0.5, 0.6, "OUT", "PD", "VSS"), tap("VSS")]),
     ("T", [tap("T"), dummy(p, 10, 1, "T"),
            dev("XM1", p, 10, 1, "F1", "INP", "T"), dev("XM2", p, 10, 1, "F2", "INN", "T"),
            dev("XM2", p, 10, 1, "F2", "INN", "T"), dev("XM1", p, 10, 1, "F1", "INP", "T"),
@@ -264,13 +264,13 @@ preamp_rows = [
 ]
 SHARED = ["VDD", "VSS", "INN", "VRL", "GU", "P", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"]
 preamp = Block("baomedi_preamp", 34.0, preamp_rows, spine=SHARED, full=SHARED, ports={"OUT": "bottom"})
-preamp.capacitor(13.4, "OUT", "VSS", 9.5, 28.0)
+preamp.capacitor(11.2, "OUT", "VSS", 9.5, 28.0)
 preamp.wire()
 
 # rank stage: the pairs on top beside the preamplifiers, tails and I_SUM units right under them, so VR and
 # the tail nodes stay short; tails and units common-centroid, each pair's halves interdigitated
-tails = [dev(f"XMT{k}", n, 2.25, 6, f"T{k}", "NB", "VSS") for k in (1, 2, 3)]
-units = [dev(f"XMU{k}", p, 1.5, 4, "VR", "PB", "VDD") for k in (1, 2, 3)]
+tails = [dev(f"XMT{k}", n, 3, 6, f"T{k}", "NB", "VSS") for k in (1, 2, 3)]
+units = [dev(f"XMU{k}", p, 2, 4, "VR", "PB", "VDD") for k in (1, 2, 3)]
 pairs = []
 for k in (1, 2, 3):
     half_a = dev(f"XMA{k}", n, 2, 1, "VDD", f"V{k}", f"T{k}")
@@ -279,17 +279,17 @@ for k in (1, 2, 3):
 parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
          for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S"), 1)]
 rank_rows = [
-    ("P", [tap("P"), *[dev("XMRU", p, 6, 1, "GU", "GU", "P") for _ in range(8)], tap("P")]),
-    (None, [tap("VSS"), dev("XMF3", n, 0.33, 10, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
-            dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), dev("XMFS", n, 2.25, 6, "S", "NB", "VSS"), tap("VSS"),
-            dev("XMF2", n, 6, 1, "VRL", "VRL", "S"), dev("XMF2", n, 6, 1, "VRL", "VRL", "S"), *parks[1:4], *parks[7:], tap("VSS")]),
-    ("VDD", [tap("VDD"), dev("XMFL", p, 2, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
-             tap("VDD"), dummy(p, 1.5, 1, "VDD"), *units, tap("VDD"),
-             *units[::-1], dummy(p, 1.5, 1, "VDD"), tap("VDD")]),
-    (None, [tap("VSS"), dummy(n, 2.25, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 2.25, 1, "VSS"),
+    ("P", [tap("P"), *[dev("XMRU", p, 7, 1, "GU", "GU", "P") for _ in range(3)], tap("P")]),
+    (None, [tap("VSS"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
+            dev("XMFS", n, 1.5, 6, "S", "NB", "VSS"), dev("XMFS", n, 1.5, 6, "S", "NB", "VSS"), tap("VSS"),
+            *[dev("XMF2", n, 8, 1, "VRL", "VRL", "S") for _ in range(8)], *parks[1:4], *parks[7:], tap("VSS")]),
+    ("VDD", [tap("VDD"), dev("XMFL", p, 1, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
+             tap("VDD"), dummy(p, 2, 1, "VDD"), *units, tap("VDD"),
+             *units[::-1], dummy(p, 2, 1, "VDD"), tap("VDD")]),
+    (None, [tap("VSS"), dummy(n, 3, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 3, 1, "VSS"),
             tap("VSS"), *parks[4:7], tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS"),
-            dev("XMF1", n, 1, 10, "VDD", "VR", "S"), parks[0], tap("VSS")]),
+            dev("XMF1", n, 0.3, 1, "VDD", "VR", "S"), parks[0], tap("VSS")]),
 ]
 rank = Block("baomedi_rank", 96.0, rank_rows, spine=["VRL", "GU", "P", "NB", "PB", "PD", "VDD", "VSS"],
              ports={"V1": "top", "V2": "top", "V3": "top"})
