@@ -9,7 +9,7 @@ space = $(empty) $(empty)
 CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-mismatch bias-sensitivity noise model test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-mismatch bias-sensitivity clamps noise model test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -30,6 +30,11 @@ handover-mismatch: deps layout
 # sensitivity, outside CI
 bias-sensitivity: deps layout
 	signoff sim $(CONFIG) settle wake --corner tt,ss_hot --at ibias=0.45u,0.55u
+
+# the clamp references and the clamp currents at the median, medians of 0.75 V, 1.2 V and 1.65 V, at the five
+# corners, on the schematic because the deck probes the clamp devices by name; outside CI
+clamps: deps
+	signoff sim $(CONFIG) clamps --corner $(CORNER_LIST) --schematic -j 5
 
 NOISE_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.noise/spec/noise
 

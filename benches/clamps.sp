@@ -1,5 +1,7 @@
-baomedi clamp positions and clamp currents at the median, outside CI
+baomedi clamp references and clamp currents at the median, outside CI
 .include cells/baomedi.spice
+* three selectors with medians of 0.75 V, 1.2 V and 1.65 V, each fed exactly 0.5 uA; the deck probes the
+* clamp devices by name, so it runs on the schematic (make clamps), whose DC levels the extraction keeps
 VDD vdd 0 {vdd}
 VEN en 0 {vdd}
 IB vdd ib 0.5u
@@ -20,23 +22,35 @@ XH vdd 0 g h i outh ib3 en baomedi
 
 .control
 op
-
-* rest points of the saturated outputs against VR, median low, middle and high in the range
+* V2 carries the median in each selector; the clamp currents are those of preamplifier 2's own clamps
+let lowmax = 0
+let lowmin = 1e30
+let highmax = 0
+let highmin = 1e30
 foreach s l m h
+  let medgap = 1000*(v(x{$s}.xc.v2) - v(x{$s}.vr))
+  let pgap = 1000*(v(x{$s}.p) - v(x{$s}.xc.v2))
+  let lgap = 1000*(v(x{$s}.xc.v2) - v(x{$s}.xc.vrl))
   let lowgap = v(x{$s}.vr) - v(x{$s}.xc.v1)
   let highgap = v(x{$s}.xc.v3) - v(x{$s}.vr)
-  let medgap = 1000*(v(x{$s}.xc.v2) - v(x{$s}.vr))
   let lowleak = 1e9*(@n.x{$s}.xc.xp2.xcl.xmlm1.nsg13_hv_pmos[ids] + @n.x{$s}.xc.xp2.xcl.xmlm2.nsg13_hv_pmos[ids] + @n.x{$s}.xc.xp2.xcl.xmlm3.nsg13_hv_pmos[ids])
   let highleak = 1e9*@n.x{$s}.xc.xp2.xcu.xmcu.nsg13_hv_pmos[ids]
-  let pgap = 1000*(v(x{$s}.xc.xr.p) - v(x{$s}.vr))
-  let gugap = v(x{$s}.vr) - v(x{$s}.xc.gu)
-  let irs = 1e9*@n.x{$s}.xc.xr.xmrs.nsg13_hv_nmos[ids]
-  let if3 = 1e9*@n.x{$s}.xc.xr.xmf3.nsg13_hv_nmos[ids]
-  let if1 = 1e9*@n.x{$s}.xc.xr.xmf1.nsg13_hv_nmos[ids]
-  let vgu = v(x{$s}.xc.gu)
-  echo "median $s: XMRS $&irs nA at GU $&vgu V, XMF3 $&if3 nA, XMF1 $&if1 nA"
-  echo "median $s: P $&pgap mV above VR, GU $&gugap V below VR"
-  echo "median $s: lower clamp $&lowgap V below VR, upper clamp $&highgap V above, median output $&medgap mV from VR, leak at the median lower $&lowleak nA upper $&highleak nA"
+  echo "median $s: V2 - VR $&medgap mV, P - V2 $&pgap mV, V2 - VRL $&lgap mV"
+  echo "median $s: clamp current into the median, lower $&lowleak nA, upper $&highleak nA"
+  echo "median $s: saturated outputs $&lowgap V below VR and $&highgap V above"
+  let lowmax = max(lowmax, lowleak)
+  let lowmin = min(lowmin, lowleak)
+  let highmax = max(highmax, highleak)
+  let highmin = min(highmin, highleak)
 end
+* the least and greatest clamp current into the median over the three levels
+let lower_min_na = lowmin
+let lower_max_na = lowmax
+let upper_min_na = highmin
+let upper_max_na = highmax
+echo "lower_min_na = $&lower_min_na"
+echo "lower_max_na = $&lower_max_na"
+echo "upper_min_na = $&upper_min_na"
+echo "upper_max_na = $&upper_max_na"
 .endc
 .end

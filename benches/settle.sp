@@ -44,17 +44,17 @@ save v(out) v(a) v(b) v(c) i(vu1) i(vu2) i(vu3) i(vl1) i(vl2) i(vl3)
 * 3, 4: a saturated preamplifier takes over, 100 mV from the old output, and its mirror
 * 5 to 8: the old median leaves and another input lands 20 mV and 50 mV away, and mirrors
 * 9, 10: the old median leaves and the input at the upper clamp lands 20 mV away, and its mirror
-* 11 to 17: VIN1 leaves the lower clamp and lands 1, 2.5, 3, 4, 5, 6 and 10 mV above the old output
-* 18 to 24: VIN1 leaves the upper clamp and lands the same distances below
-* 25, 26: a 0.5 V hand-over landing 5 mV from 1.2 V, both directions, printed as a record beside the row
+* 11 to 18: VIN1 leaves the lower clamp and lands 1, 2.2, 2.5, 3, 4, 5, 6 and 10 mV above the old output
+* 19 to 26: VIN1 leaves the upper clamp and lands the same distances below
+* 27, 28: a 0.5 V hand-over landing 5 mV from 1.2 V, both directions, printed as a record beside the row
 compose ca0 values 0.7 0.7 1.6 0.8 1.66 1.6 0.74 0.8 0.7 1.7
 compose ca1 values 0.7 1.66 1.6 0.8 1.66 1.6 0.74 0.8 1.7 0.7
 compose cb0 values 0.72 0.72 1.7 0.7 1.68 1.65 0.72 0.75 1.66 0.74
 compose cb1 values 1.68 1.68 1.7 0.7 1.68 1.65 0.72 0.75 1.66 0.74
 compose cc0 values 1.7 0.74 1.7 0.7 1.7 1.7 0.7 0.7 1.68 0.72
 compose cc1 values 1.7 1.7 0.7 1.7 0.7 0.7 1.7 1.7 1.68 0.72
-compose landing values 0.001 0.0025 0.003 0.004 0.005 0.006 0.01
-let cases = 26
+compose landing values 0.001 0.0022 0.0025 0.003 0.004 0.005 0.006 0.01
+let cases = 28
 let ra0 = vector(cases)
 let ra1 = vector(cases)
 let rb0 = vector(cases)
@@ -72,7 +72,7 @@ while k < 10
   let k = k + 1
 end
 let j = 0
-while j < 7
+while j < 8
   let k = 10 + j
   let ra0[k] = 0.7
   let ra1[k] = 1.69 + landing[j]
@@ -80,7 +80,7 @@ while j < 7
   let rb1[k] = 1.69
   let rc0[k] = 1.7
   let rc1[k] = 1.7
-  let k = 17 + j
+  let k = 18 + j
   let ra0[k] = 1.7
   let ra1[k] = 0.71 - landing[j]
   let rb0[k] = 0.71
@@ -89,18 +89,18 @@ while j < 7
   let rc1[k] = 0.7
   let j = j + 1
 end
-let ra0[24] = 0.7
-let ra1[24] = 1.205
-let rb0[24] = 1.2
-let rb1[24] = 1.2
-let rc0[24] = 1.21
-let rc1[24] = 1.21
-let ra0[25] = 1.7
-let ra1[25] = 1.195
-let rb0[25] = 1.2
-let rb1[25] = 1.2
-let rc0[25] = 1.19
-let rc1[25] = 1.19
+let ra0[26] = 0.7
+let ra1[26] = 1.205
+let rb0[26] = 1.2
+let rb1[26] = 1.2
+let rc0[26] = 1.21
+let rc1[26] = 1.21
+let ra0[27] = 1.7
+let ra1[27] = 1.195
+let rb0[27] = 1.2
+let rb1[27] = 1.2
+let rc0[27] = 1.19
+let rc1[27] = 1.19
 
 * time from each edge to the last exit from the 2 mV band; a case still outside at the window end takes the window
 * the 1 mV landings still crawl inside the band at the window end, so their error stays out of the static figure
@@ -199,7 +199,7 @@ while k < cases
   if tran1.runlower gt lower
     let lower = tran1.runlower
   end
-  if n gt 24
+  if n gt 26
     if tran1.runworst gt record
       let record = tran1.runworst
     end
@@ -207,7 +207,7 @@ while k < cases
     if tran1.runworst gt worst
       let worst = tran1.runworst
     end
-    if tran1.runstatic gt static and n ne 11 and n ne 18
+    if tran1.runstatic gt static and n ne 11 and n ne 19
       let static = tran1.runstatic
     end
   end

@@ -28,7 +28,7 @@ CWPCAS PCAS VSS 10f
 * well capacitance to be done) nor the MOS models (no well diode) give them, so they are an estimate: the
 * kit's nearest junction model, the deep n-well diode ddnwpsub of diodes.lib, at the area and perimeter that
 * make layout prints for the drawn wells (build/gds/baomedi_core_wells.txt; make wells compares the two)
-XJP P VSS ddnwpsub ab=129.13p pb=88.00u
+XJP P VSS ddnwpsub ab=167.97p pb=99.68u
 XJT1 TP1 VSS ddnwpsub ab=196.92p pb=57.52u
 XJT2 TP2 VSS ddnwpsub ab=196.92p pb=57.52u
 XJT3 TP3 VSS ddnwpsub ab=196.92p pb=57.52u

@@ -43,7 +43,7 @@ XMP8 S2 PD VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 
 * upper clamp, its replica sits on GU in the rank stage
 .subckt baomedi_upper_clamp VDD VSS OUT GU P
-XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 70th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
+XMCU VSS GU OUT P sg13_hv_pmos w=0.3u l=1u $ a 120th of the replica; n-well on P, so the body bias does not push GU into the sink at low levels
 .ends
 
 * lower clamp, a pair 8:1 against VRL, about 5 n U_T below VR

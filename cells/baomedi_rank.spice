@@ -20,15 +20,15 @@ XMU3 VR PB VDD VDD sg13_hv_pmos w=4u l=4u
 * clamp references, follower from VR with diodes on its source; the geometries are chosen so that P - VR
 * rises and VR - VRL falls with the level by about what the median output gains on VR (11 mV over the range),
 * so that each clamp's leakage at the median stays within a factor of about 2 over level and corner
-XMF1 VDD VR S VSS sg13_hv_nmos w=0.3u l=1u $ dense, 0.125 uA; L=1u like XMF2, so their body effects track as S moves
-XMF2 VRL VRL S VSS sg13_hv_nmos w=64u l=1u ng=8 $ weak inversion at 62 nA: VRL about 5 n U_T below VR
-XMF3 P P S VSS sg13_hv_nmos w=0.6u l=4u $ longer than XMF1, so P - VR rises about 13 mV over the range
-XMFS S NB VSS VSS sg13_hv_nmos w=3u l=6u ng=2 $ two nmos units take all three branches
+XMF1 VDD VR S VSS sg13_hv_nmos w=0.45u l=1u $ dense, 0.19 uA; L=1u like XMF2, so their body effects track as S moves
+XMF2 VRL VRL S VSS sg13_hv_nmos w=36u l=1u ng=4 $ weak inversion at 62 nA: VRL about 5 n U_T below VR
+XMF3 P P S VSS sg13_hv_nmos w=1.2u l=4u ng=2 $ longer than XMF1, so P - VR rises about 13 mV over the range
+XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
 XMFL VRL PB VDD VDD sg13_hv_pmos w=1u l=4u $ half a pmos unit, 62 nA, for XMF2's low density
-XMFP P PB VDD VDD sg13_hv_pmos w=2u l=4u $ one pmos unit, shared with the replica
+XMFP P PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, shared with the replica, so P rises at 1 V/us or more into its well
 
 * replica of the upper clamp
-XMRU GU GU P P sg13_hv_pmos w=21u l=1u ng=3 $ 70 times XMCU, in the clamps' n-well on P: the upper clamp's leakage at the median
+XMRU GU GU P P sg13_hv_pmos w=36u l=1u ng=6 $ 120 times XMCU, in the clamps' n-well on P: the upper clamp's leakage at the median
 XMRS GU NB VSS VSS sg13_hv_nmos w=0.75u l=6u $ half an nmos unit sets the replica's 62 nA
 
 * park

@@ -279,17 +279,17 @@ for k in (1, 2, 3):
 parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
          for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S"), 1)]
 rank_rows = [
-    ("P", [tap("P"), *[dev("XMRU", p, 7, 1, "GU", "GU", "P") for _ in range(3)], tap("P")]),
-    (None, [tap("VSS"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
-            dev("XMFS", n, 1.5, 6, "S", "NB", "VSS"), dev("XMFS", n, 1.5, 6, "S", "NB", "VSS"), tap("VSS"),
-            *[dev("XMF2", n, 8, 1, "VRL", "VRL", "S") for _ in range(8)], *parks[1:4], *parks[7:], tap("VSS")]),
-    ("VDD", [tap("VDD"), dev("XMFL", p, 1, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 2, 4, "P", "PB", "VDD"),
+    ("P", [tap("P"), *[dev("XMRU", p, 6, 1, "GU", "GU", "P") for _ in range(6)], tap("P")]),
+    (None, [tap("VSS"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
+            *[dev("XMFS", n, 1.5, 6, "S", "NB", "VSS") for _ in range(3)], tap("VSS"),
+            *[dev("XMF2", n, 9, 1, "VRL", "VRL", "S") for _ in range(4)], *parks[1:4], *parks[7:], tap("VSS")]),
+    ("VDD", [tap("VDD"), dev("XMFL", p, 1, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 3, 4, "P", "PB", "VDD"),
              tap("VDD"), dummy(p, 2, 1, "VDD"), *units, tap("VDD"),
              *units[::-1], dummy(p, 2, 1, "VDD"), tap("VDD")]),
     (None, [tap("VSS"), dummy(n, 3, 1, "VSS"), *tails, tap("VSS"), *tails[::-1], dummy(n, 3, 1, "VSS"),
             tap("VSS"), *parks[4:7], tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), *pairs, dummy(n, 2, 1, "VSS"), tap("VSS"),
-            dev("XMF1", n, 0.3, 1, "VDD", "VR", "S"), parks[0], tap("VSS")]),
+            dev("XMF1", n, 0.45, 1, "VDD", "VR", "S"), parks[0], tap("VSS")]),
 ]
 rank = Block("baomedi_rank", 96.0, rank_rows, spine=["VRL", "GU", "P", "NB", "PB", "PD", "VDD", "VSS"],
              ports={"V1": "top", "V2": "top", "V3": "top"})
