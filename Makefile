@@ -9,7 +9,7 @@ space = $(empty) $(empty)
 CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-mismatch bias-sensitivity clamps noise model test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -20,6 +20,10 @@ HANDOVER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.handover/spec/h
 handover: deps layout
 	signoff sim $(CONFIG) handover --corner $(CORNER_LIST) -j 5
 	$(PYTHON) scripts/handover_plot.py doc/handover.png $(foreach corner,$(CORNERS),$(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat)
+
+# the hand-over from 2.2 mV to 10 mV in 0.5 mV steps at ss_hot, where the crawl is slowest; outside CI
+handover-fine: deps layout
+	signoff sim $(CONFIG) handover --corner ss_hot --at fine=1
 
 # the hand-over landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed mismatch samples, each settled to
 # its own final value; a record for the datasheet, from a configuration of its own that CI does not run

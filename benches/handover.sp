@@ -12,11 +12,19 @@ X2 b in2 column
 X3 c in3 column
 XDUT vdd 0 in1 in2 in3 out ib en baomedi
 
+.param fine=0
+.csparam fine={fine}
+
 .control
 set width=200
 set nobreak
 
-compose landing values 0.001 0.002 0.003 0.004 0.005 0.006 0.008 0.01 0.015 0.02 0.03 0.05
+* fine=1 (signoff sim ... --at fine=1) sweeps 2.2 mV to 10 mV in 0.5 mV steps instead
+if fine > 0
+  compose landing start=0.0022 stop=0.01001 step=0.0005
+else
+  compose landing values 0.001 0.002 0.003 0.004 0.005 0.006 0.008 0.01 0.015 0.02 0.03 0.05
+end
 
 * cases in column order: VIN1 from case_start to case_level, VIN2 the landing below case_level on a rise
 * and above it on a fall

@@ -2,7 +2,7 @@ baomedi hand-over under mismatch: landings of 3 to 6 mV from both clamps, each s
 .include cells/baomedi.spice
 .include benches/fixture.sp
 
-* the settle bench's hand-over cases 13 to 16 and 20 to 23: VIN1 leaves a clamp at 12 us and lands
+* the settle bench's hand-over cases 14 to 17 and 22 to 25: VIN1 leaves a clamp at 12 us and lands
 * 3, 4, 5 or 6 mV beyond the old median VIN2; each case is a run of its own, and a run is one mismatch sample
 .param a0=0.7 a1=1.693 b=1.69 c=1.7
 VA a 0 pwl(0 {a0} 12u {a0} 12.005u {a1})

@@ -280,7 +280,7 @@ parks = [dev(f"XMP{k}", n, 0.5, 0.6, net, "PD", "VSS")
          for k, net in enumerate(("VR", "VRL", "P", "GU", "T1", "T2", "T3", "S"), 1)]
 rank_rows = [
     ("P", [tap("P"), *[dev("XMRU", p, 6, 1, "GU", "GU", "P") for _ in range(6)], tap("P")]),
-    (None, [tap("VSS"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"),
+    (None, [tap("VSS"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMF3", n, 0.6, 4, "P", "P", "S"), dev("XMRS", n, 0.75, 6, "GU", "NB", "VSS"), tap("VSS"),
             *[dev("XMFS", n, 1.5, 6, "S", "NB", "VSS") for _ in range(3)], tap("VSS"),
             *[dev("XMF2", n, 9, 1, "VRL", "VRL", "S") for _ in range(4)], *parks[1:4], *parks[7:], tap("VSS")]),
     ("VDD", [tap("VDD"), dev("XMFL", p, 1, 4, "VRL", "PB", "VDD"), dev("XMFP", p, 3, 4, "P", "PB", "VDD"),
