@@ -25,7 +25,7 @@ XMF2 VRL VRL S VSS sg13_hv_nmos w=36u l=1u ng=4 $ weak inversion at 62 nA: VRL a
 XMF3 P P S VSS sg13_hv_nmos w=1.2u l=4u ng=2 $ longer than XMF1, so P - VR rises about 13 mV over the range
 XMFS S NB VSS VSS sg13_hv_nmos w=4.5u l=6u ng=3 $ three nmos units take all three branches
 XMFL VRL PB VDD VDD sg13_hv_pmos w=1u l=4u $ half a pmos unit, 62 nA, for XMF2's low density
-XMFP P PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, shared with the replica, so P rises at 1 V/us or more into its well
+XMFP P PB VDD VDD sg13_hv_pmos w=3u l=4u $ 1.5 pmos units, shared with the replica: about 0.12 uA net to charge P and its well
 
 * replica of the upper clamp
 XMRU GU GU P P sg13_hv_pmos w=36u l=1u ng=6 $ 120 times XMCU, in the clamps' n-well on P: the upper clamp's leakage at the median

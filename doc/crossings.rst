@@ -1,14 +1,119 @@
 Corner crossings
 ================
 
-This record was made when signoff held every row at tt, ss_cold and ff_hot.
-Signoff now holds five corners, and two of the crossings below, ss_hot_low (ss, 3.0 V, 85 C, wcs, now the corner ss_hot) and ff_hot_wcs (ff, 3.6 V, 85 C, wcs, a corner of the same name), are signoff corners.
-Every figure here predates the stated bias (the benches then fed IBIAS about 6 % above 0.5 uA) and the modelled well junctions, and has not been run again; the datasheet gives the five corners on the current circuit.
-Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow: slow and hot at low supply, fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
+Signoff holds every row at five corners: tt, ss_cold, ff_hot, ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, wcs).
+Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow outside those five: fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
 Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted build/extracted/baomedi_core.spice`` for the extracted core.
 
-Extracted core
---------------
+Extracted core, clamp references that track the median output
+-------------------------------------------------------------
+
+Run on 2026-12-25 on commit b73d6d9, at the stated bias of exactly 0.5 uA and with the well junctions modelled, with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
+The benches are function, error20, loop, settle (hand-over landings of 1 mV to 10 mV from both clamps, with 2.2 mV), wake and supply_off.
+The lower-clamp columns come from the loop bench and the static error is the settle bench's final error, figures that no row locks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - wrong picks
+     - error20 (mV)
+     - phase margin (deg)
+     - lower clamp margin (deg)
+     - lower clamp overshoot (%)
+     - settle (us)
+     - settle static error (mV)
+     - wake (us)
+     - power-down (nA)
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 0
+     - 0.23
+     - 53.0
+     - 72.5
+     - 25.1
+     - 2.32
+     - 0.85
+     - 5.48
+     - 0.49
+   * - ff_cold_high
+     - ff, 3.6 V, -20 C, bcs
+     - 0
+     - 0.36
+     - 51.3
+     - 71.2
+     - 40.3
+     - 1.96
+     - 0.85
+     - 5.65
+     - 0.14
+   * - sf_cold_low
+     - sf, 3.0 V, -20 C, wcs
+     - 0
+     - 0.13
+     - 53.8
+     - 73.9
+     - 28.3
+     - 1.89
+     - 0.40
+     - 5.89
+     - 0.07
+   * - fs_cold_low
+     - fs, 3.0 V, -20 C, wcs
+     - 0
+     - 0.16
+     - 54.3
+     - 73.9
+     - 28.7
+     - 2.05
+     - 0.44
+     - 5.80
+     - 0.07
+   * - sf_hot_high
+     - sf, 3.6 V, 85 C, bcs
+     - 0
+     - 0.47
+     - 52.4
+     - 72.7
+     - 25.0
+     - 2.80
+     - 0.81
+     - 5.90
+     - 0.34
+   * - fs_hot_high
+     - fs, 3.6 V, 85 C, bcs
+     - 0
+     - 0.48
+     - 52.9
+     - 72.8
+     - 25.1
+     - 3.00
+     - 0.83
+     - 5.80
+     - 0.27
+   * - ss_cold_bcs
+     - ss, 3.0 V, -20 C, bcs
+     - 0
+     - 0.14
+     - 51.6
+     - 71.1
+     - 36.6
+     - 1.76
+     - 0.37
+     - 5.89
+     - 0.07
+
+Every row holds at every crossing.
+The phase margin is lowest at the cold fast and cold bcs crossings, 51.3 and 51.6 degrees, where the unity-gain frequency reaches 2.28 MHz and 2.19 MHz with C1 of 0.19 pF; the follower and mirror poles do not rise as fast.
+The lower clamp overshoots by up to 40 % at ff, -20 C, 3.6 V, while its phase margin stays above 71 degrees.
+The slowest hand-over is 3.00 us (fs, 85 C, 3.6 V), and the static error stays within 0.85 mV.
+
+The sections below are the earlier records, kept with the circuit and bias they were run on.
+They predate the stated bias (the benches then fed IBIAS about 6 % above 0.5 uA) and the modelled well junctions, and two of their crossings, ss_hot_low (ss, 3.0 V, 85 C, wcs) and ff_hot_wcs, are now signoff corners.
+
+Extracted core, references from VR
+----------------------------------
 
 Run on 2026-12-24 on commit 086733e, with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
 The settle bench holds the hand-over landings of 1 mV to 10 mV from both clamps.

@@ -301,3 +301,71 @@ benches/loop.sp builds its own copies of the top level to open the loop, and tho
 The phase margin and the VR pole were therefore measured on a lighter circuit than the selector.
 The loads are now a subcircuit of their own, baomedi_loads in cells/baomedi.spice, with the well junctions, and the loop bench instantiates it on each copy.
 With the loads, the wells and the stated bias, the phase margin at ff_hot is 53.4 degrees (53.9 degrees before, signoff runs of commits b56f1c5 and 086733e).
+
+Clamp leakage that followed VR instead of the median output
+-----------------------------------------------------------
+
+At the stated bias with the wells modelled, the settling row missed 4 us at three corners: 5.28 us at ss_hot, 4.78 us at ff_hot_wcs and 4.05 us at ff_hot (signoff run of commit b56f1c5).
+benches/clamps.sp showed why.
+At ss_hot the upper clamp leaked 0.22 nA into the median output at a median of 0.75 V and 0.66 nA at 1.65 V, and the lower clamp 0.34 nA and 0.12 nA.
+The median output gains 11 mV on VR over the range, and the reference follower XMF1 (1 um by 10 um) and its diodes XMF2 (L = 1 um) and XMF3 (0.33 um by 10 um) sit on a source S that rises 0.7 V over the range, so their body effects part by about 17 mV; P - VR fell 21 mV and VR - VRL rose 16 mV.
+Each clamp's distance from the median output therefore moved 27 mV to 33 mV over the range, and the clamp that was far at one end crawled its whole distance there.
+A bench of the shifter alone with ideal currents (outside CI, not kept) showed that the drift follows the devices' shapes and not their drain voltages: XMF1's drain held 0.6 V above VR changed it by less than 1 mV.
+
+The attempts below were each run with ``signoff sim`` on the settle bench at ss_hot and ff_hot_wcs, on the schematic unless marked extracted, and benches/clamps.sp on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Attempt
+     - ss_hot
+     - ff_hot_wcs
+     - Static error, clamp currents at the median
+   * - before: references as landed, C1 0.27 pF (extracted, signoff run of commit b56f1c5)
+     - 5.28 us
+     - 4.78 us
+     - 1.31 mV at ss_hot; lower 0.02 nA to 0.59 nA, upper 0.09 nA to 0.66 nA
+   * - 1: XMF1 0.3 um by 1 um so that XMF2 (L = 1 um) tracks its body effect, XMF3 0.6 um by 4 um so that P - VR rises 13 mV over the range, lower clamp pair 8:1 in fingers of one shape, upper replica 160 then 60 times XMCU, XMF2 24 um then 48 um
+     - 4.57 us, then 4.12 us
+     - 5.41 us, then 4.10 us
+     - 1.72 mV at ff_hot_wcs, then 0.96 mV; lower 0.20 nA to 0.64 nA, upper 0.25 nA to 0.51 nA
+   * - 2: f_u raised at 85 C, C1 0.235 pF, rank tails of four NMOS units and I_SUM units of two PMOS units (the VR pole), follower sink of ten units (the output pole)
+     - 3.66 us
+     - 3.62 us
+     - 0.87 mV and 0.98 mV; phase margin 61.2 degrees at ff_hot
+   * - 3: C1 0.21 pF, XMF2 64 um, upper replica 70 times
+     - 3.41 us (extracted 3.72 us)
+     - 3.38 us (extracted 3.47 us)
+     - 0.74 mV and 0.80 mV
+   * - 4: C1 0.19 pF (extracted)
+     - 3.34 us
+     - 3.20 us
+     - 0.82 mV and 0.71 mV; but error20 and loop found no operating point at ss_cold
+   * - 5: follower sink back to eight units, P branch 1.5 PMOS units with XMF3 two fingers and XMF1 0.45 um wide at the same densities, so that P rises at 1 V/us or more (extracted)
+     - 3.75 us
+     - 2.66 us
+     - 1.29 mV at ss_hot: the upper clamp leaked up to 0.71 nA
+   * - 6, kept: XMF2 36 um (more lower-clamp leakage and a faster VRL), upper replica 120 times (extracted)
+     - 3.07 us
+     - 3.32 us
+     - 0.74 mV and 0.91 mV; lower 0.25 nA to 0.65 nA, upper 0.15 nA to 0.41 nA
+
+The references still come from VR, not from a replica of the median pair: the shifters' shapes are chosen so that their drift over the range cancels most of the median output's drift against VR.
+The clamp currents at the median still spread 2.6 to 2.7 times over level and corner, mostly between ss and ff at 85 C: the shifter bench puts about 17 mV of that difference in VR - VRL (XMF1 is dense enough that its VGS carries process spread) and benches/clamps.sp about 10 mV in the median output's offset from VR. signoff/pending keeps that spread open.
+The lower clamp's 8:1 pair puts n U_T ln 8 of its distance in a ratio that scales with temperature.
+C1 of 0.19 pF raises f_u by 1.4 times, and the rank tails and I_SUM units, 1.33 times larger, keep the VR pole in ratio.
+
+Operating point lost at ss_cold with a larger follower sink
+-----------------------------------------------------------
+
+With the follower sink at ten units (1.25 uA), the error20 and loop benches found no operating point at ss_cold on the extracted core: gmin stepping, source stepping and the transient operating point all failed, and ngspice named the junction of the follower's isolbox.
+The cause was not isolated further.
+The sink went back to eight units (1.0 uA), with which both benches converge at every corner, and the phase margin of the kept circuit is 52.6 degrees at ff_hot instead of 55.1 degrees.
+
+Slow VRL with a wide weak-inversion diode
+------------------------------------------
+
+In attempt 3 the VRL diode XMF2 was 64 um wide at 62 nA.
+A scratch bench of the 1 V step of all three inputs at ss_hot (extracted core, not kept) showed VRL lagging VR by 173 mV more than its rest distance while rising, and passing 107 mV above VR while falling, so for a moment the lower clamp pulled on the falling median output.
+Its gate area on VRL and its low current set that slew; XMF2 of 36 um in the kept circuit lags by 112 mV rising and stays 40 mV or less above VR falling.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
-The last five rows come from the review of the benches against the five-corner lock.
+Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, and the last ones from an independent review of the reshaped references.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -77,7 +77,7 @@ Where a case is not covered yet, the row says so.
      - loop bench. Moving state 4 to a median of 0.8 V against the expected 0.75 V, and stepping state 2 up instead of down, each failed the row at tt.
    * - The lower clamp (NMOS pair against VRL, PMOS mirror into V_k) is a local feedback loop whose stability is not shown.
      - moderate
-     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted and the 3:1 mirror, the lower clamp keeps 74.9 degrees or more at the five corners, and its step passes the rest level by 15.3 % or less while the clamp turns on (signoff run of 2026-12-25 on commit b56f1c5); at the corner crossings, run outside CI on the extracted core of commit 086733e, it keeps 72.6 degrees and overshoots by 16.0 % at most.
+     - None needed. The loop bench prints the lower clamp's phase margin, taken where the input pair is fully switched, and the overshoot of a 0.3 V step into each clamp. With the core extracted, the 3:1 mirror and the 8:1 pair, the lower clamp keeps 72.7 degrees or more at the five corners, and its step passes the rest level by 27.7 % or less while the clamp turns on (signoff run of 2026-12-25 on commit b73d6d9); at the corner crossings, run outside CI on the extracted core of commit 086733e, it keeps 72.6 degrees and overshoots by 16.0 % at most.
      - loop bench at every corner (lower_clamp_pm_deg, lower_clamp_overshoot_pct, upper_clamp_overshoot_pct), figures in the datasheet
    * - The core's schematics carry estimated wire loads (CW capacitors) that would double-count the wiring once the extraction replaces them, and LVS refuses them as ideal elements.
      - moderate
@@ -85,7 +85,7 @@ Where a case is not covered yet, the row says so.
      - tests/test_cells.py: the drawn cells hold no wiring capacitor, and the top level keeps one on each undrawn net. LVS of baomedi_core in signoff/baomedi_core.toml.
    * - The settling row sets no least separation, but the bench held only landings of 20 mV and more. A non-median input that lands 3 mV to 10 mV from the old output took up to 7.4 us (upper clamp, ff_hot) on the extracted core, and flat image regions make such landings common.
      - serious
-     - The floor is withdrawn. The clamps were moved and the unity-gain frequency raised in three recorded attempts (design notes, hand-over landings), which brought the worst landing to 3.41 us, 3.68 us and 3.81 us at tt, ss_cold and ff_hot with the bench's bias 6 % high. At the stated bias, with the wells modelled, it is 3.52 us, 3.78 us, 4.05 us, 5.28 us and 4.78 us at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs (signoff run of 2026-12-25 on commit b56f1c5), and the settling row stands in signoff/pending.
+     - The floor is withdrawn. The clamps were moved and the unity-gain frequency raised in three recorded attempts (design notes, hand-over landings), which brought the worst landing to 3.41 us, 3.68 us and 3.81 us at tt, ss_cold and ff_hot with the bench's bias 6 % high. At the stated bias, with the wells modelled, it was 3.52 us, 3.78 us, 4.05 us, 5.28 us and 4.78 us at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs (signoff run of commit b56f1c5); with the clamp references that track the median output and C1 of 0.19 pF (design notes) it is 2.31 us, 2.04 us, 2.86 us, 3.07 us and 3.32 us (signoff run of 2026-12-25 on commit b73d6d9).
      - settle bench, landings of 1, 2.5, 3, 4, 5, 6 and 10 mV leaving both clamps, both edges, every corner, with the peak error of each; ``make handover`` from 1 mV to 50 mV near both ends and mid-range at the five corners (outside CI); corner crossings in crossings.rst
    * - The loop bench reused its measurement names over the states, so a state whose loop gain never crosses 0 dB kept the previous state's figures.
      - moderate
@@ -105,12 +105,12 @@ Where a case is not covered yet, the row says so.
      - read again for this release
    * - A clamp at its leakage budget still leaves a crawl of s ln(landing / e_leak) on gm1 times the landing, and a clamp farther than its budget (the upper clamp, 0.21 V to 0.32 V) crawls its whole distance. The worst landing lies near 4 mV to 6 mV.
      - serious
-     - The upper clamp is driven by its source (slope U_T), in an n-well on P, a copy of VR made by a diode at the follower's current density, and leaks a set fraction of its replica's 62 nA at the median. The lower clamp was moved closer, and C1 went from 0.33 pF to 0.27 pF. With one median input the clamps leak 0.02 nA to 0.59 nA (lower) and 0.09 nA to 0.44 nA (upper) at tt, ss_cold and ff_hot.
-     - settle bench, landings of 3, 4, 5, 6 and 10 mV at both clamps, every corner; settle and loop benches print the clamp currents at the median at every corner; benches/clamps.sp outside CI
+     - The upper clamp is driven by its source (slope U_T), in an n-well on P, a copy of VR made by a diode at the follower's current density, and leaks a set fraction of its replica's 62 nA at the median. The lower clamp was moved closer, and C1 went from 0.33 pF to 0.27 pF and later to 0.19 pF. With one median input the clamps now leak 0.25 nA to 0.65 nA (lower) and 0.15 nA to 0.41 nA (upper) at the five corners (make clamps on commit b73d6d9).
+     - settle bench, landings of 2.2, 2.5, 3, 4, 5, 6 and 10 mV at both clamps, every corner; settle and loop benches print the clamp currents at the median at every corner; ``make clamps`` outside CI
    * - The accuracy table summed to 1.04 mV at tt and 1.11 mV at 85 C once 1 nA of clamp leakage was counted through gm1.
      - moderate
      - Clamp leakage 0.41 mV and folded-cascode systematic offset 0.35 mV, 0.96 mV in all. Both clamps were pulled back by a factor of two in leakage when two equal inputs at the ends of the range left 1.45 mV.
-     - error50 and error20 at every corner (0.59 mV and 0.55 mV at worst); the static error printed by settle (0.80 mV at worst at four corners and 1.31 mV at ss_hot, two inputs equal at 1.70 V, listed in signoff/pending) and wake (0.37 mV); crossings.rst lists 1.33 mV and 1.40 mV at two hot crossings at 3.0 V on commit 086733e, listed in signoff/pending
+     - error50 and error20 at every corner (0.55 mV and 0.51 mV at worst); the static error printed by settle (0.91 mV at worst, two inputs equal at 0.70 V at ff_hot) and wake (0.19 mV), signoff run of commit b73d6d9; crossings.rst lists 1.33 mV and 1.40 mV at two hot crossings at 3.0 V on commit 086733e, listed in signoff/pending
    * - A clamp enabled only once its rank pair has switched buys about 12 % of hand-over time at best.
      - moderate
      - Not used. The clamps are always on.
@@ -121,21 +121,65 @@ Where a case is not covered yet, the row says so.
      - loop bench at every corner; settle bench's peak error of each landing
    * - The three signoff corners missed the slowest point of the specification's range (ss, 3.0 V, 85 C, wcs passives), where the corner crossings had found 5.14 us of settling.
      - serious
-     - The lock holds five corners: tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs. The settling row misses at ff_hot, ss_hot and ff_hot_wcs and stands in signoff/pending with its best figures, so the selector is SIGNOFF OPEN.
-     - every row at the five corners in CI (signoff run of 2026-12-25 on commit b56f1c5: 5.28 us at ss_hot, 4.78 us at ff_hot_wcs, 4.05 us at ff_hot)
+     - The lock holds five corners: tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs. The settling row missed at ff_hot, ss_hot and ff_hot_wcs until the clamp references were reshaped and C1 reduced (rows below).
+     - every row at the five corners in CI (signoff run of commit b56f1c5: 5.28 us at ss_hot, 4.78 us at ff_hot_wcs, 4.05 us at ff_hot; of commit b73d6d9: 3.07 us, 3.32 us, 2.86 us)
    * - The benches fed IBIAS from 0.5 uA in parallel with a 100 MOhm return to VDD, so the pin took 0.5 uA plus (VDD - V_IBIAS)/100 MOhm, 530 nA at ff_hot, and the signed-off 3.81 us at ff_hot rested on 6 % of extra bias.
      - serious
      - The bench generator delivers exactly 0.5 uA while EN is high, and its 100 MOhm is switched in only while EN is low (benches/fixture.sp; wake.sp and loop.sp build the same generator). Settle and wake are recorded at 0.45 uA and 0.55 uA.
      - settle, wake and loop at the five corners; ``make bias-sensitivity`` at tt and ss_hot (outside CI, datasheet's bias sensitivity); tests/test_benches.py checks that every bench's generator is switched this way
    * - The upper clamp XMCU is 0.3 um by 1 um, so its threshold sigma is about 8 mV, and the settling row is judged at nominal matching only.
      - serious
-     - Not fixed yet: the clamp devices are to be sized for the leakage spread together with the clamp references. The hand-over under mismatch is kept as a make target and a datasheet record.
-     - ``make handover-mismatch`` (benches/handover_mismatch.toml, outside CI): landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed samples, each settled to its own final value; 2.42 us to 4.06 us, 1 of 16 above 4 us (run of 2026-12-25 on commit b56f1c5)
+     - Not fixed: the reshaped references made it worse (see the independent review's rows below), and signoff/pending lists the clamps' sensitivity to mismatch. The hand-over under mismatch is kept as a make target and a datasheet record.
+     - ``make handover-mismatch`` (benches/handover_mismatch.toml, outside CI): landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed samples, each settled to its own final value; 2.42 us to 4.06 us with 1 of 16 above 4 us on commit b56f1c5, and 1.58 us to 3.02 us with none above 4 us on commit b73d6d9, whose nominal settling is faster
    * - No simulated netlist carried the n-well junction of the wells on P (clamp and replica wells) or on each input pair's tail: the kit's Magic extraction leaves well capacitance to be done and the MOS models have no well diode.
      - serious
-     - P and the three tail wells TP1 to TP3 are ports of the core, and the top level's baomedi_loads gives each the kit's deep n-well diode ddnwpsub at its drawn area and perimeter, named as an estimate. The clamp wells are drawn to their devices, so the well on P is 201 um2 and 109 um of edge, and each tail well 197 um2 and 58 um.
+     - P and the three tail wells TP1 to TP3 are ports of the core, and the top level's baomedi_loads gives each the kit's deep n-well diode ddnwpsub at its drawn area and perimeter, named as an estimate. The clamp wells are drawn to their devices, so the well on P is 168 um2 and 100 um of edge (with the replica of six 6 um fingers), and each tail well 197 um2 and 58 um.
      - settle cases 1 and 2 and wake at every corner with the wells modelled (datasheet); ``make wells`` and CI compare the modelled junctions with the drawn wells (scripts/wells.py, tests/test_wells.py)
    * - The loop bench rebuilt the top level without its wire loads (CWVR, CWVOUT and the bias lines), so the phase margin and the VR pole were measured on a lighter circuit than the selector.
      - minor
      - The loop bench instantiates the top level's baomedi_loads, with the well junctions, on each of its copies of the selector.
      - loop bench at the five corners: 53.4 deg at worst (ff_hot)
+   * - The median output sits 3 mV to 27 mV below VR over level and corner, while the clamps were referred to VR, and the references' own shifters drifted with the level (P - VR fell 21 mV and VR - VRL rose 16 mV over the range at ss_hot), so the median's clamp leakage spread from 0.02 nA to 0.66 nA and the slowest landings crawled up to 0.21 V.
+     - serious
+     - The references still come from a follower on VR, but the shapes of the follower and its diodes are chosen so that P - VR rises and VR - VRL falls with the level by about what the median output gains on VR, and the lower clamp is an 8:1 pair, so n U_T ln 8 of its distance is a ratio. No replica of the median pair was built. The clamp currents at the median now spread 2.6 to 2.7 times over level and corner (0.25 nA to 0.65 nA lower, 0.15 nA to 0.41 nA upper), not within the factor of 2 aimed for, and signoff/pending lists that spread.
+     - ``make clamps`` (benches/clamps.sp at the five corners, V_k - VR of the median and both clamp currents at medians of 0.75 V, 1.2 V and 1.65 V); settle and loop print the clamp currents at the median at every corner
+   * - The plan's current table summed to 5.3 uA against the 7.39 uA measured, so its route to a higher f_u was priced wrong.
+     - serious
+     - The table is rebuilt from the landed branches (datasheet, current budget). f_u was raised mainly through C1 (0.27 pF to 0.19 pF), with the rank tails raised to 0.5 uA and the I_SUM units to two PMOS units each to keep the VR pole in ratio. A follower sink raised to 1.25 uA lost the operating point at ss_cold (design notes), so it stays at 1 uA. The bias lines' 1.0 uA was not touched.
+     - supply at tt, 7.44 uA; loop at the five corners, 52.6 degrees at worst (ff_hot), signoff run of commit b73d6d9
+   * - A catch that acts on the output's position alone would hold a non-median neighbour 20 mV away near the median level.
+     - serious
+     - No catch is used; the reshaped references and C1 reach the settling row without one.
+     - none needed while no catch is built
+   * - P was driven by a 62 nA branch into its modelled well and lagged VR in every large step and at wake-up.
+     - serious
+     - The P branch is 1.5 PMOS units (0.19 uA) less the replica's 62 nA, about 0.12 uA net into about 115 fF (about 1 V/us), and XMF3 is two fingers at the same density. During the 1 V step of all three inputs at ss_hot, VR rises at 0.73 V/us and P follows at 0.71 V/us, lagging 110 mV at most (scratch bench, extracted core, not kept).
+     - wake and the large-step settle cases at every corner with the wells modelled (settle cases 1 and 2: 2.36 us at worst, wake 6.06 us at worst, signoff run of commit b73d6d9)
+   * - With each clamp at its budget the crawl formula put the slowest landing near the 2 mV band edge.
+     - moderate
+     - The landings were swept from 2.2 mV to 10 mV in 0.5 mV steps at ss_hot after the clamps were set (``make handover-fine``), and a 2.2 mV landing from both clamps was added to the settle bench. The slowest landing stays at 6 mV to 7 mV, and 2.2 mV to 3.2 mV take 0.53 us or less.
+     - ``make handover-fine`` at ss_hot (run of commit b73d6d9); settle bench cases 12 and 20 at every corner
+   * - Independent review of the reshaped references: the reference follower XMF1 (0.45 um by 1 um, about 10 mV of threshold sigma) moves P and VRL together, so one clamp of every die is farther than nominal, and the lower clamp's reference finger XMLB (1 um by 1 um) adds about 7 mV; the clamp positions now carry about 12 mV of sigma against 5 mV to 8 mV before, each sigma about 0.26 us on a 6 mV landing at 1.31 MHz by hand.
+     - serious
+     - Not fixed. A larger XMF1 at the same density (longer L) loses the drift tracking that the L = 1 um shape gives (shifter bench, design notes); the fix is open and signoff/pending lists it.
+     - ``make handover-mismatch`` at tt and at ss_hot (records in the datasheet)
+   * - Independent review: two inputs equal at 0.70 V with the third at 0.80 V leave 1.02 mV of static error at ff_hot in a DC operating point (schematic), because each clamp is budgeted for one median input and two equal inputs move both outputs n U_T ln 3 toward a clamp.
+     - moderate
+     - Not fixed; signoff/pending lists it. The settle bench reads 0.91 mV for the same case 13.9 us after the edge.
+     - a DC operating point of two equal inputs at both ends of the range at every corner, not yet a bench of the project
+   * - Independent review: the pole table no longer holds at the raised f_u. The follower pole is 3.7 to 3.8 times f_u against 5, the VR pole 3.9 to 4.4 times against 5.5, and at ff, -20 C, 3.6 V with bcs passives the phase margin is 51.3 degrees at 2.28 MHz.
+     - moderate
+     - Accepted with the margin recorded: every corner and crossing keeps 51.3 degrees or more. A follower sink raised to 1.25 uA lost the operating point at ss_cold (design notes).
+     - loop at the five corners in CI; loop at the seven crossings (crossings.rst, commit b73d6d9)
+   * - Independent review: P and VRL lag VR in 1 V steps. P rises at 0.71 V/us behind VR's 0.73 V/us (110 mV behind at most) and ends up to 274 mV above VR in a fall; VRL, charged by 62 nA, comes up to 40 mV above VR in a fall, so the lower clamps pull for a moment on the falling median output.
+     - minor
+     - Not fixed; the large-step settle cases and the wake-up meet their rows with margin (2.36 us and 6.06 us at worst).
+     - settle cases 1 and 2 and wake at every corner; a scratch slew bench at ss_hot (not kept)
+   * - Independent review: XMF1 at L = 1 um carries drain-induced barrier lowering, so at ff, 85 C the supply moving from 3.0 V to 3.6 V raises P - VR by 7.9 mV and lowers VR - VRL by 6.9 mV; the clamps bench sees ss only at 3.0 V and ff only at 3.6 V.
+     - minor
+     - Not fixed. The crossings at ff, 85 C, 3.0 V and sf and fs at 85 C, 3.6 V meet the settling row (2.32 us, 2.80 us and 3.00 us).
+     - settle at the crossings (crossings.rst, commit b73d6d9)
+   * - Independent review: the lower clamp overshoots 18 % to 28 % at the corners and 40 % at ff, -20 C, 3.6 V with the 8:1 pair, against 10 % to 15 % before.
+     - minor
+     - Recorded; the clamp's small-signal phase margin stays above 71 degrees.
+     - loop bench's lower_clamp_overshoot_pct at the corners and crossings

@@ -21,9 +21,9 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | Configuration | Verdict | Open items |
 |---|---|---|
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
-| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF OPEN (not signed off) | the settling row misses 4 us at ss_hot, ff_hot_wcs and ff_hot; signoff/pending lists it, the 1 mV static budget missed at ss_hot, and the corner crossings outside the five corners |
+| signoff/baomedi.toml (every row of the specification on the selector, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists the clamp-current spread over level and corner, the static error with two equal inputs at ff_hot, and the clamps' sensitivity to mismatch |
 
-Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-25 on commit b56f1c5.
+Both verdicts and every figure below come from `signoff run` of both configurations on 2026-12-25 on commit b73d6d9.
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
 The n-wells of the core that are not on a supply (the clamp wells on P and the input pairs' wells on their tails) are ports of the core, and the top level gives each the kit's deep n-well junction diode at its drawn area and perimeter, an estimate, since the kit's extraction leaves well capacitance out.
 Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
@@ -33,28 +33,28 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_h
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_wcs |
 |---|---|---|---|---|---|---|
 | wrong median picks (function) | 0 | 0 | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.25 mV | 0.16 mV | 0.58 mV | 0.32 mV | 0.59 mV |
-| median error, two inputs 20 mV apart | 10 mV | 0.22 mV | 0.16 mV | 0.54 mV | 0.34 mV | 0.55 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.09 mV (model 2.94 mV) | | | | |
-| loop phase margin | 50 deg | 54.9 deg | 55.8 deg | 53.4 deg | 57.5 deg | 56.7 deg |
-| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 3.52 us | 3.78 us | **4.05 us** | **5.28 us** | **4.78 us** |
-| wake-up to 2 mV of the median | 10 us | 6.98 us | 7.11 us | 6.83 us | 7.08 us | 7.03 us |
-| supply current, active | 8 uA | 7.03 uA | | | | |
-| supply current, powered down at 85 C | 50 nA | 0.23 nA | | | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 211 uV (model 209 uV) | 171 uV | 265 uV | 286 uV | 278 uV |
-| model against transistors, static median error | 1 mV | 0.00002 mV | | | | |
+| median error, inputs 50 mV apart | 5 mV | 0.26 mV | 0.16 mV | 0.54 mV | 0.25 mV | 0.55 mV |
+| median error, two inputs 20 mV apart | 10 mV | 0.23 mV | 0.14 mV | 0.51 mV | 0.21 mV | 0.51 mV |
+| offset sigma, 30 mismatch samples | 4 mV | 2.58 mV (model 2.51 mV) | | | | |
+| loop phase margin | 50 deg | 53.5 deg | 54.1 deg | 52.6 deg | 55.2 deg | 54.8 deg |
+| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 2.31 us | 2.04 us | 2.86 us | 3.07 us | 3.32 us |
+| wake-up to 2 mV of the median | 10 us | 5.89 us | 6.06 us | 5.66 us | 6.02 us | 5.80 us |
+| supply current, active | 8 uA | 7.44 uA | | | | |
+| supply current, powered down at 85 C | 50 nA | 0.24 nA | | | | |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 197 uV (model 196 uV) | 161 uV | 244 uV | 261 uV | 252 uV |
+| model against transistors, static median error | 1 mV | 0.00001 mV | | | | |
 
-Figures in bold miss their limit.
-signoff prints the other rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
+signoff prints the rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
-Such a preamplifier crawls from its clamp on gm1 times the landing, so the slowest cases are landings of 4 mV to 6 mV, and the crawl grows at 85 C, where the clamps' leakage at the median spreads farthest from its budget and the loop's unity-gain frequency falls to 1.04 MHz (ss_hot).
-The static error printed by the settle bench is 0.80 mV at most at four corners and 1.31 mV at ss_hot, with two inputs equal at 1.70 V, against the 1 mV budget that keeps the 2 mV windows reachable.
-The core alone (signoff/baomedi_core.toml) gives the error50 figures on its extracted netlist, its DRC and LVS are clean (17,661 um2), and the project's own measurement puts every N+ area within 16.86 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
-The model and the transistors both give a static error of 0.143 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
+Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp's current into the median output is held near its share of the 1 mV static budget over the whole range: the clamp references' shapes are chosen so that they drift with the median output rather than with VR, and the lower clamp is an 8:1 pair.
+C1 of 0.19 pF puts the loop's unity-gain frequency at 1.31 MHz or more at 85 C, and the rank tails and I_SUM units are scaled to keep the VR pole in ratio (doc/design_notes.rst records the attempts).
+The static error printed by the settle bench is 0.91 mV at most (ff_hot), against the 1 mV budget that keeps the 2 mV windows reachable.
+The core alone (signoff/baomedi_core.toml) gives the error50 figures on its extracted netlist, its DRC and LVS are clean (17,835 um2), and the project's own measurement puts every N+ area within 15.99 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
+The model and the transistors both give a static error of 0.128 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
 Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row, and one input-pair finger strapped to the wrong input fails LVS.
 The selector has no clocked logic (its enable inverters are transistor cells), so no logic bench, Icarus reset test or OpenROAD flow applies.
-The corner crossings outside the five corners (mixed sf and fs, and passives against the transistors) were run outside CI on the extracted core of commit 086733e, before the stated bias and the well junctions (doc/crossings.rst).
-doc/datasheet.rst is the reference manual, with the model's parameters, the plots, the records made outside CI (bias sensitivity, hand-over under mismatch) and the integration notes.
+The shortest benches were also run outside CI on the extracted core at the seven crossings outside the five corners (mixed sf and fs, both supply ends against both temperatures, passives against the transistors), on commit b73d6d9, and every row holds there: the phase margin is 51.3 deg at worst (ff, -20 C, 3.6 V, bcs) and the settling 3.00 us at worst (doc/crossings.rst).
+doc/datasheet.rst is the reference manual, with the model's parameters, the plots, the records made outside CI (bias sensitivity, hand-over under mismatch, clamp currents) and the integration notes.
 
 ## Use
 
@@ -70,6 +70,8 @@ Only SIGNOFF PASS from `signoff run` is signed off.
 | `make handover` | simulates the hand-over time against landing, 1 mV to 50 mV near both ends and mid-range, at the five corners, and writes doc/handover.png (outside CI) |
 | `make handover-mismatch` | simulates the settle bench's hand-over landings of 3 to 6 mV from both clamps at tt over 16 fixed-seed mismatch samples, each settled to its own final value (benches/handover_mismatch.toml, outside CI) |
 | `make bias-sensitivity` | simulates settle and wake at tt and ss_hot with IBIAS at 0.45 uA and 0.55 uA (outside CI) |
+| `make handover-fine` | simulates the hand-over from 2.2 mV to 10 mV in 0.5 mV steps at ss_hot (outside CI) |
+| `make clamps` | prints the clamp references and each clamp's current into the median output at medians of 0.75 V, 1.2 V and 1.65 V at the five corners, on the schematic (outside CI) |
 | `make wells` | draws the core and checks that the well junctions of the top level carry the drawn wells' area and perimeter (CI runs it) |
 | `make noise` | simulates the output noise spectrum to 100 MHz at the five corners and writes doc/noise.png (outside CI) |
 | `make model` | runs the model bench at tt: block simulations, the model's error, offset and noise, and its agreement with the whole selector |
