@@ -48,7 +48,7 @@ signoff prints the rows as met "on the schematic" because three of the four bloc
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
 Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp's current into the median output is held near its share of the 1 mV static budget over the whole range: the clamp references' shapes are chosen so that they drift with the median output rather than with VR, and the lower clamp is an 8:1 pair.
 C1 of 0.19 pF puts the loop's unity-gain frequency at 1.31 MHz or more at 85 C, and the rank tails and I_SUM units are scaled to keep the VR pole in ratio (doc/design_notes.rst records the attempts).
-The static error printed by the settle bench is 0.91 mV at most (ff_hot), against the 1 mV budget that keeps the 2 mV windows reachable.
+The static error printed by the settle bench is 0.91 mV at most (ff_hot, two inputs equal at 0.70 V), against the 1 mV budget that keeps the 2 mV windows reachable; a DC operating point of the same case, run outside CI by an independent review, gives 1.02 mV, and signoff/pending lists it.
 The core alone (signoff/baomedi_core.toml) gives the error50 figures on its extracted netlist, its DRC and LVS are clean (17,835 um2), and the project's own measurement puts every N+ area within 15.99 um of a substrate tie (LU.b, 20 um) with no spacing below the wide-metal rules.
 The model and the transistors both give a static error of 0.128 mV at worst over the error50 and error20 input sets at tt; the error rows are larger because they read the output a few microseconds after each step.
 Three planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row, and one input-pair finger strapped to the wrong input fails LVS.
