@@ -19,7 +19,8 @@ XMU3 VR PB VDD VDD sg13_hv_pmos w=4u l=4u
 
 * clamp references, follower from VR with diodes on its source; the geometries are chosen so that P - VR
 * rises and VR - VRL falls with the level by about what the median output gains on VR (11 mV over the range),
-* so that each clamp's leakage at the median stays within a factor of about 2 over level and corner
+* so that each clamp's leakage at the median changes 1.2 to 1.7 times over the range at any corner (2.6 to
+* 2.7 times over the range and the five corners, mostly ss against ff at 85 C)
 XMF1 VDD VR S VSS sg13_hv_nmos w=0.45u l=1u $ dense, 0.19 uA; L=1u like XMF2, so their body effects track as S moves
 XMF2 VRL VRL S VSS sg13_hv_nmos w=36u l=1u ng=4 $ weak inversion at 62 nA: VRL about 5 n U_T below VR
 XMF3 P P S VSS sg13_hv_nmos w=1.2u l=4u ng=2 $ longer than XMF1, so P - VR rises about 13 mV over the range

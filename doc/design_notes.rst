@@ -369,3 +369,16 @@ Slow VRL with a wide weak-inversion diode
 In attempt 3 the VRL diode XMF2 was 64 um wide at 62 nA.
 A scratch bench of the 1 V step of all three inputs at ss_hot (extracted core, not kept) showed VRL lagging VR by 173 mV more than its rest distance while rising, and passing 107 mV above VR while falling, so for a moment the lower clamp pulled on the falling median output.
 Its gate area on VRL and its low current set that slew; XMF2 of 36 um in the kept circuit lags by 112 mV rising and stays 40 mV or less above VR falling.
+
+Noise plot that dropped a corner
+--------------------------------
+
+scripts/noise_plot.py paired its corners with a fixed list of four colours through zip, so a fifth corner was left out of the plot without an error.
+With the five-corner lock, ``make noise`` would have plotted four of them.
+The script now holds five colours and fails when given more corners than colours (tests/test_noise_plot.py), and scripts/handover_plot.py, which already failed on too many corners, takes five.
+
+Substrate tie beyond reach after a third reference sink
+-------------------------------------------------------
+
+Adding a third finger to the reference sink XMFS in the rank stage's second row pushed its first finger 20.15 um from the nearest substrate tie, against 20 um (LU.b), and the project's own measurement in signoff/baomedi_core.toml failed.
+A tie now sits between XMRS and the sink fingers, and the farthest N+ point is 15.99 um from a tie (signoff run of commit b73d6d9).

@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# the signoff corners and the crossings outside them; decks that signoff does not run need both
+# the first three signoff corners and the crossings outside them; ss_hot_low and ff_hot_wcs are now signoff
+# corners too (ss_hot and ff_hot_wcs), kept here so that the earlier records can be run again
 CROSSINGS = {
     "tt": ("tt", 3.3, 27, "typ"),
     "ss_cold": ("ss", 3.0, -20, "wcs"),
