@@ -9,7 +9,7 @@ space = $(empty) $(empty)
 CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model model-records model-fault test deps layout wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -46,14 +46,33 @@ noise: deps layout
 	signoff sim $(CONFIG) noise --corner $(CORNER_LIST) -j 5
 	$(PYTHON) scripts/noise_plot.py doc/noise.png $(foreach corner,$(CORNERS),$(corner)=$(NOISE_RUN)/$(corner)/noise.dat)
 
-model: layout
+model: deps layout
 	signoff sim $(CONFIG) model --corner tt
+
+MODEL_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.model/spec/model
+MODEL_CORNERS = tt ss_cold ff_hot
+
+# the model bench at tt, ss_cold and ff_hot with its records (the static error on the 10 mV grid, the error
+# against the nearest spacing, the hand-over against landing, 10,000 offset draws); the agreement at ss_cold
+# and ff_hot comes from the same runs; outside CI. The hand-over plot takes the transistor points of the
+# corners that make handover has run.
+model-records: deps layout
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) --at records=1 -j 2
+	$(PYTHON) scripts/model_plots.py doc $(foreach corner,$(MODEL_CORNERS),$(corner)=$(MODEL_RUN)/$(corner)_records_1.0/records.json) \
+	  $(foreach corner,$(MODEL_CORNERS),$(if $(wildcard $(HANDOVER_RUN)/$(corner)/handover.dat),--handover $(corner)=$(HANDOVER_RUN)/$(corner)/handover.dat))
+
+# the model bench at tt on a copy of the project with the planted fault mirror_cascode_gate applied: the
+# fault must move the model's static error through the preamplifier bench; outside CI
+model-fault: deps
+	rm -rf build/fault && mkdir -p build/fault && git archive HEAD | tar -x -C build/fault
+	cd build/fault && patch -p1 < tests/faults/mirror_cascode_gate.patch && \
+	  $(MAKE) layout && signoff sim $(CONFIG) model --corner tt
 
 test: deps
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 deps:
-	@$(PYTHON) -c "import pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
+	@$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
 
 # the script is run every time, so a patched copy of it always rebuilds
 # the kit's PCell library writes and deletes fixed files in TMPDIR, so each build gets a folder of its own

@@ -1,176 +1,139 @@
 #!/usr/bin/env python3
+"""The model bench: simulates the preamplifier, the rank stage and the follower each alone (model/*.sp) at
+the run's corner, builds the model from their tables, and compares the model's static error with the whole
+selector's operating point on input sets that no parameter came from.
+
+It runs through signoff (command bench), which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
+corner. The core's extraction is flat, so the blocks are benched from their schematics (cells/) whenever the
+netlist holds no subckt of theirs; the whole selector is the netlist that signoff gives.
+"""
 import json
-import math
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT / "model"), str(ROOT / "scripts")]
+sys.path[:0] = [str(ROOT / "model")]
 
 import baomedi_model as model  # noqa: E402
-from crossing import flat_probes  # noqa: E402
 
 # the input sets of the error50 and error20 benches, as (VIN1, VIN2, VIN3)
 ERROR50 = [(0.7, 0.75, 0.8), (0.7, 0.9, 1.7), (1.15, 1.2, 1.25), (0.7, 1.5, 1.7), (1.6, 1.65, 1.7)]
 ERROR20 = [(0.75, 0.77, 1.7), (0.77, 1.7, 0.75), (1.7, 0.75, 0.77), (0.7, 0.72, 1.7),
            (1.65, 1.63, 0.7), (1.63, 0.7, 1.65), (0.7, 1.65, 1.63), (1.7, 1.68, 0.7)]
+RANDOM_SETS, RANDOM_SEED = 40, 2026
+LOW, HIGH = 0.7, 1.7
 
-# offset and noise are taken with the inputs of the offset and noise benches
+# output levels of the preamplifier bench, VOUT = VFB from 0.7 V to 1.7 V
+LEVELS = [round(0.7 + 0.1 * k, 2) for k in range(11)]
 QUIET = (0.9, 1.2, 1.5)
 SAMPLES = 30
-GROUPS = ("input_pair", "mirror", "folding_sinks", "rank_pairs", "others")
-CORE_CELLS = {"baomedi_core", "baomedi_preamp", "baomedi_rank"}
+GROUPS = ("input_pair", "mirror", "folding_sinks", "others")
+PREAMP_CELLS = {"baomedi_preamp", "baomedi_upper_clamp", "baomedi_lower_clamp"}
+WORKERS = 4
+
+# the settle bench's hand-over landings, from the lower clamp near the top of the range and from the upper
+# clamp near the bottom: (before, after) of VIN1 to VIN3
+LANDINGS = (0.003, 0.005, 0.01)
+
+
+def landing_cases(landing):
+    return {"lower": ((0.7, 1.69, 1.7), (1.69 + landing, 1.69, 1.7)),
+            "upper": ((1.7, 0.71, 0.7), (0.71 - landing, 0.71, 0.7))}
+
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|no such command|no such variable|Unable to open|failed!|Transient op", re.M)
+                        r"Timestep too small|no such command|no such variable|Unable to open|failed!|Transient op|"
+                        r"^Undefined parameter|Too (few|many) parameters", re.M)
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def local_net(net):
-    """a net of the core by its name inside its block, flat (xp2_d1) or not (d1)"""
-    return re.sub(r"^(xp\d|xr)_", "", net.lower())
+def random_sets(count=RANDOM_SETS, seed=RANDOM_SEED):
+    """fixed-seed triples, uniform over the input range, rounded to 0.1 mV"""
+    generator = np.random.default_rng(seed)
+    return [tuple(round(float(v), 4) for v in row) for row in generator.uniform(LOW, HIGH, (count, 3))]
+
+
+def subckts(text):
+    """the names of the subckts that a netlist defines"""
+    return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I)}
+
+
+def without_includes(text):
+    return "\n".join(line for line in text.split("\n") if not line.lower().startswith(".include"))
+
+
+def cell_text(name):
+    return without_includes((ROOT / f"cells/{name}.spice").read_text())
+
+
+def loads_text():
+    """the subckt baomedi_loads of cells/baomedi.spice: the top level's estimated wire loads and well junctions"""
+    text = (ROOT / "cells/baomedi.spice").read_text()
+    match = re.search(r"^\.subckt baomedi_loads .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError("cells/baomedi.spice holds no baomedi_loads")
+    return match.group(0)
 
 
 def group_of(kind, drain, gate, source):
-    """the mismatch group of one core device; drain and source are interchangeable after extraction"""
-    gate = local_net(gate)
-    sides = {local_net(drain), local_net(source)}
-    if kind == "pmos" and gate in {"vin1", "vin2", "vin3", "vfb", "inp", "inn"}:
+    """the mismatch group of one preamplifier device"""
+    gate, sides = gate.lower(), {drain.lower(), source.lower()}
+    if kind == "pmos" and gate in {"inp", "inn"}:
         return "input_pair"
     if kind == "pmos" and gate == "d1" and "vdd" in sides:
         return "mirror"
     if kind == "nmos" and gate == "nbf":
         return "folding_sinks"
-    if kind == "nmos" and gate in {"v1", "v2", "v3", "vr"} and sides & {"t1", "t2", "t3"}:
-        return "rank_pairs"
     return "others"
 
 
-def with_mismatch_in(netlist, group):
-    """the netlist with the kit's mismatch switched off (mm_ok=0) on every MOS outside the group"""
+def with_mismatch_in(netlist, cells, group=None):
+    """the netlist with the kit's mismatch switched off (mm_ok=0) on every MOS outside the named cells, and
+    inside them outside the group (no group: all of the cells' devices keep it)"""
     lines, cell, count = [], None, 0
     for line in netlist.split("\n"):
         words = line.split("$")[0].split()
         if words and words[0].lower() == ".subckt":
             cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            cell = None
         match = re.match(r"^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_(nmos|pmos)\b", line, re.I)
         if match:
             drain, gate, source, kind = match.groups()
-            own = group_of(kind.lower(), drain, gate, source) if cell in CORE_CELLS else "others"
-            keep = own == group
+            keep = cell in cells and (group is None or group_of(kind.lower(), drain, gate, source) == group)
             count += keep
             if not keep:
                 body, _, comment = line.partition("$")
                 line = body.rstrip() + " mm_ok=0" + (" $" + comment if comment else "")
         lines.append(line)
     if not count:
-        raise ValueError(f"no device of the group {group} in the netlist")
+        raise ValueError(f"no device of {group or 'the cells'} in the netlist")
     return "\n".join(lines)
 
 
-def top_level(text):
-    """the subckt baomedi of cells/baomedi.spice without its includes, which the netlist replaces"""
-    lines = [line for line in text.split("\n") if not line.lower().startswith(".include")]
-    start = next(k for k, line in enumerate(lines) if line.lower().startswith(".subckt baomedi "))
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    return lines[start:end + 1]
+def deck_body(name):
+    """a deck of model/ without its title, includes and .end, which the bench supplies"""
+    lines = (ROOT / f"model/{name}.sp").read_text().split("\n")[1:]
+    return "\n".join(line for line in lines if not line.lower().startswith(".include") and line.lower().strip() != ".end")
 
 
-def other_subckts(text):
-    """every subckt of cells/baomedi.spice besides the top level (its estimated loads), which the opened
-    top level instantiates as the top level does"""
-    lines = [line for line in text.split("\n") if not line.lower().startswith(".include")]
-    kept, inside = [], False
-    for line in lines:
-        if line.lower().startswith(".subckt "):
-            inside = not line.lower().startswith(".subckt baomedi ")
-        if inside:
-            kept.append(line)
-        if line.lower().startswith(".ends"):
-            inside = False
-    return "\n".join(kept) + "\n"
-
-
-def opened(top, core_ports):
-    """the top level opened at VFB (a port of its own) with VR brought out, and the follower stage
-    alone, driven at VR; both keep the sample capacitor and the estimated wire loads"""
-    header, body, ends = top[0], top[1:-1], top[-1]
-    feedback = core_ports.index("VFB")
-    core = [line for line in body if line.split() and line.split()[-1] == "baomedi_core"]
-    if len(core) != 1:
-        raise ValueError("the top level must hold exactly one baomedi_core")
-    words = core[0].split()
-    words[1 + feedback] = "VFB"
-    ports = header.split()[2:]
-    loop = [" ".join([".subckt baomedi_opened", *ports, "VFB VR"])]
-    loop += [" ".join(words) if line == core[0] else line for line in body] + [ends]
-    stage = [" ".join([".subckt baomedi_stage", *(port for port in ports if not port.startswith("VIN")), "VR"])]
-    stage += [line for line in body if line != core[0]] + [ends]
-    return "\n".join(loop) + "\n" + "\n".join(stage) + "\n"
-
-
-def read_table(path):
-    """columns of a wrdata file written with wr_vecnames and wr_singlescale, by name; a complex
-    vector gives two columns of one name, read as one complex column"""
-    lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data")
-    names, columns = lines[0], {}
-    try:
-        rows = [[float(word) for word in line] for line in lines[1:]]
-    except ValueError:
-        raise ValueError(f"{path}: a row that is not numbers") from None
-    if any(len(row) != len(names) for row in rows):
-        raise ValueError(f"{path}: rows of unequal length")
-    k = 0
-    while k < len(names):
-        if k + 1 < len(names) and names[k + 1] == names[k]:
-            columns[names[k]] = [complex(row[k], row[k + 1]) for row in rows]
-            k += 2
-        else:
-            columns[names[k]] = [row[k] for row in rows]
-            k += 1
-    return columns
-
-
-def crossing(xs, ys, target):
-    """x where y(x) first passes target, linear between points"""
-    for k in range(len(xs) - 1):
-        y1, y2 = ys[k] - target, ys[k + 1] - target
-        if y1 == 0:
-            return xs[k]
-        if y1 * y2 < 0:
-            return xs[k] + (xs[k + 1] - xs[k]) * y1 / (y1 - y2)
-    raise ValueError(f"no crossing of {target:g}")
-
-
-def value_at(xs, ys, at):
-    """y(at), linear between the points around it"""
-    for k in range(len(xs) - 1):
-        if min(xs[k], xs[k + 1]) <= at <= max(xs[k], xs[k + 1]) and xs[k] != xs[k + 1]:
-            return ys[k] + (ys[k + 1] - ys[k]) * (at - xs[k]) / (xs[k + 1] - xs[k])
-    raise ValueError(f"{at:g} lies outside the points")
-
-
-def slope(xs, ys, at, span):
-    """least-squares slope of y(x) over the points within span of at"""
-    points = [(x, y) for x, y in zip(xs, ys) if abs(x - at) <= span]
-    if len(points) < 3:
-        raise ValueError(f"fewer than three points within {span:g} of {at:g}")
-    mx = sum(x for x, _ in points) / len(points)
-    my = sum(y for _, y in points) / len(points)
-    return sum((x - mx) * (y - my) for x, y in points) / sum((x - mx) ** 2 for x, _ in points)
-
-
-def sigma(values):
-    mean = sum(values) / len(values)
-    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+def with_parameters(body, parameters):
+    """the deck with .param lines for the given values just before its .control section: the last .param wins"""
+    if not parameters:
+        return body
+    line = ".param " + " ".join(f"{key}={value:.9g}" for key, value in parameters.items())
+    if "\n.control" not in body:
+        raise SimulationError("a model deck without a .control section")
+    return body.replace("\n.control", f"\n{line}\n.control", 1)
 
 
 class Bench:
@@ -182,222 +145,375 @@ class Bench:
             self.vdd = float(environment["SIGNOFF_VDD"])
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set: run this bench through signoff") from None
-        top_text = (ROOT / "cells/baomedi.spice").read_text()
-        self.top = top_level(top_text)
-        core = re.search(r"^\.subckt baomedi_core (.*)$", self.netlist, re.M | re.I)
-        if not core:
+        defined = subckts(self.netlist)
+        if "baomedi_core" not in defined:
             raise SimulationError("the netlist holds no baomedi_core")
-        self.core_ports = core.group(1).split()
-        self.nets = {word.lower() for word in re.findall(r"[\w.]+", self.netlist) if "_" in word}
-        fixture = f".include {ROOT / 'benches/fixture.sp'}\n"
-        self.circuit = opened(self.top, self.core_ports) + "\n".join(self.top) + "\n" + other_subckts(top_text) + fixture
+        # the blocks' own schematics, where the netlist (an extracted, flat core) has no subckt of theirs
+        self.blocks = "".join(cell_text(name) + "\n" for name in ("baomedi_preamp", "baomedi_rank")
+                              if f"{name}" not in defined)
+        self.support = loads_text() + "\n" + (ROOT / "benches/fixture.sp").read_text()
+        self.top = without_includes((ROOT / "cells/baomedi.spice").read_text())
+        self.top = re.sub(r"^\.subckt baomedi_loads .*?^\.ends\n?", "", self.top, flags=re.M | re.S | re.I)
 
-    def probe(self, text):
-        return flat_probes(text, self.nets)
-
-    def run(self, name, body, header=None, netlist=None):
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"baomedi model, {name}\n{header or self.header}\n{netlist or self.netlist}\n"
-                        f"{self.circuit}\n{self.probe(body)}\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True,
+    def run(self, name, body, folder=None, header=None, netlist=None):
+        """one ngspice run in its own folder; a netlist given whole carries the blocks already"""
+        folder = folder or self.folder
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        blocks = "" if netlist else self.blocks
+        deck.write_text(f"baomedi model, {name}\n{header or self.header}\n{netlist or self.netlist}\n{blocks}\n"
+                        f"{self.support}\n{body}\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                                 timeout=1800)
         log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        (folder / f"{name}.log").write_text(log)
         failed = ERROR_LINE.search(log)
         if result.returncode or failed:
-            raise SimulationError(f"{name}: {failed.group(0).strip() if failed else 'ngspice exit ' + str(result.returncode)}")
+            raise SimulationError(f"{folder.name}/{name}: {failed.group(0).strip() if failed else 'ngspice exit ' + str(result.returncode)}")
         return log
 
+    # block benches
+
     def follower(self):
-        """VOUT against VR, and the follower's gain and noise at VOUT = the median of the quiet inputs"""
-        self.run("follower", f"""VR vr 0 1.75 ac 1
-XS vdd 0 out ib en vr baomedi_stage
-.control
-set wr_singlescale
-set wr_vecnames
-dc VR 0.9 2.9 2m
-wrdata follower_dc.dat v(out)
-meas dc level when v(out)={QUIET[1]}
-alter VR dc = $&level
-ac dec 20 1 1meg
-wrdata follower_ac.dat v(out)
-noise v(out) VR dec 20 1 1meg
-setplot previous
-wrdata follower_noise.dat onoise_spectrum
-.endc""")
-        dc = read_table(self.folder / "follower_dc.dat")
-        return dc["v-sweep"], dc["v(out)"]
+        """the follower alone, at the VR that puts VOUT at the quiet median"""
+        folder = self.folder / "follower"
+        self.run("follower", deck_body("follower"), folder)
+        block = model.Follower.from_table(folder / "follower_dc.dat")
+        vr = float(block.drive(QUIET[1]))
+        self.run("follower", with_parameters(deck_body("follower"), {"vr": vr}), folder)
+        return model.Follower.from_table(folder / "follower_dc.dat"), folder
 
-    def sources(self, inputs, median=None):
-        lines = [f"V{k} s{k} 0 {inputs[k - 1]}" + (" ac 1" if k == median else "") for k in (1, 2, 3)]
-        return "\n".join(lines + [f"X{k} s{k} in{k} column" for k in (1, 2, 3)])
+    def rank(self, follower):
+        folder = self.folder / "rank"
+        self.run("rank", with_parameters(deck_body("rank"), {"vm": float(follower.drive(QUIET[1]))}), folder)
+        return model.Rank.from_table(folder / "rank_share.dat"), folder
 
-    def sweep(self, name, inputs, median):
-        """the loop closed through a source in series from VOUT to VFB, swept so that VOUT runs from
-        below the median input to beyond the level at which the median preamplifier is balanced; VFB
-        stays at the median input, so the other preamplifiers keep their states"""
-        vk, d1 = f"v(xdut.xc.v{median})", f"v(xdut.xc.xp{median}.d1)"
-        last = sorted(inputs)[1] - self.vdd + 0.8
-        self.run(name, f"""{self.sources(inputs)}
-VX fb out 0
-XDUT vdd 0 in1 in2 in3 out ib en fb vr baomedi_opened
-.control
-set wr_singlescale
-set wr_vecnames
-dc VX 0.2 {last:.3f} -10m
-wrdata {name}.dat {vk} v(vr) {d1} v(fb)
-.endc""")
-        table = read_table(self.folder / f"{name}.dat")
-        vk, d1 = self.probe(vk).lower(), self.probe(d1).lower()
-        return table[vk], table["v(vr)"], table[d1], table["v(fb)"]
+    def preamp(self, follower, rank):
+        """the preamplifier alone at every level, four runs at a time, each in a folder of its own"""
+        def one(level):
+            vr = float(follower.drive(level))
+            folder = self.folder / f"preamp_{level:.2f}"
+            parameters = {"level": level, "vr": vr, "uk": rank.median_distance(vr)}
+            self.run("preamp", with_parameters(deck_body("preamp"), parameters), folder)
+            paths = sorted(folder.glob("preamp_static_*.dat"), key=lambda path: int(path.stem.split("_")[-1]))
+            if len(paths) < 3:
+                raise SimulationError(f"{folder.name}: {len(paths)} static tables")
+            return level, vr, paths
 
-    def quiet(self, median, vfb):
-        """the core opened at VFB, held where the loop would hold it: the gains to VR from the median
-        input and from VFB, and the noise at VR referred to the median input"""
-        self.run("quiet", f"""{self.sources(QUIET, median)}
-VFB fb 0 {vfb:.9f} ac 0
-XDUT vdd 0 in1 in2 in3 out ib en fb vr baomedi_opened
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xc.v{median}) v(vr)
-ac dec 20 1 1meg
-wrdata quiet_forward.dat v(vr)
-alter @V{median}[acmag] = 0
-alter @VFB[acmag] = 1
-ac dec 20 1 1meg
-wrdata quiet_feedback.dat v(vr)
-alter @VFB[acmag] = 0
-alter @V{median}[acmag] = 1
-noise v(vr) V{median} dec 20 1 1meg
-setplot previous
-wrdata quiet_noise.dat inoise_spectrum
-.endc""")
+        with ThreadPoolExecutor(WORKERS) as pool:
+            levels = list(pool.map(one, LEVELS))
+        return model.Preamp.from_tables(levels)
 
-    def block_parameters(self, name, inputs, follower_dc):
-        """preamplifier, rank stage and follower of one input set, at VOUT = its median"""
-        vin = sorted(inputs)[1]
-        median = inputs.index(vin) + 1
-        vr_sweep, vout = follower_dc
-        vr_target = crossing(vr_sweep, vout, vin)
-        follower = {"gain": slope(vr_sweep, vout, vr_target, 0.02), "shift": vr_target - vin}
+    # offset
 
-        vk, vr, d1, vfb = self.sweep(name, inputs, median)
-        vd = [vin - value for value in vfb]
-        vk_op = crossing(vk, vr, vr_target)
-        vd_op = value_at(vk, vd, vk_op)
-        rank = {"gain": slope(vk, vr, vk_op, 0.05), "offset": vk_op - vr_target}
+    def preamp_offsets(self, follower, rank):
+        """vd* at the median's output distance from VR, at the quiet median, with the kit's mismatch in one
+        group of the preamplifier's devices at a time, SAMPLES fixed seeds each"""
+        level = QUIET[1]
+        vr = float(follower.drive(level))
+        parameters = {"level": level, "vr": vr, "uk": rank.median_distance(vr)}
+        body = with_parameters(deck_body("preamp_offset"), parameters)
+        header = self.mismatch_header()
+        netlist = self.netlist + "\n" + self.blocks
 
-        difference = [a - b for a, b in zip(vk, d1)]
-        vk_balance = crossing(vk, difference, 0.0)
-        vd_balance = value_at(vk, vd, vk_balance)
-        if vd_op == vd_balance:
-            raise ValueError(f"{name}: the operating point sits at balance, so the secant gain is undefined")
-        preamp = {"gain": 1 / slope(vk, vd, vk_op, 0.05), "secant_gain": (vk_op - vk_balance) / (vd_op - vd_balance),
-                  "offset_at_balance": vd_balance, "balance_level": vk_balance, "level": vk_op}
-        if inputs == QUIET:
-            self.quiet(median, vin - vd_op)
-        return {"name": name, "inputs": list(inputs), "median_input": median,
-                "preamp": preamp, "rank": rank, "follower": follower}
+        def one(job):
+            index, group, sample = job
+            seed = 1000 * (index + 1) + sample
+            seeded = re.sub(r"\bseed=\d+", f"seed={seed}", header)
+            folder = self.folder / f"offset_{group}_{sample}"
+            log = self.run("preamp_offset", body, folder, seeded, with_mismatch_in(netlist, PREAMP_CELLS, group))
+            found = re.findall(r"^vd_star = (\S+)", log, re.M)
+            if len(found) != 1:
+                raise SimulationError(f"{folder.name}: no vd_star")
+            return group, float(found[0])
 
-    def transistors(self, sets):
+        jobs = [(index, group, sample) for index, group in enumerate(GROUPS) for sample in range(1, SAMPLES + 1)]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            results = list(pool.map(one, jobs))
+        return {group: [value for name, value in results if name == group] for group in GROUPS}
+
+    def rank_offsets(self, follower):
+        """the median pair's distance from VR with the kit's mismatch in the rank stage alone"""
+        vr = float(follower.drive(QUIET[1]))
+        body = with_parameters(deck_body("rank_offset"), {"vr": vr})
+        header = self.mismatch_header()
+        netlist = self.netlist + "\n" + self.blocks
+
+        def one(sample):
+            seeded = re.sub(r"\bseed=\d+", f"seed={5000 + sample}", header)
+            folder = self.folder / f"offset_rank_{sample}"
+            log = self.run("rank_offset", body, folder, seeded, with_mismatch_in(netlist, {"baomedi_rank"}))
+            found = re.findall(r"^u_median = (\S+)", log, re.M)
+            if len(found) != 1:
+                raise SimulationError(f"{folder.name}: no u_median")
+            return float(found[0])
+
+        with ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(one, range(1, SAMPLES + 1)))
+
+    def mismatch_header(self):
+        header = re.sub(r"(cornerMOShv\.lib mos_\w+)", r"\1_mismatch", self.header)
+        if header == self.header:
+            raise SimulationError("the header loads no cornerMOShv.lib section")
+        return header
+
+    # the whole selector
+
+    def transistors(self, sets, name="whole"):
         """the whole selector's static median error at each input set, from its operating point"""
-        body = ["VA a 0 {va}", "VB b 0 {vb}", "VC c 0 {vc}", "X1 a in1 column", "X2 b in2 column",
+        body = [self.top, "VA a 0 {va}", "VB b 0 {vb}", "VC c 0 {vc}", "X1 a in1 column", "X2 b in2 column",
                 "X3 c in3 column", "XDUT vdd 0 in1 in2 in3 out ib en baomedi", ".control"]
         for inputs in sets:
             body += [f"alterparam va = {inputs[0]}", f"alterparam vb = {inputs[1]}", f"alterparam vc = {inputs[2]}",
                      "reset", "op", "print v(out)"]
         body.append(".endc")
-        log = self.run("whole", ".param va=0.9 vb=1.2 vc=1.5\n" + "\n".join(body))
+        log = self.run(name, ".param va=0.9 vb=1.2 vc=1.5\n" + "\n".join(body), self.folder / name)
         outputs = [float(value) for value in re.findall(r"^v\(out\) = (\S+)", log, re.M)]
         if len(outputs) != len(sets):
-            raise SimulationError(f"whole: {len(outputs)} operating points for {len(sets)} input sets")
-        return [out - sorted(inputs)[1] for out, inputs in zip(outputs, sets)]
+            raise SimulationError(f"{name}: {len(outputs)} operating points for {len(sets)} input sets")
+        return [out - model.median(inputs) for out, inputs in zip(outputs, sets)]
 
-    def offsets(self):
-        """sigma of VOUT with the kit's mismatch in one device group at a time, SAMPLES fixed seeds each"""
-        circuit = "\n".join(["VA a 0 0.9", "VB b 0 1.2", "VC c 0 1.5", "X1 a in1 column", "X2 b in2 column",
-                             "X3 c in3 column", "XDUT vdd 0 in1 in2 in3 out ib en baomedi"])
-        log = self.run("nominal", circuit + "\n.control\nop\nprint all\n.endc")
-        nominal = dict(re.findall(r"^(\S+) = (\S+)$", log, re.M))
-        if "v(out)" not in {key.lower() for key in nominal} and "out" not in nominal:
-            raise SimulationError("nominal: no output level")
-        reference = float(nominal.get("out", nominal.get("v(out)")))
+    def whole_offsets(self):
+        """VOUT - 1.2 V of the whole selector at the offset bench's inputs (0.9 V, 1.2 V, 1.5 V), with the
+        kit's mismatch everywhere, seeds 1 to SAMPLES (the seeds of signoff's samples)"""
+        header = self.mismatch_header()
+        body = "\n".join([self.top, "VA a 0 0.9", "VB b 0 1.2", "VC c 0 1.5", "X1 a in1 column", "X2 b in2 column",
+                          "X3 c in3 column", "XDUT vdd 0 in1 in2 in3 out ib en baomedi", ".control", "op",
+                          "print v(out)", ".endc"])
 
-        # a start from the nominal levels keeps each sample's operating point off gmin stepping
-        nodeset = ".nodeset " + " ".join(f"v({node})={value}" for node, value in nominal.items()
-                                         if "#" not in node and not node.startswith("v("))
-        header = re.sub(r"(cornerMOShv\.lib mos_\w+)", r"\1_mismatch", self.header)
-        if header == self.header:
-            raise SimulationError("the header loads no cornerMOShv.lib section")
-        sigmas = {}
-        for index, group in enumerate(GROUPS):
-            netlist = with_mismatch_in(self.netlist, group)
-            values = []
-            for sample in range(1, SAMPLES + 1):
-                seed = 1000 * (index + 1) + sample
-                seeded = re.sub(r"\bseed=\d+", f"seed={seed}", header)
-                log = self.run(f"offset_{group}", f"{circuit}\n{nodeset}\n.control\nop\nprint v(out)\n.endc",
-                               header=seeded, netlist=netlist)
-                found = re.findall(r"^v\(out\) = (\S+)", log, re.M)
-                if len(found) != 1:
-                    raise SimulationError(f"offset_{group}: no output level at seed {seed}")
-                values.append(float(found[0]) - reference)
-            sigmas[group] = sigma(values)
-        return sigmas
+        def one(sample):
+            seeded = re.sub(r"\bseed=\d+", f"seed={sample}", header)
+            folder = self.folder / f"whole_offset_{sample}"
+            log = self.run("whole_offset", body, folder, header=seeded, netlist=self.netlist)
+            found = re.findall(r"^v\(out\) = (\S+)", log, re.M)
+            if len(found) != 1:
+                raise SimulationError(f"{folder.name}: no output level")
+            return float(found[0]) - 1.2
 
-    def noise(self):
-        spectra = {"follower": read_table(self.folder / "follower_ac.dat"),
-                   "follower_noise": read_table(self.folder / "follower_noise.dat"),
-                   "forward": read_table(self.folder / "quiet_forward.dat"),
-                   "feedback": read_table(self.folder / "quiet_feedback.dat"),
-                   "input": read_table(self.folder / "quiet_noise.dat")}
-        frequency = spectra["input"]["frequency"]
-        for name, table in spectra.items():
-            if len(table["frequency"]) != len(frequency) or any(
-                    abs(a - b) > 1e-6 * b for a, b in zip(table["frequency"], frequency)):
-                raise ValueError(f"{name}: another frequency grid")
-        pair = lambda values: [[value.real, value.imag] for value in values]  # noqa: E731
-        return {"frequency": frequency,
-                "input_density": spectra["input"]["inoise_spectrum"],
-                "follower_density": spectra["follower_noise"]["onoise_spectrum"],
-                "forward": pair(spectra["forward"]["v(vr)"]),
-                "feedback": pair([-value for value in spectra["feedback"]["v(vr)"]]),
-                "follower": pair(spectra["follower"]["v(out)"])}
+        with ThreadPoolExecutor(WORKERS) as pool:
+            return list(pool.map(one, range(1, SAMPLES + 1)))
+
+
+GRID_STEP = 0.01
+SPACINGS_MV = [1, 2, 5, 10, 20, 50, 100]
+# the spacing cases: (median, neighbour above (+1) or below (-1), the third input)
+SPACING_CASES = [(1.2, -1, 1.7), (1.2, 1, 0.7), (0.8, 1, 0.7), (1.6, -1, 1.7)]
+# the hand-over bench's cases: VIN1 from start to level, VIN2 the landing below level on a rise and above it
+# on a fall, VIN3 at far
+HANDOVER_CASES = {"top_rise": (0.7, 1.69, 1, 1.7), "bottom_fall": (1.7, 0.71, -1, 0.7),
+                  "middle_rise": (0.7, 1.2, 1, 1.21), "middle_fall": (1.7, 1.2, -1, 1.19)}
+HANDOVER_LANDINGS_MV = [1, 2, 3, 4, 5, 6, 8, 10, 15, 20, 30, 50]
+DRAWS, DRAW_SEED = 10000, 7
+
+
+def error_map(preamp, rank, follower):
+    """the model's static error over every input set of the 10 mV grid; the model's three preamplifiers are
+    one benched block, so each sorted set stands for its six orders. Returns the worst |e| for each median
+    and spacing of the nearest input, and the worst set"""
+    grid = np.round(np.arange(LOW, HIGH + GRID_STEP / 2, GRID_STEP), 4)
+    n = len(grid)
+    a, b, c = np.meshgrid(np.arange(n), np.arange(n), np.arange(n), indexing="ij")
+    keep = (a <= b) & (b <= c)
+    a, b, c = a[keep], b[keep], c[keep]
+    triples = np.stack([grid[a], grid[b], grid[c]], axis=1)
+    errors = model.static_errors(triples, preamp, rank, follower)
+    spacing = np.minimum(b - a, c - b)
+    worst = np.full((n, n), np.nan)
+    for median_index, step, error in zip(b, spacing, np.abs(errors)):
+        if not error <= worst[median_index, step]:
+            worst[median_index, step] = error
+    k = int(np.argmax(np.abs(errors)))
+    return {"grid": grid.tolist(), "sets": int(len(triples)),
+            "worst": [[None if np.isnan(v) else float(v) for v in row] for row in worst],
+            "worst_set": triples[k].tolist(), "worst_error": float(errors[k])}
+
+
+def records(bench, preamp, rank, follower, dynamics, sigmas):
+    """the records that only the model makes, with transistor points where an operating point is cheap"""
+    started = {"error_map": error_map(preamp, rank, follower)}
+
+    spacing = np.geomspace(1e-3, 0.1, 25)
+    curves, points, sets = [], [], []
+    for median_level, side, third in SPACING_CASES:
+        curves.append([1e3 * model.static_error((median_level + side * s, median_level, third), preamp, rank, follower)
+                       for s in spacing])
+        sets += [(round(median_level + side * s * 1e-3, 4), median_level, third) for s in SPACINGS_MV]
+    measured = bench.transistors(sets, "whole_spacing")
+    for k in range(len(SPACING_CASES)):
+        points.append([1e3 * value for value in measured[k * len(SPACINGS_MV):(k + 1) * len(SPACINGS_MV)]])
+    started["spacing"] = {"cases": SPACING_CASES, "spacing_mv": (1e3 * spacing).tolist(), "model_mv": curves,
+                          "transistor_spacing_mv": SPACINGS_MV, "transistor_mv": points}
+
+    times = {}
+    for name, (start, level, rise, far) in HANDOVER_CASES.items():
+        times[name] = []
+        for landing in HANDOVER_LANDINGS_MV:
+            held = level - rise * landing * 1e-3
+            before, after = (start, held, far), (level, held, far)
+            times[name].append(1e6 * model.handover(before, after, preamp, rank, follower, dynamics))
+    started["handover"] = {"landing_mv": HANDOVER_LANDINGS_MV, "model_us": times}
+
+    draws = model.offset_draws(sigmas, DRAWS, DRAW_SEED)
+    started["offset"] = {"model_sigma_mv": 1e3 * model.offset_sigma(sigmas),
+                         "model_draws_mv": (1e3 * draws).tolist(),
+                         "transistor_samples_mv": [1e3 * v for v in bench.whole_offsets()]}
+    return started
+
+
+def block_summary(preamp, rank, follower, rank_folder):
+    """each block's characteristics at every level of the preamplifier bench, as the datasheet gives them"""
+    references = model.read_table(rank_folder / "rank_references.dat", ["v-sweep", "v(p)", "v(xc.gu)", "v(xc.vrl)"])
+    median_table = model.read_table(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
+    rows = []
+    for k, level in enumerate(preamp.levels):
+        vr = float(follower.drive(level))
+        u = rank.median_distance(vr)
+        currents = preamp.current[k]
+        at_u = np.array([np.interp(u, preamp.u, row) for row in currents])
+        zero = int(np.argmin(np.abs(preamp.vd)))
+        rows.append({
+            "level": float(level), "vr": vr, "follower_gain": follower.gain(level), "u_median": u,
+            "rank_gain": model.slope(median_table["v(vr2)"], median_table["v-sweep"], vr, 0.02) ** -1,
+            "p_above_vr": float(np.interp(vr, references["v-sweep"], references["v(p)"])) - vr,
+            "gu_below_vr": vr - float(np.interp(vr, references["v-sweep"], references["v(xc.gu)"])),
+            "vrl_below_vr": vr - float(np.interp(vr, references["v-sweep"], references["v(xc.vrl)"])),
+            "offset": preamp.needed(u, level),
+            "gm": model.slope(preamp.vd, at_u, 0.0, 0.0011),
+            "g_out": -model.slope(preamp.u, currents[zero], u, 0.011),
+            "clamp_low": preamp.settled_at(preamp.vd[0], level), "clamp_high": preamp.settled_at(preamp.vd[-1], level),
+            "source_max": float(at_u[-1]), "sink_max": float(at_u[0])})
+    return rows
+
+
+def print_summary(rows):
+    for row in rows:
+        print(f"block L {row['level']:.2f} V: VR {row['vr']:.4f} V, follower gain {row['follower_gain']:.4f}, "
+              f"median pair at VR {1e3 * row['u_median']:+.2f} mV, rank gain {row['rank_gain']:.4f}, "
+              f"P - VR {1e3 * row['p_above_vr']:.1f} mV, VR - GU {1e3 * row['gu_below_vr']:.1f} mV, "
+              f"VR - VRL {1e3 * row['vrl_below_vr']:.1f} mV; preamplifier offset {1e3 * row['offset']:+.4f} mV, "
+              f"gm {1e6 * row['gm']:.3f} uS, output conductance at fixed VR {1e9 * row['g_out']:.2f} nS, "
+              f"clamps at VR {1e3 * row['clamp_low']:+.1f} mV and {1e3 * row['clamp_high']:+.1f} mV, "
+              f"output current {1e9 * row['sink_max']:+.1f} nA to {1e9 * row['source_max']:+.1f} nA")
+
+
+def noise_and_dynamics(folders, follower):
+    """the blocks' small-signal tables at the quiet median: the loop's response to each block's noise, the
+    integrated output noise, and the capacitances and time constant of the hand-over model"""
+    preamp_folder, rank_folder, follower_folder = folders
+    inp = model.read_table(preamp_folder / "preamp_gm_inp.dat", ["frequency", "i(vk)"])
+    inn = model.read_table(preamp_folder / "preamp_gm_inn.dat", ["frequency", "i(vk)"])
+    out = model.read_table(preamp_folder / "preamp_admittance.dat", ["frequency", "i(vk)"])
+    ref = model.read_table(preamp_folder / "preamp_reference.dat", ["frequency", "i(vk)"])
+    gain = model.read_table(rank_folder / "rank_gain.dat", ["frequency", "v(vr2)"])
+    impedance = model.read_table(rank_folder / "rank_impedance.dat", ["frequency", "v(vr2)"])
+    stage = model.read_table(follower_folder / "follower_ac.dat", ["frequency", "v(vout)"])
+    noise = {"preamp": model.read_table(preamp_folder / "preamp_noise.dat", ["frequency", "inoise_spectrum"]),
+             "rank": model.read_table(rank_folder / "rank_noise.dat", ["frequency", "onoise_spectrum"]),
+             "follower": model.read_table(follower_folder / "follower_noise.dat", ["frequency", "onoise_spectrum"])}
+    frequency = noise["preamp"]["frequency"]
+    for name, table in [("gm_inp", inp), ("gm_inn", inn), ("admittance", out), ("reference", ref), ("rank_gain", gain),
+                        ("impedance", impedance), ("follower", stage)] + list(noise.items()):
+        if len(table["frequency"]) < len(frequency) or np.any(
+                np.abs(table["frequency"][:len(frequency)] - frequency) > 1e-6 * frequency):
+            raise ValueError(f"{name}: another frequency grid")
+    n = len(frequency)
+    # the current into VK is the current the preamplifier drives out; with VK driven it is minus the admittance
+    density = []
+    for k in range(n):
+        responses = model.loop_response(inp["i(vk)"][k], -inn["i(vk)"][k], -out["i(vk)"][k], ref["i(vk)"][k],
+                                        gain["v(vr2)"][k], stage["v(vout)"][k])
+        sources = (noise["preamp"]["inoise_spectrum"][k], noise["rank"]["onoise_spectrum"][k],
+                   noise["follower"]["onoise_spectrum"][k])
+        density.append(model.output_density(sources, responses))
+    total = model.integrated_noise(list(frequency), density)
+
+    def capacitance(table, column, invert=False):
+        """C = Im(Y) / (2 pi f) at 100 kHz"""
+        k = int(np.argmin(np.abs(table["frequency"] - 1e5)))
+        value = table[column][k]
+        admittance = 1 / value if invert else -value
+        return float(admittance.imag / (2 * np.pi * table["frequency"][k]))
+
+    pole = stage["frequency"][int(np.argmin(np.abs(np.angle(stage["v(vout)"]) + np.pi / 4)))]
+    dynamics = {"c_out": capacitance(out, "i(vk)"), "c_vr": capacitance(impedance, "v(vr2)", invert=True),
+                "tau_follower": float(1 / (2 * np.pi * pole)), "tau_input": 20e3 * 2e-12}
+    return total, density, dynamics
 
 
 def main():
     bench = Bench(os.environ)
+    follower, follower_folder = bench.follower()
+    rank, rank_folder = bench.rank(follower)
+    preamp = bench.preamp(follower, rank)
+    quiet_folder = bench.folder / f"preamp_{QUIET[1]:.2f}"
+
+    # static error: the model against the whole selector
     sets = [(f"error50_{k + 1}", inputs) for k, inputs in enumerate(ERROR50)]
     sets += [(f"error20_{k + 1}", inputs) for k, inputs in enumerate(ERROR20)]
+    sets += [(f"random_{k + 1}", inputs) for k, inputs in enumerate(random_sets())]
+    predicted = {name: model.static_error(inputs, preamp, rank, follower) for name, inputs in sets}
+    measured = dict(zip([name for name, _ in sets], bench.transistors([inputs for _, inputs in sets])))
+    swapped = {name: -value for name, value in predicted.items()}
+    for name, inputs in sets:
+        print(f"set {name} {' '.join(f'{v:g}' for v in inputs)}: model {1e3 * predicted[name]:+.4f} mV, "
+              f"transistors {1e3 * measured[name]:+.4f} mV")
 
-    follower_dc = bench.follower()
-    entries = [bench.block_parameters(name, inputs, follower_dc) for name, inputs in sets]
-    bench.block_parameters("quiet", QUIET, follower_dc)
-    parameters = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "sets": entries,
-                  "offset_groups": bench.offsets(), "noise": bench.noise()}
-    path = bench.folder / "model_parameters.json"
-    path.write_text(json.dumps(parameters, indent=1))
+    # the rank stage's own check: its model against the free copy's VR over the median gate
+    median_table = model.read_table(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
+    rank_check = max(abs(rank.output([vm - 0.25, vm, vm + 0.25], vr) - vr)
+                     for vm, vr in zip(median_table["v-sweep"], median_table["v(vr2)"]) if 1.3 <= vr <= 2.4)
 
-    parameters = model.load_parameters(path)
-    predicted = model.errors(parameters)
-    measured = dict(zip(predicted, bench.transistors([inputs for _, inputs in sets])))
-    for entry in parameters["sets"]:
-        name, gain_part = entry["name"], model.finite_gain_error(entry["median"], entry["preamp"], entry["rank"],
-                                                                   entry["follower"])
-        print(f"set {name} {' '.join(f'{v:g}' for v in entry['inputs'])}: model {1e3 * predicted[name]:+.6f} mV "
-              f"(finite gain {1e3 * gain_part:+.6f} mV, offset at balance "
-              f"{-1e3 * entry['preamp']['offset_at_balance']:+.6f} mV), transistors {1e3 * measured[name]:+.6f} mV")
+    summary = block_summary(preamp, rank, follower, rank_folder)
+    print_summary(summary)
 
-    sigmas = parameters["offset_groups"]
+    # offset, referred to the input
+    groups = bench.preamp_offsets(follower, rank)
+    sigmas = {group: model.sigma(values) for group, values in groups.items()}
+    level, vr = QUIET[1], float(follower.drive(QUIET[1]))
+    u_median = rank.median_distance(vr)
+    sensitivity = (preamp.needed(u_median + 1e-3, level) - preamp.needed(u_median - 1e-3, level)) / 2e-3
+    sigmas["rank"] = abs(sensitivity) * model.sigma(bench.rank_offsets(follower))
+
+    noise, density, dynamics = noise_and_dynamics((quiet_folder, rank_folder, bench.folder / "follower"), follower)
+
+    handover = {}
+    for landing in LANDINGS:
+        for side, (before, after) in landing_cases(landing).items():
+            handover[f"{side}_{1e3 * landing:g}mv"] = model.handover(before, after, preamp, rank, follower, dynamics)
+
+    model.save(bench.folder / "model_parameters.json", {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "levels": LEVELS,
+        "sets": [{"name": name, "inputs": list(inputs), "model": predicted[name], "transistors": measured[name]}
+                 for name, inputs in sets],
+        "blocks": summary, "offset_samples": groups, "offset_groups": sigmas, "dynamics": dynamics, "handover": handover,
+        "noise": {"frequency": list(map(float, density and np.asarray(
+            model.read_table(quiet_folder / "preamp_noise.dat", ["frequency", "inoise_spectrum"])["frequency"]))),
+                  "density": density}})
+
+    if os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0"):
+        data = records(bench, preamp, rank, follower, dynamics, sigmas)
+        model.save(bench.folder / "records.json", data)
+        print(f"records: {bench.folder / 'records.json'}")
+
     for group, value in sigmas.items():
         print(f"offset_{group}_mv = {1e3 * value:.4f}")
     print(f"model_offset_mv = {1e3 * model.offset_sigma(sigmas):.4f}")
-    print(f"model_noise_uv = {1e6 * model.noise(parameters):.2f}")
-    print(f"model_error_mv = {1e3 * model.worst(predicted.values()):.6f}")
-    print(f"transistor_error_mv = {1e3 * model.worst(measured.values()):.6f}")
-    print(f"agreement_mv = {1e3 * model.agreement(predicted, measured):.6f}")
+    print(f"model_noise_uv = {1e6 * noise:.2f}")
+    for key, value in dynamics.items():
+        print(f"{key} = {value:.6g}")
+    for key, value in handover.items():
+        print(f"model_handover_{key}_us = {1e6 * value:.3f}")
+    print(f"rank_model_check_mv = {1e3 * rank_check:.4f}")
+    print(f"model_error_mv = {1e3 * model.worst(predicted.values()):.4f}")
+    print(f"transistor_error_mv = {1e3 * model.worst(measured.values()):.4f}")
+    print(f"null_agreement_mv = {1e3 * model.agreement(model.null_errors(measured), measured):.4f}")
+    print(f"swapped_agreement_mv = {1e3 * model.agreement(swapped, measured):.4f}")
+    agreement, null = model.agreement(predicted, measured), model.agreement(model.null_errors(measured), measured)
+    print(f"agreement_mv = {1e3 * agreement:.4f}")
+    if not model.beats_null(agreement, null, model.agreement(swapped, measured)):
+        print(f"error: the model agrees within {1e3 * agreement:.4f} mV, not within a tenth of the null model's "
+              f"{1e3 * null:.4f} mV", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

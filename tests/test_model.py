@@ -1,69 +1,229 @@
+import functools
+import itertools
 import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import baomedi_model as model
 
 CASES = Path(__file__).parent / "cases"
 
-PREAMP = {"gain": 10000.0, "secant_gain": 12000.0, "offset_at_balance": 1e-05, "balance_level": 2.68}
-RANK = {"gain": 0.99, "offset": -0.02}
-FOLLOWER = {"gain": 0.98, "shift": 0.55}
+# Known blocks, built from equations:
+# - follower: VOUT = VR - 0.6 V;
+# - rank stage: I_B(u) = I_SS / (1 + exp((u - u0) / S)), J = I_SUM - 3 I_B with I_SUM = 1.5 I_SS, so with the
+#   other two gates far below and far above VR the median pair takes I_SS / 2 and sits at u = u0, to within the
+#   logistic's tails at the clamps. Rank takes J's last column, I_SUM - 3 I_B(0.55 V), as its I_SUM and
+#   I_B - I_B(0.55 V) as the shares, so the balance of three shares against it is that of the I_B against I_SUM;
+# - preamplifier: I_p(vd, u) = I_T tanh(GM d / I_T) + G_LIN d - G u with d = vd - vos, the same at every level,
+#   its clamps where the tanh saturates, at u near -/+ (I_T + 0.3 G_LIN) / G = -/+ 0.41 V for inputs 0.3 V away.
+I_SS, S, I_SUM = 0.5e-6, 0.04, 0.75e-6
+I_T, GM, G_LIN, G = 1e-6, 1e-4, 1e-7, 2.5e-6
+# the vd grid of model/preamp.sp
+VD = np.array([-1, -0.5, -0.2, -0.1, -0.05, -0.02, -0.01, -0.005, -0.003, -0.002, -0.001, -0.0005, -0.00025, 0,
+               0.00025, 0.0005, 0.001, 0.002, 0.003, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1])
+U = np.round(np.arange(-0.45, 0.55 + 1e-9, 0.005), 6)
+LEVELS = np.round(np.arange(0.7, 1.7 + 1e-9, 0.1), 6)
+SPREAD = (0.9, 1.2, 1.5)
 
 
-def test_loop_gain():
-    assert model.loop_gain(1e4, 0.99, 0.98) == pytest.approx(9702.0)
+def preamp_current(vd, u, vos):
+    d = vd - vos
+    return I_T * np.tanh(GM * d / I_T) + G_LIN * d - G * u
 
 
-def test_needed_level():
-    assert model.needed_level(0.75, 0.55, -0.02) == pytest.approx(1.28)
+@functools.lru_cache(maxsize=None)
+def blocks(vos=2e-3, u0=0.0):
+    grid = np.linspace(0.5, 3.0, 251)
+    follower = model.Follower(grid, grid - 0.6)
+    vr = np.round(np.arange(1.0, 2.6 + 1e-9, 0.1), 6)
+    share = I_SS / (1 + np.exp((U - u0) / S))
+    rank = model.Rank(vr, U, np.tile(I_SUM - 3 * share, (len(vr), 1)))
+    table = preamp_current(VD[:, None], U[None, :], vos)
+    preamp = model.Preamp(LEVELS, LEVELS + 0.6, VD, U, np.tile(table, (len(LEVELS), 1, 1)))
+    return preamp, rank, follower
 
 
-def test_preamp_offset_known_answer():
-    # 10 uV at balance, and 1.40 V below it over a gain of 12000
-    assert model.preamp_offset(1.28, 2.68, 1e-5, 12000.0) == pytest.approx(1e-5 - 1.4 / 12000.0)
+# the loop
+
+def test_median_error_is_minus_the_preamplifier_offset():
+    # the median pair at u = 0 needs I_p(vd, 0) = 0, so vd = vos and VOUT = median - vos
+    preamp, rank, follower = blocks()
+    assert model.solve(SPREAD, preamp, rank, follower) == pytest.approx(1.2 - 2e-3, abs=2e-6)
+    assert model.static_error(SPREAD, preamp, rank, follower) == pytest.approx(-2e-3, abs=2e-6)
 
 
-def test_median_error_known_answer():
-    offset = 1e-5 + (1.28 - 2.68) / 12000.0
-    gain = 1e4 * 0.99 * 0.98
-    assert model.median_error(0.75, PREAMP, RANK, FOLLOWER) == pytest.approx(-offset * gain / (1 + gain), rel=1e-12)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_median_pair_away_from_vr_shifts_the_error(sign):
+    # put the median pair's balance at u0, where the preamplifier needs vd = vos + d: pick d = +/-1 mV and get
+    # u0 from I_p(vos + d, u0) = 0; then VOUT = median - vos - d
+    vos, d = 2e-3, sign * 1e-3
+    u0 = (I_T * math.tanh(GM * d / I_T) + G_LIN * d) / G
+    assert abs(u0) == pytest.approx(0.04, abs=1e-3)
+    assert model.static_error(SPREAD, *blocks(vos, u0)) == pytest.approx(-(vos + d), abs=2e-6)
 
 
-def test_median_error_sign_follows_the_offset():
-    # an output held below balance needs a negative input, so VOUT sits above the input
-    assert model.median_error(0.75, PREAMP, RANK, FOLLOWER) > 0
-    above = dict(PREAMP, balance_level=0.5)
-    assert model.median_error(0.75, above, RANK, FOLLOWER) < 0
+def test_many_sets_at_once_agree_with_one_at_a_time_in_every_order():
+    preamp, rank, follower = blocks()
+    for triple in ((0.9, 1.2, 1.5), (0.75, 0.8, 1.6), (1.0, 1.45, 1.5), (0.7, 1.69, 1.7)):
+        orders = list(itertools.permutations(triple))
+        together = model.static_errors(orders, preamp, rank, follower)
+        alone = [model.static_error(order, preamp, rank, follower) for order in orders]
+        assert together == pytest.approx(alone, abs=1e-7)
+        assert alone == pytest.approx([alone[0]] * 6, abs=1e-9)
 
 
-def test_median_error_halves_with_twice_the_gain():
-    doubled = dict(PREAMP, secant_gain=24000.0, offset_at_balance=0.0)
-    single = dict(PREAMP, offset_at_balance=0.0)
-    ratio = model.median_error(0.75, doubled, RANK, FOLLOWER) / model.median_error(0.75, single, RANK, FOLLOWER)
-    assert ratio == pytest.approx(0.5, rel=1e-6)
+def test_no_settled_output_fails():
+    # pairs whose tails take at most half of I_SUM between them leave VR rising at every VOUT
+    preamp, rank, follower = blocks()
+    weak = model.Rank(rank.vr, U, np.tile(np.linspace(1e-9, 2e-9, len(U)), (len(rank.vr), 1)))
+    with pytest.raises(ValueError):
+        model.solve(SPREAD, preamp, weak, follower)
+    with pytest.raises(ValueError):
+        model.static_errors([SPREAD], preamp, weak, follower)
 
 
-def test_finite_gain_error():
-    assert model.finite_gain_error(0.75, PREAMP, RANK, FOLLOWER) == pytest.approx(1.4 / 12000.0)
+# tables
+
+def test_follower_of_a_known_line():
+    # VOUT = 2 VR - 1.5 V over VR from 0.9 V to 1.3 V
+    follower = model.Follower.from_table(CASES / "model_follower_known.dat")
+    assert follower.gain(0.6) == pytest.approx(2.0, rel=1e-9)
+    assert follower.drive(0.6) == pytest.approx(1.05)
+    assert follower.output(1.05) == pytest.approx(0.6)
+    for vout in (0.35, 0.6, 0.97):
+        assert follower.output(follower.drive(vout)) == pytest.approx(vout)
+    for vr in (0.93, 1.2):
+        assert follower.drive(follower.output(vr)) == pytest.approx(vr)
 
 
-def test_low_loop_gain_leaves_a_part_of_the_offset():
-    weak = dict(PREAMP, gain=1.0)
-    error = model.median_error(0.75, weak, {"gain": 1.0, "offset": -0.02}, {"gain": 1.0, "shift": 0.55})
-    assert error == pytest.approx(-model.preamp_offset(1.28, 2.68, 1e-5, 12000.0) / 2)
+def test_swapped_follower_columns_fail():
+    with pytest.raises(ValueError):
+        model.read_table(CASES / "model_follower_swapped.dat", ["v-sweep", "v(vout)"])
+    with pytest.raises(ValueError):
+        model.Follower.from_table(CASES / "model_follower_swapped.dat")
+    with pytest.raises(ValueError):
+        model.Follower.from_table(CASES / "model_follower_missing_column.dat")
 
 
-def test_offset_sigma_root_sum_square_in_both_orders():
-    assert model.offset_sigma({"input_pair": 3e-3, "mirror": 4e-3}) == pytest.approx(5e-3)
-    assert model.offset_sigma({"mirror": 4e-3, "input_pair": 3e-3}) == pytest.approx(5e-3)
+def test_complex_vector_is_one_column():
+    table = model.read_table(CASES / "model_follower_ac.dat", ["frequency", "v(vout)"])
+    assert list(table) == ["frequency", "v(vout)"]
+    assert table["frequency"] == pytest.approx([1.0, 1e3, 1e6])
+    assert table["v(vout)"][1] == pytest.approx(complex(0.97, -2.5e-4))
+    assert table["v(vout)"][2] == pytest.approx(complex(0.5, -0.5))
 
+
+@pytest.mark.parametrize("name, reason", [("empty", "fewer than two rows"), ("header_only", "fewer than two rows"),
+                                          ("one_row", "fewer than two rows"), ("garbled", "not numbers"),
+                                          ("short_row", "row"), ("not_finite", "not finite")])
+def test_bad_table_fails(name, reason):
+    with pytest.raises(ValueError, match=reason):
+        model.read_table(CASES / f"model_follower_{name}.dat", ["v-sweep", "v(vout)"])
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.read_table(tmp_path / "absent.dat", ["v-sweep", "v(vout)"])
+
+
+def test_sweep_that_does_not_rise_fails():
+    with pytest.raises(ValueError):
+        model.rising([0.1, 0.2, 0.2], "sweep")
+    with pytest.raises(ValueError):
+        model.rising([0.1], "sweep")
+    with pytest.raises(ValueError):
+        model.Follower.from_table(CASES / "model_follower_falling.dat")
+    with pytest.raises(ValueError):
+        model.Follower([0.9, 1.0, 1.1], [0.3, 0.3, 0.5])
+
+
+def test_rank_of_a_known_table():
+    # I_B(u, VR) = 0.5 uA (0.2 V - u) / 0.4 V * VR / 1.6 V and I_SUM = 0.75 uA + 0.2 uA/V (VR - 1.6 V)
+    rank = model.Rank.from_table(CASES / "model_rank_known.dat")
+    assert rank.vr == pytest.approx([1.5, 1.6, 1.7])
+    assert rank.u == pytest.approx(np.arange(-0.2, 0.21, 0.05), abs=1e-12)
+    assert rank.sum_current(1.65) == pytest.approx(0.76e-6)
+    assert rank.share(0.03, 1.6) == pytest.approx(0.5e-6 * 0.17 / 0.4)
+    assert rank.share(-0.1, 1.65) == pytest.approx(0.5e-6 * 0.3 / 0.4 * 1.65 / 1.6)
+    assert rank.share(0.2, 1.5) == pytest.approx(0.0, abs=1e-15)
+    # the median pair between gates at -0.2 V and +0.2 V: k I_SS + k I_SS (0.2 - u) / 0.4 = I_SUM, k = VR / 1.6
+    for vr in (1.5, 1.6, 1.7):
+        k, isum = vr / 1.6, 0.75e-6 + 0.2e-6 * (vr - 1.6)
+        expected = 0.2 - 0.4 * (isum / (k * 0.5e-6) - 1)
+        assert rank.median_distance(vr, -0.2, 0.2) == pytest.approx(expected, abs=1e-9)
+
+
+def test_rank_of_the_wrong_shape_fails():
+    for name in ("model_rank_one_vr.dat", "model_rank_uneven.dat"):
+        with pytest.raises(ValueError):
+            model.Rank.from_table(CASES / name)
+    with pytest.raises(ValueError):
+        model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[1e-7, 2e-7, 3e-7]])
+    # J must rise with u to a positive I_SUM
+    with pytest.raises(ValueError):
+        model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[3e-7, 2e-7, 1e-7]] * 2)
+    with pytest.raises(ValueError):
+        model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[-3e-7, -2e-7, -1e-7]] * 2)
+
+
+def preamp_levels(second=(0, 1, 2), level=1.4):
+    """the case tables: I = 100 uS (vd - vos) - 10 uS u, vos 1 mV at L = 1.0 V and -1 mV at L = 1.4 V"""
+    paths = [CASES / f"model_preamp_1.0_{k}.dat" for k in (0, 1, 2)]
+    return [(1.0, 1.6, paths), (level, level + 0.6, [CASES / f"model_preamp_1.4_{k}.dat" for k in second])]
+
+
+def test_preamp_of_known_tables():
+    preamp = model.Preamp.from_tables(preamp_levels())
+    assert preamp.vd == pytest.approx([-0.01, 0.0, 0.01], abs=1e-12)
+    assert preamp.u == pytest.approx(np.arange(-0.2, 0.21, 0.05), abs=1e-9)
+    # the zero crossing: vd* = vos + 0.1 u, and U(vd) = 10 (vd - vos)
+    assert preamp.needed(0.05, 1.0) == pytest.approx(6e-3, abs=1e-12)
+    assert preamp.needed(0.05, 1.4) == pytest.approx(4e-3, abs=1e-12)
+    assert preamp.needed(0.05, 1.2) == pytest.approx(5e-3, abs=1e-12)
+    assert preamp.needed(-0.09, 1.0) == pytest.approx(1e-3 - 9e-3, abs=1e-12)
+    assert preamp.settled_at(5e-3, 1.0) == pytest.approx(0.04, abs=1e-9)
+    assert preamp.settled_at(5e-3, 1.4) == pytest.approx(0.06, abs=1e-9)
+    assert preamp.settled_at(-5e-3, 1.2) == pytest.approx(-0.05, abs=1e-9)
+    assert preamp.current_at(5e-3, 0.05, 1.0) == pytest.approx(-1e-7)
+    with pytest.raises(ValueError):
+        preamp.needed(0.2, 1.0)
+
+
+def test_preamp_needed_at_a_level_of_the_table_uses_that_level_alone():
+    # at L = 1.0 V and u = -0.1 V the crossing is at vd = 1 mV - 10 mV, inside the vd grid; at L = 1.4 V it
+    # would be at -11 mV, beyond it
+    preamp = model.Preamp.from_tables(preamp_levels())
+    assert preamp.needed(-0.1, 1.0) == pytest.approx(-9e-3, abs=1e-12)
+
+
+def test_preamp_tables_of_the_wrong_shape_fail():
+    # a vd missing at the second level, and tables of another level
+    with pytest.raises(ValueError):
+        model.Preamp.from_tables(preamp_levels(second=(0, 2)))
+    with pytest.raises(ValueError):
+        model.Preamp.from_tables(preamp_levels(level=1.3))
+    with pytest.raises(ValueError):
+        model.Preamp([1.0, 1.4], [1.6, 2.0], [-0.01, 0.0, 0.01], [-0.1, 0.1], np.zeros((2, 2, 3)))
+
+
+def test_preamp_that_is_not_monotone_fails():
+    vd, u = np.array([-0.01, 0.0, 0.01]), np.array([-0.1, 0.0, 0.1])
+    good = 1e-4 * vd[:, None] - 1e-5 * u[None, :]
+    model.Preamp([1.0, 1.4], [1.6, 2.0], vd, u, [good, good])
+    for bad in (-good, good[::-1], good[:, ::-1], good + 1e-5):
+        with pytest.raises(ValueError):
+            model.Preamp([1.0, 1.4], [1.6, 2.0], vd, u, [bad, bad])
+
+
+# agreement
 
 def test_worst_in_both_orders():
     assert model.worst([1e-4, -3e-4, 2e-4]) == pytest.approx(3e-4)
     assert model.worst([2e-4, -3e-4, 1e-4][::-1]) == pytest.approx(3e-4)
+    assert model.worst([-1e-4, 3e-4]) == pytest.approx(3e-4)
     with pytest.raises(ValueError):
         model.worst([])
 
@@ -73,23 +233,106 @@ def test_agreement_picks_the_largest_difference_in_both_orders():
     measured = {"low": 1.2e-4, "high": 0.1e-4}
     assert model.agreement(predicted, measured) == pytest.approx(0.4e-4)
     assert model.agreement(measured, predicted) == pytest.approx(0.4e-4)
-    assert model.agreement({"high": 0.5e-4, "low": 1.0e-4}, measured) == pytest.approx(0.4e-4)
+    assert model.agreement({"low": 0.8e-4, "high": 0.5e-4}, measured) == pytest.approx(0.4e-4)
 
 
 def test_agreement_needs_the_same_sets():
     with pytest.raises(ValueError):
         model.agreement({"low": 1e-4}, {"high": 1e-4})
+    with pytest.raises(ValueError):
+        model.agreement({}, {})
 
 
-def test_closed_loop_of_a_high_gain_loop():
-    transfer, sensitivity = model.closed_loop(1000.0, 1000.0, 1.0)
-    assert transfer == pytest.approx(1000 / 1001)
-    assert sensitivity == pytest.approx(1 / 1001)
+def test_null_errors():
+    assert model.null_errors({"a": 1e-3, "b": -2e-3}) == {"a": 0.0, "b": 0.0}
+
+
+def test_bar_against_the_null_and_the_swapped_models():
+    measured = {"a": 1.0e-3, "b": -0.4e-3, "c": 0.2e-3}
+    close = {"a": 1.05e-3, "b": -0.45e-3, "c": 0.2e-3}
+    null, swapped = model.null_errors(measured), {name: -value for name, value in close.items()}
+    bar = (model.agreement(null, measured), model.agreement(swapped, measured))
+    assert bar == pytest.approx((1e-3, 2.05e-3))
+    assert model.beats_null(model.agreement(close, measured), *bar)
+    assert not model.beats_null(model.agreement(null, measured), *bar)
+    assert not model.beats_null(model.agreement(swapped, measured), *bar)
+
+
+def test_bar_at_its_edge_and_with_either_reference_smaller():
+    assert model.beats_null(1e-4, 1e-3, 2e-3)
+    assert not model.beats_null(1.01e-4, 1e-3, 2e-3)
+    assert model.beats_null(1e-4, 1e-3, 1.5e-4)
+    assert not model.beats_null(1e-4, 1e-3, 0.9e-4)
+    assert model.beats_null(1e-4, 1.5e-3, 1e-3)
+    assert not model.beats_null(0.5e-4, 0.0, 1e-3)
+
+
+def test_bar_of_the_recorded_run():
+    record = json.loads((CASES / "model_agreement.json").read_text())
+    assert record["sets"]
+    predicted = {entry["name"]: float(entry["model"]) for entry in record["sets"]}
+    measured = {entry["name"]: float(entry["transistors"]) for entry in record["sets"]}
+    assert all(len(entry["inputs"]) == 3 for entry in record["sets"])
+    found = model.agreement(predicted, measured)
+    null = model.agreement(model.null_errors(measured), measured)
+    swapped = model.agreement({name: -value for name, value in predicted.items()}, measured)
+    assert model.beats_null(found, null, swapped)
+    assert null > model.BAR * null and swapped > model.BAR * null
+
+
+# offset
+
+def test_sigma_of_known_samples_in_both_orders():
+    assert model.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(5 / 3))
+    assert model.sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(math.sqrt(5 / 3))
+    with pytest.raises(ValueError):
+        model.sigma([1.0])
+
+
+def test_offset_sigma_root_sum_square_in_both_orders():
+    assert model.offset_sigma({"a": 3e-3, "b": 4e-3}) == pytest.approx(5e-3)
+    assert model.offset_sigma({"b": 4e-3, "a": 3e-3}) == pytest.approx(5e-3)
+    assert model.offset_sigma({"a": 3e-3, "b": 4e-3, "c": 12e-3}) == pytest.approx(13e-3)
+
+
+def test_offset_draws():
+    groups = {"a": 3e-3, "b": 4e-3}
+    draws = model.offset_draws(groups, 10000, 7)
+    assert len(draws) == 10000
+    assert np.array_equal(draws, model.offset_draws(groups, 10000, 7))
+    assert not np.array_equal(draws, model.offset_draws(groups, 10000, 8))
+    assert model.sigma(draws) == pytest.approx(5e-3, rel=0.03)
+    assert model.sigma(model.offset_draws({"b": 4e-3, "a": 3e-3}, 10000, 7)) == pytest.approx(5e-3, rel=0.03)
+
+
+# noise
+
+def test_loop_response_of_a_known_loop():
+    # VOUT (1 + T) = F G_r G_m,inp / Y' v_p + F (1 + G_r Y_r / Y') v_r + v_f, with Y' = Y - G_r Y_r and
+    # T = F G_r G_m,inn / Y'
+    gm_inp, gm_inn, admittance, reference, rank_gain, follower_gain = 2.0, 1.0, 1.5, 0.5, 1.0, 3.0
+    net = admittance - rank_gain * reference
+    loop = follower_gain * rank_gain * gm_inn / net
+    expected = (follower_gain * rank_gain * gm_inp / net / (1 + loop),
+                follower_gain * (1 + rank_gain * reference / net) / (1 + loop), 1 / (1 + loop))
+    assert expected == pytest.approx((1.5, 1.125, 0.25))
+    found = model.loop_response(gm_inp, gm_inn, admittance, reference, rank_gain, follower_gain)
+    assert found == pytest.approx(expected)
+
+
+def test_loop_response_of_a_high_gain_loop():
+    # 1 mS into 1 nS: T = 0.98 * 0.99 * 1e6
+    loop = 0.98 * 0.99 * 1e6
+    preamp, rank, follower = model.loop_response(1e-3, 1e-3, 1e-9, 0.0, 0.99, 0.98)
+    assert abs(preamp) == pytest.approx(1.0, abs=1e-5)
+    assert abs(rank) == pytest.approx(0.98 / (1 + loop), rel=1e-9)
+    assert abs(follower) == pytest.approx(1 / (1 + loop), rel=1e-9)
 
 
 def test_output_density_adds_in_power():
-    # unity transfer for the input noise and the follower noise alone at VOUT
-    assert model.output_density(3e-8, 4e-8, 1.0, 0.0, 1.0) == pytest.approx(5e-8)
+    assert model.output_density((3e-8, 4e-8, 1.0), (1.0, 1.0, 0.0)) == pytest.approx(5e-8)
+    assert model.output_density((4e-8, 1.0, 3e-8), (1j, 0.0, -1.0)) == pytest.approx(5e-8)
+    assert model.output_density((3e-8, 4e-8, 0.0), (2.0, 0.5, 1.0)) == pytest.approx(math.sqrt(40e-16))
 
 
 def test_integrated_noise_of_a_flat_density():
@@ -105,64 +348,42 @@ def test_integrated_noise_needs_the_whole_band_in_rising_order():
         model.integrated_noise([1.0, 1e5], [1e-7, 1e-7])
     with pytest.raises(ValueError):
         model.integrated_noise([1.0, 1e6, 1e3, 1e6], [1e-7] * 4)
+    with pytest.raises(ValueError):
+        model.integrated_noise([1.0, 1e6], [1e-7])
 
 
 def test_integrated_noise_cuts_a_wider_spectrum_at_the_band():
     assert model.integrated_noise([0.1, 1e7], [1e-7, 1e-7]) == pytest.approx(1e-7 * math.sqrt(1e6 - 1), rel=1e-9)
 
 
-def test_parameters_of_the_case():
-    parameters = model.load_parameters(CASES / "model_parameters.json")
-    assert [entry["median"] for entry in parameters["sets"]] == [0.75, 1.65]
-    errors = model.errors(parameters)
-    assert errors["low"] == pytest.approx(model.median_error(0.75, PREAMP, RANK, FOLLOWER))
-    assert model.offset_sigma(parameters["offset_groups"]) == pytest.approx(5e-3)
-    # a flat 100 nV/rtHz input over 1 Hz to 1 MHz with a closed-loop gain of nearly one
-    assert model.noise(parameters) == pytest.approx(1e-7 * math.sqrt(1e6 - 1), rel=1e-5)
+# hand-over, on the known blocks with a 0.5 mV offset (well inside the 2 mV band) and small capacitances
+
+def dynamics(c_out=1e-12):
+    return {"c_out": c_out, "c_vr": 2e-14, "tau_follower": 5e-9, "tau_input": 2e-7}
 
 
-def write(tmp_path, data):
-    path = tmp_path / "parameters.json"
-    path.write_text(json.dumps(data))
-    return path
+def handover(after, c_out=1e-12, stop=3e-6):
+    return model.handover(SPREAD, after, *blocks(0.5e-3), dynamics(c_out), stop=stop, step=4e-9)
 
 
-@pytest.fixture
-def case():
-    return json.loads((CASES / "model_parameters.json").read_text())
+def test_handover_of_a_far_landing_follows_the_input():
+    # the loop is fast against tau_input: VOUT = VIN2 - 0.5 mV enters the band around 1.0 V where
+    # 0.2 V exp(-t / tau_input) = 2.5 mV
+    assert handover((0.9, 1.0, 1.5)) == pytest.approx(2e-7 * math.log(80), rel=0.1)
 
 
-def test_missing_parameter_file_fails(tmp_path):
-    with pytest.raises(OSError):
-        model.load_parameters(tmp_path / "absent.json")
+def test_handover_inside_the_band_takes_no_time():
+    assert handover((0.9, 1.2005, 1.5)) == 0.0
+    assert handover((0.8, 1.2, 1.5)) == 0.0
 
 
-def test_garbled_parameter_file_fails(tmp_path):
-    path = tmp_path / "garbled.json"
-    path.write_text((CASES / "model_parameters.json").read_text()[:300])
+def test_handover_from_a_clamp_is_not_longer_with_a_smaller_output_capacitance():
+    # VIN2 leaves the median, and the preamplifier at the upper (lower) clamp takes over
+    for after in ((0.9, 1.6, 1.5), (0.9, 0.8, 1.5)):
+        small, large = handover(after, 1e-12), handover(after, 2e-12)
+        assert 0 < small < large
+
+
+def test_handover_that_does_not_settle_in_the_window_fails():
     with pytest.raises(ValueError):
-        model.load_parameters(path)
-
-
-def test_missing_key_fails(tmp_path, case):
-    del case["sets"][1]["rank"]["offset"]
-    with pytest.raises(ValueError):
-        model.load_parameters(write(tmp_path, case))
-
-
-def test_word_for_a_number_fails(tmp_path, case):
-    case["sets"][0]["preamp"]["secant_gain"] = "high"
-    with pytest.raises(ValueError):
-        model.load_parameters(write(tmp_path, case))
-
-
-def test_short_spectrum_fails(tmp_path, case):
-    case["noise"]["input_density"] = case["noise"]["input_density"][:2]
-    with pytest.raises(ValueError):
-        model.load_parameters(write(tmp_path, case))
-
-
-def test_no_sets_fails(tmp_path, case):
-    case["sets"] = []
-    with pytest.raises(ValueError):
-        model.load_parameters(write(tmp_path, case))
+        handover((0.9, 1.0, 1.5), stop=0.4e-6)

@@ -5,125 +5,194 @@ from pathlib import Path
 
 import pytest
 
+import baomedi_model as model
 import model_bench as bench
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases"
+DECKS = sorted(path.stem for path in (ROOT / "model").glob("*.sp"))
 
-EXTRACTED = """.subckt baomedi_core VDD VSS VIN1 VIN2 VIN3 VFB VR NB NBF NCAS PB PCAS PD PD_B
-X0 xp2_f1 VIN2 xp2_t xp2_t sg13_hv_pmos w=10u l=1u
-X1 xp2_e2 xp2_d1 VDD VDD sg13_hv_pmos w=10u l=2u
-X2 xp2_f2 NBF xp2_s2 VSS sg13_hv_nmos w=2u l=10u
-X3 xr_t2 v2 VDD VSS sg13_hv_nmos w=2u l=1u
-X4 xp2_d1 PCAS xp2_e1 VDD sg13_hv_pmos w=10u l=1u
-X5 VDD v2 xp2_ct VSS sg13_hv_nmos w=4u l=1u
+# a preamplifier and one of its clamps in the shape of cells/baomedi_preamp.spice, XML2 with its drain and
+# source the other way round, and a bias cell whose NBF-gated sink is not a preamplifier device
+NETLIST = """.subckt baomedi_preamp VDD VSS INP INN OUT VRL GU P NB NBF NCAS PB PCAS PD PD_B T
+XMT T PB VDD VDD sg13_hv_pmos w=4u l=4u ng=2
+XM1 F1 INP T T sg13_hv_pmos w=20u l=1u ng=2 $ input pair
+XM2 F2 INN T T sg13_hv_pmos w=20u l=1u ng=2
+XMS1A F1 NBF S1 VSS sg13_hv_nmos w=2u l=10u
+XML1 E1 D1 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
+XML2 VDD D1 E2 VDD sg13_hv_pmos w=10u l=2u ng=2
+XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
+XMP3 D1 PD_B VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+XCL VDD VSS OUT VRL NB PD PD_B baomedi_lower_clamp
+.ends
+.subckt baomedi_lower_clamp VDD VSS OUT VRL NB PD PD_B
+XMLA VDD OUT CT VSS sg13_hv_nmos w=8u l=1u ng=8
 .ends
 .subckt baomedi_bias VDD VSS IBIAS NB NBF NCAS PB PCAS PD PD_B
 XMFA NBF NBF SF VSS sg13_hv_nmos w=2u l=10u $ sink diode
 .ends
 """
+PREAMP = ["XMT", "XM1", "XM2", "XMS1A", "XML1", "XML2", "XMK1", "XMP3", "XMLA"]
 
 
-def test_known_table_with_a_complex_column():
-    table = bench.read_table(CASES / "model_ac.dat")
-    assert table["frequency"] == [1.0, 1e3]
-    assert table["v(out)"][1] == pytest.approx(complex(0.98668, -1.2921e-4))
+def with_mismatch(text, cells=bench.PREAMP_CELLS, group=None):
+    """the devices that keep the kit's mismatch, and those switched off"""
+    lines = [line for line in bench.with_mismatch_in(text, cells, group).split("\n") if "sg13_hv_" in line]
+    return ([line.split()[0] for line in lines if "mm_ok=0" not in line],
+            [line.split()[0] for line in lines if "mm_ok=0" in line])
 
 
-def test_known_sweep():
-    table = bench.read_table(CASES / "model_sweep.dat")
-    assert table["v-sweep"] == pytest.approx([0.1, 0.0, -0.1, -0.2])
-    assert table["v(vr)"][3] == pytest.approx(1.82)
+def test_random_sets():
+    sets = bench.random_sets()
+    assert len(sets) == 40 and sets == bench.random_sets()
+    assert sets != bench.random_sets(seed=bench.RANDOM_SEED + 1)
+    assert all(len(inputs) == 3 for inputs in sets)
+    assert all(0.7 <= value <= 1.7 and round(value, 4) == value for inputs in sets for value in inputs)
+    assert len(set(sets)) == 40
 
 
-def test_empty_and_garbled_tables_fail(tmp_path):
-    empty = tmp_path / "empty.dat"
-    empty.write_text("")
-    garbled = tmp_path / "garbled.dat"
-    garbled.write_text((CASES / "model_sweep.dat").read_text().replace("1.4200000000e+00", "1.42OO"))
-    short = tmp_path / "short.dat"
-    short.write_text((CASES / "model_sweep.dat").read_text().replace(" 2.6800000000e+00\n", "\n", 1))
-    for path in (empty, garbled, short, tmp_path / "absent.dat"):
-        with pytest.raises((ValueError, OSError)):
-            bench.read_table(path)
+def test_parameters_go_just_before_the_control_section():
+    body = "VR vr 0 {vr}\n.control\nop\n.endc"
+    assert bench.with_parameters(body, {"vr": 1.85, "uk": -0.0125}) == \
+        "VR vr 0 {vr}\n.param vr=1.85 uk=-0.0125\n.control\nop\n.endc"
+    assert bench.with_parameters(body, {}) == body
+    with pytest.raises(bench.SimulationError):
+        bench.with_parameters("VR vr 0 {vr}\nop\n", {"vr": 1.85})
 
 
-def test_crossing_in_both_directions():
-    assert bench.crossing([0.0, 1.0, 2.0], [0.0, 2.0, 4.0], 3.0) == pytest.approx(1.5)
-    assert bench.crossing([2.0, 1.0, 0.0], [4.0, 2.0, 0.0], 3.0) == pytest.approx(1.5)
-    assert bench.crossing([0.0, 1.0], [1.0, -1.0], 0.0) == pytest.approx(0.5)
-    with pytest.raises(ValueError):
-        bench.crossing([0.0, 1.0], [0.0, 1.0], 2.0)
+def test_parameters_come_after_the_deck_own():
+    # the last .param wins, so the bench's values must follow the deck's defaults
+    lines = bench.with_parameters(bench.deck_body("preamp"), {"level": 1.3, "vr": 1.123456789012}).split("\n")
+    added = lines.index(".param level=1.3 vr=1.12345679")
+    assert lines[added + 1] == ".control"
+    assert added > next(k for k, line in enumerate(lines) if line.startswith(".param level=1.2"))
 
 
-def test_value_at_and_outside():
-    assert bench.value_at([0.0, 1.0, 2.0], [1.0, 3.0, 7.0], 1.5) == pytest.approx(5.0)
-    assert bench.value_at([2.0, 1.0, 0.0], [7.0, 3.0, 1.0], 0.5) == pytest.approx(2.0)
-    with pytest.raises(ValueError):
-        bench.value_at([0.0, 1.0], [0.0, 1.0], 1.5)
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_body(name):
+    lines = (ROOT / f"model/{name}.sp").read_text().split("\n")
+    body = bench.deck_body(name).split("\n")
+    assert body == [line for line in lines[1:] if not line.lower().startswith(".include") and line.lower() != ".end"]
+    assert lines[0] not in body
+    assert ".control" in body and ".endc" in body
 
 
-def test_slope_of_a_line_and_of_too_few_points():
-    xs = [0.1 * k for k in range(11)]
-    assert bench.slope(xs, [3 * x + 1 for x in xs], 0.5, 0.2) == pytest.approx(3.0)
-    assert bench.slope(xs, [-2 * x for x in xs], 0.5, 0.2) == pytest.approx(-2.0)
-    with pytest.raises(ValueError):
-        bench.slope(xs, xs, 0.5, 0.05)
+def test_deck_names():
+    assert DECKS == ["follower", "preamp", "preamp_offset", "rank", "rank_offset"]
 
 
-def test_sigma_of_known_samples():
-    assert bench.sigma([1.0, 2.0, 3.0, 4.0]) == pytest.approx(1.2909944)
-    assert bench.sigma([4.0, 3.0, 2.0, 1.0]) == pytest.approx(1.2909944)
+def test_deck_body_keeps_a_subckt_end(tmp_path):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model/deck.sp").write_text("title\n.subckt cell a b\nR1 a b 1k\n.ends\n.control\nop\n.endc\n.end\n")
+    saved, bench.ROOT = bench.ROOT, tmp_path
+    try:
+        body = bench.deck_body("deck")
+    finally:
+        bench.ROOT = saved
+    assert body.split("\n") == [".subckt cell a b", "R1 a b 1k", ".ends", ".control", "op", ".endc", ""]
 
 
-def test_groups_of_extracted_and_schematic_devices():
-    assert bench.group_of("pmos", "xp2_f1", "VIN2", "xp2_t") == "input_pair"
-    assert bench.group_of("pmos", "F2", "INN", "T") == "input_pair"
-    assert bench.group_of("pmos", "xp2_e2", "xp2_d1", "VDD") == "mirror"
-    assert bench.group_of("pmos", "VDD", "xp2_d1", "xp2_e2") == "mirror"
-    assert bench.group_of("pmos", "xp2_d1", "PCAS", "xp2_e1") == "others"
-    assert bench.group_of("nmos", "xp2_f2", "NBF", "xp2_s2") == "folding_sinks"
-    assert bench.group_of("nmos", "xr_t2", "v2", "VDD") == "rank_pairs"
-    assert bench.group_of("nmos", "VR", "VR", "T1") == "rank_pairs"
-    assert bench.group_of("nmos", "VDD", "v2", "xp2_ct") == "others"
-    assert bench.group_of("nmos", "T1", "NB", "VSS") == "others"
+def test_groups_of_preamplifier_devices():
+    assert bench.group_of("pmos", "F1", "INP", "T") == "input_pair"
+    assert bench.group_of("pmos", "f2", "inn", "t") == "input_pair"
+    assert bench.group_of("pmos", "E1", "D1", "VDD") == "mirror"
+    assert bench.group_of("pmos", "VDD", "D1", "E2") == "mirror"
+    assert bench.group_of("pmos", "D1", "PD_B", "VDD") == "others"
+    assert bench.group_of("pmos", "D1", "PCAS", "E1") == "others"
+    assert bench.group_of("pmos", "E1", "D1", "F1") == "others"
+    assert bench.group_of("nmos", "F1", "NBF", "S1") == "folding_sinks"
+    assert bench.group_of("nmos", "S1", "nbf", "VSS") == "folding_sinks"
+    assert bench.group_of("nmos", "F1", "INP", "T") == "others"
+    assert bench.group_of("pmos", "F1", "NBF", "S1") == "others"
+    assert bench.group_of("nmos", "D1", "NCAS", "F1") == "others"
 
 
-def test_mismatch_only_in_the_group():
-    for group, kept in (("input_pair", ["X0"]), ("mirror", ["X1"]), ("folding_sinks", ["X2"]),
-                        ("rank_pairs", ["X3"]), ("others", ["X4", "X5", "XMFA"])):
-        lines = bench.with_mismatch_in(EXTRACTED, group).split("\n")
-        free = [line.split()[0] for line in lines if "sg13_hv_" in line and "mm_ok=0" not in line]
-        assert free == kept
-    # the switch goes before an inline comment, so ngspice still reads it
-    assert "l=10u mm_ok=0 $ sink diode" in bench.with_mismatch_in(EXTRACTED, "mirror")
+@pytest.mark.parametrize("group, kept", [("input_pair", ["XM1", "XM2"]), ("mirror", ["XML1", "XML2"]),
+                                         ("folding_sinks", ["XMS1A"]), ("others", ["XMT", "XMK1", "XMP3", "XMLA"]),
+                                         (None, PREAMP)])
+def test_mismatch_only_in_the_group(group, kept):
+    free, off = with_mismatch(NETLIST, group=group)
+    assert free == kept
+    assert sorted(free + off) == sorted(PREAMP + ["XMFA"])
+
+
+def test_mismatch_in_the_rank_stage_alone():
+    text = NETLIST + ".subckt baomedi_rank VDD VSS V1\nXMB1 T1 V1 VR VDD sg13_hv_pmos w=4u l=1u\n.ends\n"
+    assert with_mismatch(text, {"baomedi_rank"})[0] == ["XMB1"]
+
+
+def test_mismatch_switch_goes_before_an_inline_comment():
+    text = bench.with_mismatch_in(NETLIST, bench.PREAMP_CELLS, "mirror")
+    assert "XMFA NBF NBF SF VSS sg13_hv_nmos w=2u l=10u mm_ok=0 $ sink diode" in text.split("\n")
+    assert "XM1 F1 INP T T sg13_hv_pmos w=20u l=1u ng=2 mm_ok=0 $ input pair" in text.split("\n")
 
 
 def test_group_without_devices_fails():
     with pytest.raises(ValueError):
-        bench.with_mismatch_in(EXTRACTED.replace("VIN2", "VSS"), "input_pair")
+        bench.with_mismatch_in(NETLIST.replace("INP T", "PCAS T").replace("INN T", "PCAS T"), bench.PREAMP_CELLS,
+                               "input_pair")
+    with pytest.raises(ValueError):
+        bench.with_mismatch_in(NETLIST, {"baomedi_rank"})
 
 
-def test_opened_top_level():
-    top = bench.top_level((ROOT / "cells/baomedi.spice").read_text())
-    assert top[0].lower().startswith(".subckt baomedi ")
-    assert not any(line.lower().startswith(".include") for line in top)
-    ports = EXTRACTED.split("\n")[0].split()[2:]
-    text = bench.opened(top, ports)
-    loop, stage = text.split(".ends\n")[:2]
-    assert loop.split("\n")[0].endswith(" VFB VR")
-    core = next(line for line in loop.split("\n") if line.endswith("baomedi_core"))
-    assert core.split()[1 + ports.index("VFB")] == "VFB"
-    assert core.split()[1 + ports.index("VR")] == "VR"
-    assert "baomedi_core" not in stage
-    assert "VIN1" not in stage.split("\n")[0]
+def test_groups_of_the_drawn_preamplifier():
+    text = (ROOT / "cells/baomedi_preamp.spice").read_text()
+    for group in bench.GROUPS:
+        assert with_mismatch(text, group=group)[0], group
 
 
-def test_other_subckts_keep_the_loads_and_drop_the_top_level():
-    text = bench.other_subckts((ROOT / "cells/baomedi.spice").read_text())
-    assert text.lower().startswith(".subckt baomedi_loads ")
-    assert ".subckt baomedi " not in text.lower() and ".include" not in text.lower()
-    assert text.lower().count(".ends") == 1
+def test_mismatch_off_on_a_top_level_device_after_a_cell():
+    text = NETLIST.replace(".subckt baomedi_bias", "XTOP D G 0 0 sg13_hv_nmos w=1u l=1u\n.subckt baomedi_bias")
+    free, off = with_mismatch(text)
+    assert "XTOP" in off and free == PREAMP
+
+
+def test_subckts():
+    assert bench.subckts(".SUBCKT Foo a b\nR1 a b 1k\n.ends\n* .subckt commented a\n.subckt bar_x c\n.ends\n") == \
+        {"foo", "bar_x"}
+    assert bench.subckts(NETLIST) == {"baomedi_preamp", "baomedi_lower_clamp", "baomedi_bias"}
+    assert bench.subckts((ROOT / "cells/baomedi.spice").read_text()) == {"baomedi", "baomedi_loads"}
+
+
+def test_without_includes():
+    assert bench.without_includes(".include a.spice\nX1 a b cell\n.INCLUDE b.spice\n") == "X1 a b cell\n"
+
+
+def test_loads_text():
+    text = bench.loads_text()
+    lines = text.split("\n")
+    assert lines[0].lower().startswith(".subckt baomedi_loads ")
+    assert lines[-1].lower() == ".ends"
+    assert text.lower().count(".subckt") == 1 and text.lower().count(".ends") == 1
+    assert bench.subckts(text) == {"baomedi_loads"}
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector v(out)", "ERROR: (internal)  Unable to find definition of model", "Fatal error in ngspice",
+    "error: the deck", "doAnalyses: TRAN:  Timestep too small; initial timepoint", "run simulation(s) aborted",
+    "Note: Transient op started", "meas dc cross failed!", "Undefined parameter [vr]", "no such command: wrdta",
+    "Too few parameters for subcircuit type \"baomedi_core\"", "Could not find: Unable to open cells/x.spice"])
+def test_log_errors_are_caught(line):
+    assert bench.ERROR_LINE.search(f"Note: Starting dynamic gmin stepping\n{line}\nv(out) = 1.2e+00\n")
+
+
+def test_clean_log():
+    clean = ("Circuit: baomedi model, preamp\nNote: Starting dynamic gmin stepping\n"
+             "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 201\nv(out) = 1.2e+00\n"
+             "vd_star = -1.234e-04\nu_median = 3.2e-03\nerror_mv = 0.1\n  print error_mv\n")
+    assert not bench.ERROR_LINE.search(clean)
+
+
+@pytest.mark.parametrize("landing", bench.LANDINGS)
+def test_landing_cases(landing):
+    cases = bench.landing_cases(landing)
+    assert set(cases) == {"lower", "upper"}
+    for side, sign, start in (("lower", 1, 0.7), ("upper", -1, 1.7)):
+        before, after = cases[side]
+        # VIN1 leaves its clamp at an end of the range and lands beside the old median as the new one
+        assert before[0] == start and after[1:] == before[1:]
+        assert model.median(after) == after[0]
+        assert model.median(after) - model.median(before) == pytest.approx(sign * landing, abs=1e-12)
+        assert all(0.7 <= value <= 1.7 for value in before + after)
 
 
 def test_bench_outside_signoff_fails():
@@ -134,18 +203,19 @@ def test_bench_outside_signoff_fails():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-def test_log_errors():
-    assert bench.ERROR_LINE.search("Note: Transient op started\n")
-    assert bench.ERROR_LINE.search("Error: no such vector v(out)\n")
-    assert bench.ERROR_LINE.search("meas dc level failed!\n")
-    clean = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nv(out) = 1.2e+00\n"
-    assert not bench.ERROR_LINE.search(clean)
-
-
 def test_bench_needs_the_corner_supply(tmp_path):
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
-    with pytest.raises(bench.SimulationError):
+    with pytest.raises(bench.SimulationError, match="SIGNOFF_VDD"):
+        bench.Bench(environment)
+
+
+def test_bench_needs_the_core(tmp_path):
+    (tmp_path / "header.spice").write_text("* empty\n")
+    (tmp_path / "cells.spice").write_text(NETLIST)
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "3.3"}
+    with pytest.raises(bench.SimulationError, match="baomedi_core"):
         bench.Bench(environment)
