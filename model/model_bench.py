@@ -48,8 +48,13 @@ def landing_cases(landing):
 
 
 ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal)\b|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"Timestep too small|no such command|no such variable|Unable to open|failed!|Transient op|"
+                        r"Timestep too small|no such command|no such variable|Unable to open|failed!|"
                         r"^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+# a block bench holds every node it needs by a source, so an operating point that ngspice finds by its
+# transient start is that block's one point; the whole selector's operating point must be found directly
+TRANSIENT_OP = re.compile(r"Transient op", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -155,8 +160,9 @@ class Bench:
         self.top = without_includes((ROOT / "cells/baomedi.spice").read_text())
         self.top = re.sub(r"^\.subckt baomedi_loads .*?^\.ends\n?", "", self.top, flags=re.M | re.S | re.I)
 
-    def run(self, name, body, folder=None, header=None, netlist=None):
-        """one ngspice run in its own folder; a netlist given whole carries the blocks already"""
+    def run(self, name, body, folder=None, header=None, netlist=None, whole=False):
+        """one ngspice run in its own folder; a netlist given whole carries the blocks already; a run of the
+        whole selector (whole) also fails on an operating point found by a transient start"""
         folder = folder or self.folder
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
@@ -167,7 +173,7 @@ class Bench:
                                 timeout=1800)
         log = result.stdout + result.stderr
         (folder / f"{name}.log").write_text(log)
-        failed = ERROR_LINE.search(log)
+        failed = ERROR_LINE.search(log) or (whole and TRANSIENT_OP.search(log))
         if result.returncode or failed:
             raise SimulationError(f"{folder.name}/{name}: {failed.group(0).strip() if failed else 'ngspice exit ' + str(result.returncode)}")
         return log
@@ -267,7 +273,7 @@ class Bench:
             body += [f"alterparam va = {inputs[0]}", f"alterparam vb = {inputs[1]}", f"alterparam vc = {inputs[2]}",
                      "reset", "op", "print v(out)"]
         body.append(".endc")
-        log = self.run(name, ".param va=0.9 vb=1.2 vc=1.5\n" + "\n".join(body), self.folder / name)
+        log = self.run(name, ".param va=0.9 vb=1.2 vc=1.5\n" + "\n".join(body), self.folder / name, whole=True)
         outputs = [float(value) for value in re.findall(r"^v\(out\) = (\S+)", log, re.M)]
         if len(outputs) != len(sets):
             raise SimulationError(f"{name}: {len(outputs)} operating points for {len(sets)} input sets")
@@ -284,7 +290,7 @@ class Bench:
         def one(sample):
             seeded = re.sub(r"\bseed=\d+", f"seed={sample}", header)
             folder = self.folder / f"whole_offset_{sample}"
-            log = self.run("whole_offset", body, folder, header=seeded, netlist=self.netlist)
+            log = self.run("whole_offset", body, folder, header=seeded, netlist=self.netlist, whole=True)
             found = re.findall(r"^v\(out\) = (\S+)", log, re.M)
             if len(found) != 1:
                 raise SimulationError(f"{folder.name}: no output level")
@@ -331,6 +337,8 @@ def error_map(preamp, rank, follower):
 def records(bench, preamp, rank, follower, dynamics, sigmas):
     """the records that only the model makes, with transistor points where an operating point is cheap"""
     started = {"error_map": error_map(preamp, rank, follower)}
+    # the whole selector at the map's worst set, as a transistor point beside it
+    started["error_map"]["worst_transistors"] = bench.transistors([started["error_map"]["worst_set"]], "whole_worst")[0]
 
     spacing = np.geomspace(1e-3, 0.1, 25)
     curves, points, sets = [], [], []

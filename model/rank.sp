@@ -45,16 +45,16 @@ IVR 0 vr2 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* J against u, at VR from 1.2 V to 2.5 V
-dc VU -0.45 0.5525 5m VR 1.2 2.5 0.1
+* J against u, at VR from 0.8 V to 2.8 V, which covers VR over the inputs' range at every corner
+dc VU -0.45 0.5525 5m VR 0.8 2.8 0.1
 wrdata rank_share.dat v(vr) i(vr)
 
 * the clamp references against VR
-dc VR 1.2 2.5 10m
+dc VR 0.8 2.8 10m
 wrdata rank_references.dat v(p) v(xc.gu) v(xc.vrl)
 
 * VR against the median gate, the others 0.25 V below and above it
-dc VM 1.2 2.6 5m
+dc VM 0.8 2.8 5m
 wrdata rank_median.dat v(vr2)
 
 * small signal at vm: VR against the median gate, and the VR node's impedance

@@ -68,6 +68,14 @@ def test_main_fails_on_a_bad_run(tmp_path):
     assert not png.exists()
 
 
+def test_a_corner_named_twice_fails(tmp_path):
+    png = tmp_path / "handover.png"
+    known = CASES / "handover_known.dat"
+    with pytest.raises(ValueError, match="named twice"):
+        handover_plot.main([str(png), f"tt={known}", f"tt={known}"])
+    assert not png.exists()
+
+
 def test_main_plots_and_prints_the_slowest(tmp_path, capsys):
     png = tmp_path / "handover.png"
     known = CASES / "handover_known.dat"

@@ -169,10 +169,17 @@ def test_loads_text():
 @pytest.mark.parametrize("line", [
     "Error: no such vector v(out)", "ERROR: (internal)  Unable to find definition of model", "Fatal error in ngspice",
     "error: the deck", "doAnalyses: TRAN:  Timestep too small; initial timepoint", "run simulation(s) aborted",
-    "Note: Transient op started", "meas dc cross failed!", "Undefined parameter [vr]", "no such command: wrdta",
+    "meas dc cross failed!", "Undefined parameter [vr]", "no such command: wrdta",
     "Too few parameters for subcircuit type \"baomedi_core\"", "Could not find: Unable to open cells/x.spice"])
 def test_log_errors_are_caught(line):
     assert bench.ERROR_LINE.search(f"Note: Starting dynamic gmin stepping\n{line}\nv(out) = 1.2e+00\n")
+
+
+def test_transient_start_fails_only_the_whole_selector():
+    log = "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert not bench.ERROR_LINE.search(log)
+    assert bench.TRANSIENT_OP.search(log)
+    assert not bench.TRANSIENT_OP.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def test_clean_log():
