@@ -457,7 +457,7 @@ def integrated_noise(frequency, density, low=1.0, high=1e6):
 
 def handover(before, after, preamp, rank, follower, dynamics, band=2e-3, stop=30e-6, step=5e-9):
     """time from the step of the inputs (before to after, three each) to the last exit of VOUT from the band
-    around the new median, integrating
+    around the new median (the window, stop, if VOUT is outside at its end), integrating
         C_out dV_k/dt = I_p(V_IN,k - VOUT, V_k - VR)
         C_VR dVR/dt = I_SUM - sum I_B(V_k - VR)
         tau_F dVOUT/dt = F(VR) - VOUT
@@ -478,6 +478,7 @@ def handover(before, after, preamp, rank, follower, dynamics, band=2e-3, stop=30
         do = (float(follower.output(vr_now)) - vout_now) / tau_f
         return np.array(dk + [dr, do] + list((drive - vin) / tau_in))
 
+    # a case still outside the band at the window's end takes the window, as in the settle bench
     last_out, t = 0.0, 0.0
     while t < stop:
         k1 = slope_of(state)
@@ -488,8 +489,6 @@ def handover(before, after, preamp, rank, follower, dynamics, band=2e-3, stop=30
         t += step
         if abs(state[4] - target) > band:
             last_out = t
-    if last_out > stop - 10 * step:
-        raise ValueError("VOUT is still outside the band at the end of the window")
     return last_out
 
 

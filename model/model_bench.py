@@ -8,6 +8,7 @@ corner. The core's extraction is flat, so the blocks are benched from their sche
 netlist holds no subckt of theirs; the whole selector is the netlist that signoff gives.
 """
 import json
+import math
 import os
 import re
 import subprocess
@@ -191,7 +192,10 @@ class Bench:
 
     def rank(self, follower):
         folder = self.folder / "rank"
-        self.run("rank", with_parameters(deck_body("rank"), {"vm": float(follower.drive(QUIET[1]))}), folder)
+        # VR over VOUT from 0.1 V below to 0.1 V above the input range, on the deck's 0.1 V grid
+        span = {"vrlo": math.floor(10 * float(follower.drive(LOW - 0.1))) / 10,
+                "vrhi": math.ceil(10 * float(follower.drive(HIGH + 0.1))) / 10}
+        self.run("rank", with_parameters(deck_body("rank"), {"vm": float(follower.drive(QUIET[1])), **span}), folder)
         return model.Rank.from_table(folder / "rank_share.dat"), folder
 
     def preamp(self, follower, rank):

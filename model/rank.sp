@@ -8,11 +8,14 @@ baomedi model block bench: the rank stage alone
 * Free copy: the median gate at VM and the other two 0.25 V below and above it (about the preamplifiers'
 * clamp levels); VR settles where the pairs put it. It gives VR against the median, the VR node's impedance
 * and the stage's noise at VR.
-* The model bench sets vm (the median gate of the small-signal runs) after this deck; the last .param wins.
+* The model bench sets vm (the median gate of the small-signal runs) and vrlo and vrhi (the VR at which the
+* follower puts VOUT 0.1 V beyond the input range) after this deck; the last .param wins.
 .include cells/baomedi.spice
 .include benches/fixture.sp
 
-.param vm=1.85
+.param vm=1.85 vrlo=1.2 vrhi=2.5
+.csparam vrlo={vrlo}
+.csparam vrhi={vrhi}
 XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 VIN vin 0 1.2
@@ -45,16 +48,17 @@ IVR 0 vr2 dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
-* J against u, at VR from 0.8 V to 2.8 V, which covers VR over the inputs' range at every corner
-dc VU -0.45 0.5525 5m VR 0.8 2.8 0.1
+* J against u, at VR from vrlo to vrhi
+dc VU -0.45 0.5525 5m VR $&vrlo $&vrhi 0.1
 wrdata rank_share.dat v(vr) i(vr)
 
 * the clamp references against VR
-dc VR 0.8 2.8 10m
+dc VR $&vrlo $&vrhi 10m
 wrdata rank_references.dat v(p) v(xc.gu) v(xc.vrl)
 
 * VR against the median gate, the others 0.25 V below and above it
-dc VM 0.8 2.8 5m
+let vmhi = vrhi + 0.1
+dc VM $&vrlo $&vmhi 5m
 wrdata rank_median.dat v(vr2)
 
 * small signal at vm: VR against the median gate, and the VR node's impedance

@@ -384,6 +384,6 @@ def test_handover_from_a_clamp_is_not_longer_with_a_smaller_output_capacitance()
         assert 0 < small < large
 
 
-def test_handover_that_does_not_settle_in_the_window_fails():
-    with pytest.raises(ValueError):
-        handover((0.9, 1.0, 1.5), stop=0.4e-6)
+def test_handover_that_does_not_settle_in_the_window_takes_the_window():
+    # as in the settle bench: VOUT is still outside the band at the window's end
+    assert handover((0.9, 1.0, 1.5), stop=0.4e-6) == pytest.approx(0.4e-6, rel=0.02)
