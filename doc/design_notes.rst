@@ -382,3 +382,18 @@ Substrate tie beyond reach after a third reference sink
 
 Adding a third finger to the reference sink XMFS in the rank stage's second row pushed its first finger 20.15 um from the nearest substrate tie, against 20 um (LU.b), and the project's own measurement in signoff/baomedi_core.toml failed.
 A tie now sits between XMRS and the sink fingers, and the farthest N+ point is 15.99 um from a tie (signoff run of commit b73d6d9).
+
+Model blocks benched on the schematic against an extracted selector
+-------------------------------------------------------------------
+
+The first cut of the block benches simulated one preamplifier and one rank stage from their schematics (cells/baomedi_preamp.spice, cells/baomedi_rank.spice), because the core's extraction is flat and holds no subckt of either.
+On the schematic selector (``signoff sim signoff/baomedi.toml model --corner tt --schematic``, not kept) the model agreed within 0.0004 mV over the 53 input sets, but against the extracted selector it read 0.036 mV to 0.047 mV above the transistors on every set: the extraction lowers the static error by about 0.04 mV (0.1645 mV on the schematic against 0.1174 mV extracted for 0.70 V, 0.75 V, 0.80 V at tt).
+That shift's cause inside the extracted netlist was not isolated.
+The preamplifier and rank benches now take the core that the run's netlist holds and hold its inner nets V1 to V3 (and VR) by sources, so each block is benched as drawn; the agreement is then 0.0004 mV at tt on the extracted core as well.
+The mismatch runs still take the schematics, one instance each, since the kit's mismatch can be switched by block and device group only there.
+
+Rank bench without an operating point at ss_cold
+------------------------------------------------
+
+The rank bench's nested sweep first ran VR from 1.2 V, which missed the loop's VR at ff_hot (1.13 V for VOUT at 0.7 V), and then from 0.8 V, where at ss_cold the follower's output sits near 0.15 V and ngspice found no operating point even from a transient start.
+The sweep now spans the VR that the follower bench of the same run gives for VOUT from 0.6 V to 1.8 V, rounded out to 0.1 V.
