@@ -397,3 +397,11 @@ Rank bench without an operating point at ss_cold
 
 The rank bench's nested sweep first ran VR from 1.2 V, which missed the loop's VR at ff_hot (1.13 V for VOUT at 0.7 V), and then from 0.8 V, where at ss_cold the follower's output sits near 0.15 V and ngspice found no operating point even from a transient start.
 The sweep now spans the VR that the follower bench of the same run gives for VOUT from 0.6 V to 1.8 V, rounded out to 0.1 V.
+
+Model records stopped by the bench's time-out, and the rank bench at a high VR at ss_cold
+----------------------------------------------------------------------------------------
+
+The first run of ``make model-records`` on commit df431b7 gave no records: at tt and ff_hot the model bench was still integrating the 48 hand-over cases of the records (about 10 s each) when signoff's time-out of 20 minutes ended it, and at ss_cold the rank bench failed.
+Run alone on a copy of that deck, the held copy's nested sweep stopped at VR = 2.1 V (u = 0.24 V) and, with the free copy taken out, at VR = 2.2 V (u = 0.265 V), both for want of Newton iterations at one sweep point, and the reference and median sweeps found no starting point at their low end.
+The rank deck now allows a DC sweep point 1,000 iterations (itl2) and sweeps the references and the median gate down from their high end, and the model bench's time-out in signoff/baomedi.toml is 120 minutes.
+The tt and ff_hot runs had printed their agreement before the time-out: 0.0004 mV at both, against 0.128 mV and 0.361 mV for the null model.

@@ -62,6 +62,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def read_sweep(path, names):
+    """a DC table (names[0] its sweep) in rising order of its sweep, which the deck may run down"""
+    table = model.read_table(path, names)
+    order = np.argsort(table[names[0]], kind="stable")
+    if np.any(np.diff(table[names[0]][order]) <= 0):
+        raise ValueError(f"{path}: a sweep value taken twice")
+    return {name: column[order] for name, column in table.items()}
+
+
 def random_sets(count=RANDOM_SETS, seed=RANDOM_SEED):
     """fixed-seed triples, uniform over the input range, rounded to 0.1 mV"""
     generator = np.random.default_rng(seed)
@@ -374,8 +383,8 @@ def records(bench, preamp, rank, follower, dynamics, sigmas):
 
 def block_summary(preamp, rank, follower, rank_folder):
     """each block's characteristics at every level of the preamplifier bench, as the datasheet gives them"""
-    references = model.read_table(rank_folder / "rank_references.dat", ["v-sweep", "v(p)", "v(xc.gu)", "v(xc.vrl)"])
-    median_table = model.read_table(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
+    references = read_sweep(rank_folder / "rank_references.dat", ["v-sweep", "v(p)", "v(xc.gu)", "v(xc.vrl)"])
+    median_table = read_sweep(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
     rows = []
     for k, level in enumerate(preamp.levels):
         vr = float(follower.drive(level))
@@ -471,7 +480,7 @@ def main():
               f"transistors {1e3 * measured[name]:+.4f} mV")
 
     # the rank stage's own check: its model against the free copy's VR over the median gate
-    median_table = model.read_table(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
+    median_table = read_sweep(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
     rank_check = max(abs(rank.output([vm - 0.25, vm, vm + 0.25], vr) - vr)
                      for vm, vr in zip(median_table["v-sweep"], median_table["v(vr2)"]) if 1.3 <= vr <= 2.4)
 

@@ -44,6 +44,10 @@ EHI ehi 0 xc2.v1 0 1
 VHI xc2.v3 ehi 0.25
 IVR 0 vr2 dc 0 ac 0
 
+* at ss_cold the held copy's sweep stopped at VR = 2.1 V and 2.2 V with a DC sweep point's default of 50
+* Newton iterations, and runs through with more
+.option itl2=1000
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -52,13 +56,14 @@ set wr_vecnames
 dc VU -0.45 0.5525 5m VR $&vrlo $&vrhi 0.1
 wrdata rank_share.dat v(vr) i(vr)
 
-* the clamp references against VR
-dc VR $&vrlo $&vrhi 10m
+* the clamp references against VR, swept down from vrhi (at ss_cold no operating point was found from scratch
+* at vrlo with the gates at VR)
+dc VR $&vrhi $&vrlo -10m
 wrdata rank_references.dat v(p) v(xc.gu) v(xc.vrl)
 
 * VR against the median gate, the others 0.25 V below and above it
 let vmhi = vrhi + 0.1
-dc VM $&vrlo $&vmhi 5m
+dc VM $&vmhi $&vrlo -5m
 wrdata rank_median.dat v(vr2)
 
 * small signal at vm: VR against the median gate, and the VR node's impedance

@@ -226,3 +226,21 @@ def test_bench_needs_the_core(tmp_path):
                    "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "3.3"}
     with pytest.raises(bench.SimulationError, match="baomedi_core"):
         bench.Bench(environment)
+
+
+def test_a_sweep_run_down_is_read_rising():
+    # the rank deck sweeps VR and VM down; VR - 0.01, -0.02, -0.03 V must stay paired with their sweep points
+    table = bench.read_sweep(ROOT / "tests/cases/model_sweep_down.dat", ["v-sweep", "v(vr2)"])
+    assert list(table["v-sweep"]) == pytest.approx([1.1, 1.2, 1.3])
+    assert list(table["v(vr2)"]) == pytest.approx([1.07, 1.18, 1.29])
+    assert model.slope(table["v-sweep"], table["v(vr2)"], 1.2, 0.11) == pytest.approx(1.1)
+
+
+def test_a_sweep_point_taken_twice_fails():
+    with pytest.raises(ValueError, match="twice"):
+        bench.read_sweep(ROOT / "tests/cases/model_sweep_twice.dat", ["v-sweep", "v(vr2)"])
+
+
+def test_a_sweep_with_swapped_columns_fails():
+    with pytest.raises(ValueError, match="expected"):
+        bench.read_sweep(ROOT / "tests/cases/model_sweep_down.dat", ["v(vr2)", "v-sweep"])
