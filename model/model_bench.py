@@ -204,7 +204,10 @@ class Bench:
         # VR over VOUT from 0.1 V below to 0.1 V above the input range, on the deck's 0.1 V grid
         span = {"vrlo": math.floor(10 * float(follower.drive(LOW - 0.1))) / 10,
                 "vrhi": math.ceil(10 * float(follower.drive(HIGH + 0.1))) / 10}
-        self.run("rank", with_parameters(deck_body("rank"), {"vm": float(follower.drive(QUIET[1])), **span}), folder)
+        # the held and the free copy are two runs: in one deck at ss_cold the sweeps failed or crawled
+        runs = [("rank", span), ("rank_free", {"vm": float(follower.drive(QUIET[1])), **span})]
+        with ThreadPoolExecutor(2) as pool:
+            list(pool.map(lambda run: self.run(run[0], with_parameters(deck_body(run[0]), run[1]), folder), runs))
         return model.Rank.from_table(folder / "rank_share.dat"), folder
 
     def preamp(self, follower, rank):

@@ -63,12 +63,29 @@ def slowest(table):
     return worst
 
 
+XLABEL = "landing from the old output (mV)"
+YLABEL = "time to within 2 mV of the new median (us)"
+
+
+def label_axes(axes, ticks, xlabel, ylabel, title):
+    """x ticks at the given values, printed as plain numbers with no minor ticks, the labels and a light grid"""
+    from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator
+
+    axes.xaxis.set_major_locator(FixedLocator(ticks))
+    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
+    axes.xaxis.set_minor_locator(NullLocator())
+    axes.tick_params(labelsize=8)
+    axes.set_xlabel(xlabel, fontsize=9)
+    axes.set_ylabel(ylabel, fontsize=9)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+
+
 def plot(tables, png):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.lines import Line2D
-    from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator
 
     if len(tables) > len(COLOURS):
         raise ValueError(f"{len(tables)} corners, at most {len(COLOURS)} colours")
@@ -85,14 +102,7 @@ def plot(tables, png):
     axes.set_xlim(1, 50)
     axes.set_ylim(bottom=0)
     landings = sorted({landing for table in tables.values() for landing in table["landing_mv"]})
-    axes.xaxis.set_major_locator(FixedLocator(landings))
-    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
-    axes.xaxis.set_minor_locator(NullLocator())
-    axes.tick_params(labelsize=8)
-    axes.set_xlabel("landing from the old output (mV)", fontsize=9)
-    axes.set_ylabel("time to within 2 mV of the new median (us)", fontsize=9)
-    axes.set_title("baomedi hand-over time", fontsize=10)
-    axes.grid(True, linewidth=0.3)
+    label_axes(axes, landings, XLABEL, YLABEL, "baomedi hand-over time")
 
     # one legend for the corners' colours, one for the cases' line styles
     corners = [Line2D([], [], color=colour, linewidth=2) for colour in COLOURS[:len(tables)]]

@@ -273,7 +273,6 @@ def plot_error_map(records, png):
 def plot_spacing(records, png):
     import numpy as np
     from matplotlib.lines import Line2D
-    from matplotlib.ticker import FixedLocator, FuncFormatter, NullLocator
 
     plt = _pyplot()
     colours = _colours(records)
@@ -296,15 +295,10 @@ def plot_spacing(records, png):
     low = min(min(r["spacing"]["spacing_mv"][0], r["spacing"]["transistor_spacing_mv"][0]) for r in records.values())
     high = max(max(r["spacing"]["spacing_mv"][-1], r["spacing"]["transistor_spacing_mv"][-1]) for r in records.values())
     axes.set_xlim(low, high)
-    axes.xaxis.set_major_locator(FixedLocator([t for t in np.outer([1, 10, 100, 1000], [1, 2, 5]).ravel()
-                                               if low * (1 - 1e-9) <= t <= high * (1 + 1e-9)]))
-    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
-    axes.xaxis.set_minor_locator(NullLocator())
-    axes.tick_params(labelsize=8)
-    axes.set_xlabel("spacing of the nearest input (mV)", fontsize=9)
-    axes.set_ylabel("static error, output - median (mV)", fontsize=9)
-    axes.set_title("baomedi static error against spacing\nlines: model, markers: transistors", fontsize=10)
-    axes.grid(True, linewidth=0.3)
+    handover_plot.label_axes(axes, [t for t in np.outer([1, 10, 100, 1000], [1, 2, 5]).ravel()
+                                    if low * (1 - 1e-9) <= t <= high * (1 + 1e-9)],
+                             "spacing of the nearest input (mV)", "static error, output - median (mV)",
+                             "baomedi static error against spacing\nlines: model, markers: transistors")
 
     first = axes.legend([Line2D([], [], color=colours[corner], linewidth=2) for corner in records], list(records),
                         title="corner", fontsize=7, title_fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0),
@@ -320,7 +314,6 @@ def plot_spacing(records, png):
 
 def plot_handover(records, tables, png):
     from matplotlib.lines import Line2D
-    from matplotlib.ticker import FixedLocator, FuncFormatter, NullFormatter
 
     plt = _pyplot()
     colours = _colours(records)
@@ -338,15 +331,9 @@ def plot_handover(records, tables, png):
     axes.set_xscale("log")
     axes.set_xlim(min(landings), max(landings))
     axes.set_ylim(bottom=0)
-    axes.xaxis.set_major_locator(FixedLocator([1, 2, 3, 5, 10, 20, 30, 50, 100]))
-    axes.xaxis.set_major_formatter(FuncFormatter(lambda value, position: f"{value:g}"))
-    axes.xaxis.set_minor_formatter(NullFormatter())
-    axes.tick_params(labelsize=8)
-    axes.set_xlabel("landing from the old output (mV)", fontsize=9)
-    axes.set_ylabel("time to within 2 mV of the new median (us)", fontsize=9)
     source = "lines: model, markers: transistors" if tables else "model"
-    axes.set_title(f"baomedi hand-over time\n{source}", fontsize=10)
-    axes.grid(True, linewidth=0.3)
+    handover_plot.label_axes(axes, [t for t in (1, 2, 3, 5, 10, 20, 30, 50, 100) if min(landings) <= t <= max(landings)],
+                             handover_plot.XLABEL, handover_plot.YLABEL, f"baomedi hand-over time\n{source}")
 
     first = axes.legend([Line2D([], [], color=colours[corner], linewidth=2) for corner in records], list(records),
                         title="corner", fontsize=7, title_fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0),

@@ -77,7 +77,7 @@ def test_deck_body(name):
 
 
 def test_deck_names():
-    assert DECKS == ["follower", "preamp", "preamp_offset", "rank", "rank_offset"]
+    assert DECKS == ["follower", "preamp", "preamp_offset", "rank", "rank_free", "rank_offset"]
 
 
 def test_deck_body_keeps_a_subckt_end(tmp_path):
