@@ -126,9 +126,10 @@ class Rank:
         self.current = np.asarray(current, dtype=float)
         if self.current.shape != (len(self.vr), len(self.u)):
             raise ValueError("rank: the table is not one row of u for each VR")
-        # with every gate far above VR every XMB is off, so VR takes all of I_SUM
+        # with every gate far above VR every XMB is off, so VR takes all of I_SUM; a fall of a millionth of
+        # I_SUM (0.8 pA, below ngspice's current tolerance of 1 pA) is the solver's, not the stage's
         self.isum = self.current[:, -1]
-        if np.any(self.isum <= 0) or np.any(np.diff(self.current, axis=1) < -1e-12 * np.max(self.isum)):
+        if np.any(self.isum <= 0) or np.any(np.diff(self.current, axis=1) < -1e-6 * np.max(self.isum)):
             raise ValueError("rank: J must rise with u to a positive I_SUM")
 
     @classmethod
@@ -195,10 +196,13 @@ class Preamp:
         self.current = np.asarray(current, dtype=float)
         if self.current.shape != (len(self.levels), len(self.vd), len(self.u)):
             raise ValueError("preamp: the table is not one current for each level, vd and u")
-        # more input drives more current into the output, and a higher output takes more from it
-        if np.any(np.diff(self.current, axis=1) <= 0):
+        # more input drives more current into the output, and a higher output takes more from it; where the
+        # input pair is switched the current is flat, and a step of a millionth of the largest current (about
+        # 3 pA, ngspice's current tolerance is 1 pA) is the solver's
+        noise = 1e-6 * np.max(np.abs(self.current))
+        if np.any(np.diff(self.current, axis=1) < -noise):
             raise ValueError("preamp: the output current must rise with vd")
-        if np.any(np.diff(self.current, axis=2) >= 0):
+        if np.any(np.diff(self.current, axis=2) > noise):
             raise ValueError("preamp: the output current must fall as the output rises")
         if np.any(self.current[:, 0, :].min(axis=1) >= 0) or np.any(self.current[:, -1, :].max(axis=1) <= 0):
             raise ValueError("preamp: the u range does not reach both clamps")

@@ -167,6 +167,10 @@ def test_rank_of_the_wrong_shape_fails():
         model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[3e-7, 2e-7, 1e-7]] * 2)
     with pytest.raises(ValueError):
         model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[-3e-7, -2e-7, -1e-7]] * 2)
+    # a fall of 2 ppm of I_SUM fails, one of 0.2 ppm (the solver's noise seen at ss_cold) does not
+    with pytest.raises(ValueError):
+        model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[1e-7, 3e-7, 3e-7 - 6e-13]] * 2)
+    model.Rank([1.5, 1.6], [0.0, 0.1, 0.2], [[1e-7, 3e-7, 3e-7 - 6e-14]] * 2)
 
 
 def preamp_levels(second=(0, 1, 2), level=1.4):
@@ -216,6 +220,19 @@ def test_preamp_that_is_not_monotone_fails():
     for bad in (-good, good[::-1], good[:, ::-1], good + 1e-5):
         with pytest.raises(ValueError):
             model.Preamp([1.0, 1.4], [1.6, 2.0], vd, u, [bad, bad])
+    # between the last two points in vd (where the pair is switched) or in u, a step back of 2 ppm of the
+    # largest current fails and one of 0.2 ppm (solver noise) does not
+    largest = np.max(np.abs(good))
+    for ppm, fails in ((2.0, True), (0.2, False)):
+        along_vd, along_u = good.copy(), good.copy()
+        along_vd[2] = along_vd[1] - 1e-6 * ppm * largest
+        along_u[:, 2] = along_u[:, 1] + 1e-6 * ppm * largest
+        for table in (along_vd, along_u):
+            if fails:
+                with pytest.raises(ValueError):
+                    model.Preamp([1.0, 1.4], [1.6, 2.0], vd, u, [table, table])
+            else:
+                model.Preamp([1.0, 1.4], [1.6, 2.0], vd, u, [table, table])
 
 
 # agreement
