@@ -482,10 +482,11 @@ def main():
         print(f"set {name} {' '.join(f'{v:g}' for v in inputs)}: model {1e3 * predicted[name]:+.4f} mV, "
               f"transistors {1e3 * measured[name]:+.4f} mV")
 
-    # the rank stage's own check: its model against the free copy's VR over the median gate
+    # the rank stage's own check: its model against the free copy's VR over the median gate, where the held
+    # copy's table has VR (beyond it the table is held at its end)
     median_table = read_sweep(rank_folder / "rank_median.dat", ["v-sweep", "v(vr2)"])
     rank_check = max(abs(rank.output([vm - 0.25, vm, vm + 0.25], vr) - vr)
-                     for vm, vr in zip(median_table["v-sweep"], median_table["v(vr2)"]) if 1.3 <= vr <= 2.4)
+                     for vm, vr in zip(median_table["v-sweep"], median_table["v(vr2)"]) if rank.vr[0] <= vr <= rank.vr[-1])
 
     summary = block_summary(preamp, rank, follower, rank_folder)
     print_summary(summary)
