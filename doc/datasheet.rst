@@ -7,7 +7,7 @@ The core (three preamplifiers and the rank stage) is drawn and extracted with it
 
 Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of both configurations on commit b73d6d9 (``signoff run signoff/baomedi_core.toml`` and ``signoff run signoff/baomedi.toml``, both SIGNOFF PASS), with the extracted core in the whole selector.
 In that run every bench feeds IBIAS with exactly 0.5 uA while the selector runs, and the n-wells of the core that sit on no supply carry an estimated junction (see Layout).
-Figures marked model come from the model bench of that run, and figures from runs outside CI say so where they are given.
+Figures marked model come from the model bench with its records, run outside CI (see Model), and figures from other runs outside CI say so where they are given.
 
 Ports
 -----
@@ -160,7 +160,7 @@ Rows given at tt alone are held there by the specification.
      -
      -
      -
-     - extracted core; model 2.51 mV
+     - extracted core; model 3.02 mV
    * - loop phase margin
      - 50 deg
      - 53.5 deg
@@ -208,19 +208,19 @@ Rows given at tt alone are held there by the specification.
      - 244 uV
      - 261 uV
      - 252 uV
-     - extracted core, from .noise; model 196 uV at tt
+     - extracted core, from .noise; model 189 uV at tt
    * - model against transistors, static median error
      - 1 mV
-     - 0.00001 mV
+     - 0.0004 mV
+     - not run (signoff/pending)
+     - 0.0004 mV
      -
      -
-     -
-     -
-     - model and extracted core
+     - model and extracted core, model bench (see Model); null model 0.128 mV at tt
 
 signoff prints the rows as met "on the schematic" because the bias, enable and follower blocks have no layout, and its note names them.
 The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
-The operating point of the same inputs gives 0.128 mV at worst at tt (model bench of the same run).
+The operating point of the same inputs gives 0.128 mV at worst at tt (model bench, see Model).
 The settling row holds every landing of a non-median input that becomes the median, down to 1 mV from the old output (see Hand-over).
 The slowest case is a landing of 5 mV or 6 mV: leaving the upper clamp near the bottom of the range at tt (6 mV, 2.31 us), ss_cold (5 mV, 2.04 us), ff_hot (6 mV, 2.86 us) and ff_hot_wcs (6 mV, 3.32 us), and leaving the lower clamp near the top at ss_hot (6 mV, 3.07 us).
 The row holds with 17 % margin at its slowest corner.
@@ -325,83 +325,234 @@ A bias 10 % low keeps the settling at 3.34 us and the wake-up at 6.61 us at ss_h
 Model
 -----
 
-model/baomedi_model.py holds the selector's static error, offset and noise as equations, and model/model_bench.py is the signoff bench that simulates the blocks, writes their parameters to model_parameters.json in its run folder, evaluates the model and compares it with the whole selector.
-It runs at tt in CI (``make model`` runs it alone).
+model/baomedi_model.py predicts the selector's static error for any three inputs, its offset sigma, its output noise and its hand-over time, from the characteristics of its blocks benched alone.
+model/model_bench.py is the signoff bench ``model``: at the run's corner it simulates the block decks of model/ through the run's header and netlist, reads their tables, evaluates the model, and compares it with the whole selector.
+It runs at tt in CI (``make model`` runs it alone), and ``make model-records`` runs it at tt, ss_cold and ff_hot with the records below; at ss_cold it has not finished (below).
+No operating point of the whole selector enters a parameter: the whole selector is simulated only as the transistor side of the comparisons.
 
-For each input set of the error50 and error20 benches the bench closes the loop through a voltage source in series from VOUT to VFB and steps that source, so that VOUT runs from below the median input up past the level at which the median preamplifier is balanced.
-VFB stays at the median input, so the other preamplifiers keep their states, and each step gives the preamplifier's output V_k against its input VIN - VFB and the rank node VR against V_k.
-The follower is simulated alone with VR driven.
-The loop is then solved by its linear equations at the operating point:
+Unless a figure names another run, the figures of this section come from the model bench with its records, run outside CI on the extracted core: at tt in ``make model-records`` on commit 50ed4b5, and at ff_hot in ``make model-records`` on commit 79bf5c4.
+Those commits differ in the rank bench only: at tt its held and free copies shared one deck, and from 79bf5c4 on they are two decks with the same sweeps (design notes).
+The transistor hand-over points are those of the hand-over bench of ``make handover``, run at tt and ff_hot (and ss_cold) on commit df431b7.
 
-- V_k,need = VIN + V_sh + V_os,r, the preamplifier output that puts VOUT at VIN, with V_sh the follower's shift and V_os,r = V_k - VR the rank stage's systematic offset.
-- V_os,p = V_os,bal + (V_k,need - V_bal) / A_s, the preamplifier's input offset at that output. V_bal is the output at which the preamplifier is balanced (its output equals the mirror's diode side D1), V_os,bal its input there, and A_s the gain over the span.
-- e = -V_os,p T / (1 + T), with the loop gain T = A_p g_r g_f from the tangent gains of the preamplifier, rank stage and follower.
+There are no figures at ss_cold.
+The records run there (``signoff sim signoff/baomedi.toml model --corner ss_cold --at records=1``) failed in the rank bench on commit df431b7, crawled there on 50ed4b5 and was stopped, and refused the rank table on 79bf5c4 (design notes).
+On commit d0cbbe7 the rank bench ran, but the preamplifier bench crawled: at the levels 0.70 V and 1.30 V it had written 4 and 1 of its 27 tables after 28 and 20 minutes, falling back to gmin stepping at sweep point after sweep point, and the run was stopped.
+A copy of those two decks with 1,000 Newton iterations a sweep point (the rank bench's fix) wrote about one table a minute, about 20 minutes a level, and was stopped too; signoff/pending lists the model at ss_cold.
 
-The median preamplifier's own clamps stay connected in these sweeps, with their references made from VR as in the whole selector, so their leakage at the median input is part of V_os,bal and A_s.
-The table gives the parameters of two error50 sets at tt.
+Block benches
+~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - median 0.75 V
-     - median 1.65 V
-   * - preamplifier gain A_p, tangent
-     - 10,900
-     - 9,580
-   * - preamplifier gain A_s, balance to operating point
-     - 8,960
-     - 6,170
-   * - balance level V_bal
-     - 2.648 V
-     - 2.648 V
-   * - input offset at balance V_os,bal
-     - 0.035 mV
-     - 0.035 mV
-   * - rank gain g_r, offset V_os,r
-     - 0.989, -13.2 mV
-     - 0.989, -3.5 mV
-   * - follower gain g_f, shift V_sh
-     - 0.986, 0.550 V
-     - 0.987, 0.562 V
-   * - static error, model and transistors
-     - +0.1174 mV, +0.1174 mV
-     - +0.0366 mV, +0.0366 mV
-
-The error is the finite gain's part, (V_bal - V_k,need) / A_s (0.152 mV at a median of 0.75 V, 0.071 mV at 1.65 V), less the offset at balance (0.03 mV to 0.04 mV).
-The offset at balance is mostly the clamps' net leakage at that level referred to the input.
-The error falls as the median rises because the output needed comes closer to the balance level.
-The preamplifier's gain near the operating point is 9,300 to 12,100 over the thirteen sets; the clamps' references follow VR with a gain a little off one, so part of their leakage conductance loads V_k.
-Over the thirteen input sets the worst static error is 0.128 mV at tt for both the model and the transistors (whole selector at its operating point), and the largest difference between them is 20 nV.
-The model has not been run at any corner but tt on this circuit.
-
-The offset sigma is the root sum of squares of one mismatch run for each device group, 30 fixed seeds each, with the kit's mismatch switched off (mm_ok=0) on every other device.
+The core's extraction is flat, so the preamplifier and rank benches take the whole core as the run's netlist holds it (extracted in signoff/baomedi.toml) and hold its inner nets by sources; each block is benched as drawn, with the follower, the sample capacitor and the top level's wire loads on VR.
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 44 38
 
-   * - Group
-     - sigma at tt (model)
-   * - input pairs
-     - 1.23 mV
-   * - PMOS mirrors
-     - 1.88 mV
-   * - folding sinks
-     - 1.12 mV
-   * - rank pairs
-     - 0.032 mV
-   * - every other device
+   * - Deck
+     - What is held
+     - What it gives
+   * - model/preamp.sp
+     - one core with VR from a source, so the rank stage's own reference followers make the clamp gates P, GU and VRL from VR as in the loop; the first preamplifier's output V1 held by a source, with its rank-pair gate and C1 on it; INN (VFB) at the level L, INP at L + vd, the other two inputs 0.5 V below and above L
+     - the output current I_p(vd, u) for 27 values of vd from -1 V to +1 V and u = V1 - VR from -0.45 V to +0.55 V in 5 mV steps, at 11 levels from 0.7 V to 1.7 V, with VR at F^-1(L); the transconductances, output admittance and reference admittance in AC; the input-referred noise density
+   * - model/rank.sp
+     - one core with VR from a source and the three rank gates together at VR + u
+     - the current J(u, VR) = I_SUM - 3 I_B(u) that VR takes, for u from -0.45 V to +0.55 V and VR over the input range in 0.1 V steps; the clamp references P, GU and VRL against VR
+   * - model/rank_free.sp
+     - one core with the median rank gate at VM and the other two 0.25 V below and above it (about the clamp levels), VR free
+     - VR against the median gate; the VR node's impedance; the stage's noise at VR
+   * - model/follower.sp
+     - the follower with its sample capacitor, VR from a source
+     - VOUT = F(VR), its gain, its pole and its output noise
+   * - model/preamp_offset.sp, model/rank_offset.sp
+     - one schematic preamplifier (one schematic rank stage) with the kit's mismatch on in one device group only, 30 fixed seeds a group
+     - the input difference at which the preamplifier drives no current into its output held at the median's distance from VR; the rank stage's u at which its pairs take I_SUM
+
+The clamp gates come from the core's own followers on VR, so their leakage conductance does not load the benched output as it would with the gates on fixed sources (a benched gain of about 96 in the design review).
+The mismatch benches take the schematics because the kit's mismatch can be switched by device group only there; the group offsets are the one place where the model reads a schematic.
+
+Equations
+~~~~~~~~~
+
+- Each preamplifier settles where its output current is zero: ``I_p(V_IN,k - VOUT, V_k - VR; L) = 0`` gives ``V_k - VR = U(V_IN,k - VOUT)``, at a clamp for a large input difference.
+- The rank stage settles where its pairs take I_SUM between them: ``sum_k I_B(U(V_IN,k - VOUT); VR) = I_SUM(VR)``.
+- The follower closes the loop: ``VR = F^-1(VOUT)``, and VFB = VOUT.
+- The model solves these for VOUT by bisection; the static error is ``e = VOUT - median(V_IN)``.
+- Offset: ``sigma^2 = sum_g sigma_g^2`` over the device groups (input pairs, PMOS mirrors, folding sinks, every other preamplifier device, and the rank stage, whose u offset is referred to the input through the preamplifier's gain), each sigma_g from 30 samples of the block alone.
+- Noise: at the preamplifier's output ``Y_out V_k - Y_r VR + G_m,inn VOUT = G_m,inp (V_IN + v_p)``, with ``VR = G_r V_k + v_r`` and ``VOUT = F VR + v_f``; the three equations are solved at each frequency, the sources add in power, and the output density is integrated from 1 Hz to 1 MHz.
+- Hand-over: from the loop's settled state before a step, ``C_out dV_k/dt = I_p(V_IN,k - VOUT, V_k - VR)``, ``C_VR dVR/dt = I_SUM - sum_k I_B(V_k - VR)``, ``tau_F dVOUT/dt = F(VR) - VOUT``, and each input follows its step through the column's 40 ns; integrated in 5 ns steps over 30 us, the time is the last exit of VOUT from the 2 mV band around the new median, as the settle bench measures it.
+  C_out (C1 and the node's own capacitance) comes from the preamplifier's output admittance, C_VR from the VR node's impedance and tau_F from the follower's pole: 0.238 pF, 75 fF and 20 ns at tt.
+
+Blocks
+~~~~~~
+
+Each cell gives the figure at output levels of 0.7 V, 1.2 V and 1.7 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity (model bench)
+     - tt
+     - ff_hot
+   * - VR for VOUT at the level (follower)
+     - 1.249, 1.756, 2.263 V
+     - 1.130, 1.637, 2.144 V
+   * - follower gain
+     - 0.986, 0.987, 0.987
+     - 0.986, 0.987, 0.987
+   * - median output's distance from VR, V_k - VR (rank stage)
+     - -13.8, -8.3, -2.9 mV
+     - -20.4, -14.9, -9.7 mV
+   * - rank gain dVR/dV_k
+     - 0.989, 0.990, 0.989
+     - 0.989, 0.990, 0.990
+   * - P - VR (upper clamp reference)
+     - 28.7, 32.4, 35.6 mV
+     - 25.9, 29.4, 32.7 mV
+   * - VR - VRL (lower clamp reference)
+     - 160.9, 158.0, 157.0 mV
+     - 190.8, 186.0, 183.6 mV
+   * - preamplifier input offset at the median's distance from VR
+     - -0.122, -0.077, -0.030 mV
+     - -0.337, -0.285, -0.236 mV
+   * - preamplifier gm
+     - 3.15 uS
+     - 2.66 uS
+   * - preamplifier output conductance with VR held
+     - 24.0, 22.9, 22.0 nS
+     - 24.1, 23.3, 22.5 nS
+   * - clamped output, from VR
+     - -264, -258, -255 mV and +245, +247, +250 mV
+     - -314, -304, -299 mV and +274, +276, +279 mV
+   * - largest output current, sinking and sourcing
+     - 261 nA, 261 nA
+     - 263 nA, 264 nA
+
+The static error is set almost wholly by the preamplifier's offset at the median's distance from VR, with its sign turned: the clamps' leakage at that distance, referred to the input.
+The output conductance with VR held (gm over it is a gain of about 140) is not the loop's: in the loop the clamp references follow VR, and the model reads the current against V_k - VR, so the leakage enters as that offset and not as a lost gain.
+The rank stage's model, J read back against the free copy's VR over the median gate, agrees within 0.010 mV at tt and 0.014 mV at ff_hot over the VR that its table spans (the runs printed 0.0095 mV and 1.04 mV from a fixed window of 1.3 V to 2.4 V, which at ff_hot ran past its table's 2.3 V; the figures here are the same check over each table, recomputed from the runs' tables by the bench's code of commit 6512ec6).
+
+Agreement
+~~~~~~~~~
+
+The bench compares the model with the whole selector's operating point on 53 input sets: the five error50 sets, the eight error20 sets, and 40 triples drawn uniformly over 0.7 V to 1.7 V with seed 2026, from which no parameter was taken.
+Beside the model it prints two models that know nothing: the null model, whose output is the median of the inputs (an error of zero), and the model with its error's sign swapped.
+The bench ends with an error when the model misses a tenth of the null model's disagreement, a bar that both of those models miss (the swapped model disagrees about twice as much as the null model); tests/test_model.py holds the bar on the 53 sets of a tt run (tests/cases/model_agreement.json).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure, 53 input sets
+     - tt
+     - ff_hot
+   * - model against transistors, largest difference (agreement_mv)
+     - 0.0004 mV
+     - 0.0004 mV
+   * - null model against transistors (null_agreement_mv)
      - 0.128 mV
-   * - root sum of squares
-     - 2.51 mV
+     - 0.361 mV
+   * - sign-swapped model against transistors (swapped_agreement_mv)
+     - 0.256 mV
+     - 0.722 mV
+   * - worst static error, model and transistors
+     - 0.1280 mV, 0.1280 mV
+     - 0.3612 mV, 0.3608 mV
 
-The offset row's own 30 samples give 2.58 mV, within the spread that 30 samples allow.
-Rank-stage mismatch is divided by the preamplifier's gain, so the offset is the median preamplifier's own.
+On the schematic selector at tt (a run of the model bench with ``--schematic`` during the design, not kept) the model also agreed within 0.0004 mV.
 
-The model's noise is ``v_n,out^2 = |H|^2 v_n,in^2 + |S|^2 v_n,f^2``, integrated from 1 Hz to 1 MHz.
-v_n,in is the core's noise referred to the median input (through its 20 kOhm column), taken with the core opened at VFB at its operating point, and v_n,f the follower's own noise at VOUT.
-H = F G / (1 + F G_fb) and S = 1 / (1 + F G_fb) come from the AC gains to VR from the median input (G) and from VFB (G_fb), and the follower's gain F.
-The model gives 196 uV at tt against 197 uV from the noise bench.
+Offset and noise
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Offset sigma (model bench)
+     - tt
+     - ff_hot
+   * - input pairs
+     - 1.385 mV
+     - 1.392 mV
+   * - PMOS mirrors
+     - 2.214 mV
+     - 2.299 mV
+   * - folding sinks
+     - 1.522 mV
+     - 1.678 mV
+   * - every other preamplifier device
+     - 0.035 mV
+     - 0.041 mV
+   * - rank stage, referred to the input
+     - 0.041 mV
+     - 0.050 mV
+   * - model, root sum of squares
+     - 3.02 mV
+     - 3.17 mV
+   * - whole selector, 30 fixed seeds (operating point)
+     - 2.61 mV
+     - 2.67 mV
+
+The model's sigma is 16 % and 19 % above the whole selector's 30 samples; 30 samples put a sample sigma within about 26 % of the true one (95 %), and each group's sigma is itself from 30 samples.
+The offset row's own 30 samples at tt give 2.58 mV (signoff run of commit b73d6d9).
+The model's output noise from 1 Hz to 1 MHz is 189 uV at tt and 239 uV at ff_hot, against 197 uV and 244 uV from the noise bench (signoff run of commit b73d6d9).
+
+Hand-over
+~~~~~~~~~
+
+The model's hand-over against the transistors' (``make handover``), in us, for a non-median input that steps by 1 V and becomes the median, landing 3, 5 or 10 mV from the old output:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case, model / transistors
+     - tt
+     - ff_hot
+   * - near the top, rising (leaves the lower clamp)
+     - 0.72/0.42, 2.24/1.40, 2.00/1.60
+     - 0.36/0.40, 2.10/0.86, 2.24/1.69
+   * - near the bottom, falling (leaves the upper clamp)
+     - 0.78/0.73, 2.26/2.22, 1.96/1.92
+     - 0.64/0.64, 2.73/2.70, 2.41/2.36
+   * - middle, rising
+     - 0.50/0.31, 2.05/1.20, 1.91/1.47
+     - 0.30/0.31, 1.93/0.73, 2.16/1.58
+   * - middle, falling
+     - 0.77/0.78, 2.15/2.15, 1.88/1.86
+     - 0.68/0.68, 2.61/2.62, 2.32/2.29
+
+Leaving the upper clamp the model follows the transistors within 0.05 us at every landing from 2 mV to 50 mV, and its slowest landing of all four cases is within 0.07 us of the transistors': 2.33 us at tt (rising, 6 mV) and 2.80 us at ff_hot (falling, 6 mV), against 2.26 us and 2.75 us (both falling, 6 mV).
+Leaving the lower clamp the model is slower from 4 mV to 30 mV (and at 3 mV at tt), by up to 1.35 us (a 4 mV landing at tt: 1.82 us against 0.47 us), and faster by 0.09 us to 0.19 us at 50 mV; its step from fast to slow lies 1 mV to 2 mV lower than the transistors'.
+The model has no state inside the preamplifier or its clamps and no capacitive path from an input to the output; which of those sets the difference on the rise was not isolated.
+At a 1 mV landing, and at 2 mV on a rise, the model's output does not leave the 2 mV band, while the transistors' leaves it for up to 0.44 us after the step.
+
+Records
+~~~~~~~
+
+The records are made by the model bench's records mode (``make model-records``, outside CI), and scripts/model_plots.py draws doc/model_error_map.png, doc/model_spacing.png, doc/model_handover.png and doc/model_offset.png from them.
+
+.. image:: model_error_map.png
+
+The static error over the whole input range on a 10 mV grid from 0.7 V to 1.7 V: 176,851 sorted input sets, each standing for its six orders, since the model's three preamplifiers are the one benched (the core's first); the differences between the drawn preamplifiers are not in the model.
+The map gives the worst error for each median and spacing of the nearest input.
+The worst set is two inputs equal at 0.70 V with the third at 1.70 V at both corners: +0.553 mV at tt and +0.917 mV at ff_hot, where the whole selector's operating point gives +0.552 mV and +0.915 mV.
+With two inputs equal, both of their preamplifiers sit at the median's place in the rank stage, and their outputs move from the distance at which the clamps' leakage was budgeted for one median input; the error is largest at a spacing of zero (signoff/pending).
+
+.. image:: model_spacing.png
+
+The error against the spacing of the two nearest inputs, from 1 mV to 100 mV, for medians of 0.8 V, 1.2 V and 1.6 V with the nearest input above or below, as a model curve beside the whole selector's operating point at 1, 2, 5, 10, 20, 50 and 100 mV.
+The model and the transistors differ by 0.0011 mV at most at tt and 0.0012 mV at ff_hot.
+
+.. image:: model_handover.png
+
+The hand-over time against landing from the model (lines) beside the transistor points of ``make handover`` (markers), as in the table above.
+
+.. image:: model_offset.png
+
+10,000 draws of the model's offset (seed 7, one normal draw for each device group's sigma) beside the whole selector's 30 fixed-seed samples (seeds 1 to 30): sigma 2.98 mV against 2.61 mV at tt and 3.13 mV against 2.67 mV at ff_hot.
+
+The planted fault mirror_cascode_gate moves the model through the preamplifier bench: on a copy of commit df431b7 with the fault applied (``make model-fault``, tt, outside CI) the preamplifier's offset at 1.2 V moves from -0.077 mV to +25.8 mV and its gm from 3.15 uS to 2.74 uS, the model's worst static error over the 53 sets from 0.128 mV to 26.14 mV against the transistors' 25.54 mV (agreement 0.60 mV, null model 25.54 mV), and every hand-over of the bench takes its whole 30 us window.
 
 Loop
 ----
@@ -699,7 +850,7 @@ Each planted fault is a patch under tests/faults/, which signoff applies to a co
      - function row, 24 wrong picks at every corner (the maximum is passed)
    * - mirror_cascode_gate
      - the cascode of the mirror's output side with its gate on D1 instead of PCAS, schematic and layout
-     - error50 row, 21.1 mV to 35.1 mV over the five corners. The model's static error moved from 0.148 mV to 25.9 mV at tt (model bench on a copy of commit 086733e with the patch applied, run outside CI, not repeated since)
+     - error50 row, 21.1 mV to 35.1 mV over the five corners. Through the preamplifier bench the model's worst static error moves from 0.128 mV to 26.1 mV at tt (``make model-fault`` on commit df431b7, outside CI; see Model)
    * - input_finger_gate
      - one finger of an input pair strapped to the wrong input in the layout
      - LVS of signoff/baomedi_core.toml

@@ -399,9 +399,21 @@ The rank bench's nested sweep first ran VR from 1.2 V, which missed the loop's V
 The sweep now spans the VR that the follower bench of the same run gives for VOUT from 0.6 V to 1.8 V, rounded out to 0.1 V.
 
 Model records stopped by the bench's time-out, and the rank bench at a high VR at ss_cold
-----------------------------------------------------------------------------------------
+-----------------------------------------------------------------------------------------
 
 The first run of ``make model-records`` on commit df431b7 gave no records: at tt and ff_hot the model bench was still integrating the 48 hand-over cases of the records (about 10 s each) when signoff's time-out of 20 minutes ended it, and at ss_cold the rank bench failed.
 Run alone on a copy of that deck, the held copy's nested sweep stopped at VR = 2.1 V (u = 0.24 V) and, with the free copy taken out, at VR = 2.2 V (u = 0.265 V), both for want of Newton iterations at one sweep point, and the reference and median sweeps found no starting point at their low end.
-The rank deck now allows a DC sweep point 1,000 iterations (itl2) and sweeps the references and the median gate down from their high end, and the model bench's time-out in signoff/baomedi.toml is 120 minutes.
-The tt and ff_hot runs had printed their agreement before the time-out: 0.0004 mV at both, against 0.128 mV and 0.361 mV for the null model.
+The rank deck was then given 1,000 iterations a DC sweep point (itl2) and its references and median gate were swept down from their high end (commit 50ed4b5), but with both copies in one deck the ss_cold run was still in its first sweep after 18 minutes, falling back to gmin and source stepping at point after point.
+Run apart, the held copy with those iterations and the free copy with its sweep run down each finished at ss_cold within about 8 minutes on shared cores.
+The held copy (model/rank.sp) and the free copy (model/rank_free.sp) are now two decks, run side by side (commit 79bf5c4), and the model bench's time-out in signoff/baomedi.toml is 120 minutes.
+Before the time-out the tt and ff_hot runs had printed each input set's model and transistor errors, which put the agreement at 0.0004 mV at both, against 0.128 mV and 0.361 mV for the null model.
+The split decks then ran at ss_cold, but the model refused the rank table: J fell by 0.14 pA (0.2 ppm of I_SUM) between two points of u where every pair is off, against a check that allowed no fall at all.
+That step is the solver's (ngspice's current tolerance is 1 pA), so the rank and preamplifier tables may now step back by a millionth of their largest current and no more (commit d0cbbe7); at tt the preamplifier's smallest rise in vd, where the input pair is switched, is 2.4 pA.
+
+Preamplifier bench crawling at ss_cold
+--------------------------------------
+
+With the rank bench running, the ss_cold records run on commit d0cbbe7 reached the preamplifier bench, whose 27 DC sweeps a level each start from a fresh operating point after ``alter VINP``.
+Nine levels finished, with 206 to 330 falls back to gmin stepping a level; the levels 0.70 V and 1.30 V had written 4 and 1 of their 27 tables after 28 and 20 minutes, and the run was stopped.
+A copy of those two decks with 1,000 Newton iterations a sweep point (the rank bench's fix) wrote about one table a minute, about 20 minutes a level, and was stopped too.
+The cause, which sweep points fail and why at ss_cold alone, was not isolated; the model has no figures at ss_cold and signoff/pending lists it.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
-Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, and the last ones from an independent review of the reshaped references.
+Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, and the last three from a review of the model.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -183,3 +183,15 @@ Where a case is not covered yet, the row says so.
      - minor
      - Recorded; the clamp's small-signal phase margin stays above 71 degrees.
      - loop bench's lower_clamp_overshoot_pct at the corners and crossings
+   * - The model's preamplifier gain was a secant drawn through the operating point of the whole closed loop, so its needed level equalled that point and its offset was the input difference at which the transistors settled: its agreement of 0.00001 mV held by construction, and it could predict no input set whose loop it had not simulated.
+     - serious
+     - The preamplifier, the rank stage and the follower are benched alone at the run's corner (model/preamp.sp, model/rank.sp, model/follower.sp), the preamplifier and the rank stage in the core as the run's netlist holds it, with their inner nets held by sources. The model solves the loop from their tables (datasheet, Model), and no operating point of the whole selector enters a parameter.
+     - model bench at tt in CI, on the error50 and error20 sets and 40 fixed-seed random triples: the model agrees within 0.0004 mV (``make model-records`` on commit 50ed4b5); at ff_hot also within 0.0004 mV (the model bench's records, commit 79bf5c4, outside CI, extracted core; datasheet, Model). At ss_cold the bench has not finished: its preamplifier bench crawls there, and signoff/pending lists it
+   * - The agreement row alone cannot tell a model from no model: a model that returns the median of the inputs agrees within 1 mV on every set, and so does one with its offset's sign swapped.
+     - serious
+     - The model bench prints null_agreement_mv and swapped_agreement_mv beside agreement_mv and ends with an error when the model misses a tenth of the null model's disagreement, a bar that both of those models miss. The model's hand-over time is printed beside it for landings of 3, 5 and 10 mV.
+     - model bench (null model 0.128 mV and swapped model 0.256 mV at tt, 0.361 mV and 0.722 mV at ff_hot); tests/test_model.py on the 53 sets of a tt run (tests/cases/model_agreement.json); the hand-over comparison in the datasheet, which shows the model slower than the transistors on a rise from the lower clamp
+   * - A preamplifier benched with its clamp gates on fixed sources shows a gain of about 96, because the clamps' leakage conductance swamps its output conductance; in the loop the clamp references follow VR.
+     - serious
+     - model/preamp.sp drives VR from a source, so the core's own reference followers make the clamp gates from VR, and takes the output current against u = V_k - VR and the level. The static error is read where the median output sits at the rank stage's distance u from VR, so the leakage at that distance enters as an offset, not as a gain.
+     - model bench at tt in CI; the model bench's records at ff_hot (commit 79bf5c4, outside CI); not yet at ss_cold (signoff/pending)
