@@ -4,8 +4,10 @@ the run's corner, builds the model from their tables, and compares the model's s
 selector's operating point on input sets that no parameter came from.
 
 It runs through signoff (command bench), which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
-corner. The core's extraction is flat, so the blocks are benched from their schematics (cells/) whenever the
-netlist holds no subckt of theirs; the whole selector is the netlist that signoff gives.
+corner. The preamplifier and rank benches take the core that the netlist holds (extracted, and flat) with its
+inner nets held by sources; only the mismatch benches take the blocks' schematics (cells/), where the netlist
+holds no subckt of theirs, because the kit's mismatch is switched by device there. The whole selector is the
+netlist that signoff gives.
 """
 import json
 import math
@@ -165,7 +167,7 @@ class Bench:
             raise SimulationError("the netlist holds no baomedi_core")
         # the blocks' own schematics, where the netlist (an extracted, flat core) has no subckt of theirs
         self.blocks = "".join(cell_text(name) + "\n" for name in ("baomedi_preamp", "baomedi_rank")
-                              if f"{name}" not in defined)
+                              if name not in defined)
         self.support = loads_text() + "\n" + (ROOT / "benches/fixture.sp").read_text()
         self.top = without_includes((ROOT / "cells/baomedi.spice").read_text())
         self.top = re.sub(r"^\.subckt baomedi_loads .*?^\.ends\n?", "", self.top, flags=re.M | re.S | re.I)
@@ -420,7 +422,7 @@ def print_summary(rows):
               f"output current {1e9 * row['sink_max']:+.1f} nA to {1e9 * row['source_max']:+.1f} nA")
 
 
-def noise_and_dynamics(folders, follower):
+def noise_and_dynamics(folders):
     """the blocks' small-signal tables at the quiet median: the loop's response to each block's noise, the
     integrated output noise, and the capacitances and time constant of the hand-over model"""
     preamp_folder, rank_folder, follower_folder = folders
@@ -461,7 +463,7 @@ def noise_and_dynamics(folders, follower):
     pole = stage["frequency"][int(np.argmin(np.abs(np.angle(stage["v(vout)"]) + np.pi / 4)))]
     dynamics = {"c_out": capacitance(out, "i(vk)"), "c_vr": capacitance(impedance, "v(vr2)", invert=True),
                 "tau_follower": float(1 / (2 * np.pi * pole)), "tau_input": 20e3 * 2e-12}
-    return total, density, dynamics
+    return total, {"frequency": frequency.tolist(), "density": density}, dynamics
 
 
 def main():
@@ -499,7 +501,7 @@ def main():
     sensitivity = (preamp.needed(u_median + 1e-3, level) - preamp.needed(u_median - 1e-3, level)) / 2e-3
     sigmas["rank"] = abs(sensitivity) * model.sigma(bench.rank_offsets(follower))
 
-    noise, density, dynamics = noise_and_dynamics((quiet_folder, rank_folder, bench.folder / "follower"), follower)
+    noise, spectrum, dynamics = noise_and_dynamics((quiet_folder, rank_folder, follower_folder))
 
     handover = {}
     for landing in LANDINGS:
@@ -511,14 +513,7 @@ def main():
         "sets": [{"name": name, "inputs": list(inputs), "model": predicted[name], "transistors": measured[name]}
                  for name, inputs in sets],
         "blocks": summary, "offset_samples": groups, "offset_groups": sigmas, "dynamics": dynamics, "handover": handover,
-        "noise": {"frequency": list(map(float, density and np.asarray(
-            model.read_table(quiet_folder / "preamp_noise.dat", ["frequency", "inoise_spectrum"])["frequency"]))),
-                  "density": density}})
-
-    if os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0"):
-        data = records(bench, preamp, rank, follower, dynamics, sigmas)
-        model.save(bench.folder / "records.json", data)
-        print(f"records: {bench.folder / 'records.json'}")
+        "noise": spectrum})
 
     for group, value in sigmas.items():
         print(f"offset_{group}_mv = {1e3 * value:.4f}")
@@ -531,11 +526,19 @@ def main():
     print(f"rank_model_check_mv = {1e3 * rank_check:.4f}")
     print(f"model_error_mv = {1e3 * model.worst(predicted.values()):.4f}")
     print(f"transistor_error_mv = {1e3 * model.worst(measured.values()):.4f}")
-    print(f"null_agreement_mv = {1e3 * model.agreement(model.null_errors(measured), measured):.4f}")
-    print(f"swapped_agreement_mv = {1e3 * model.agreement(swapped, measured):.4f}")
-    agreement, null = model.agreement(predicted, measured), model.agreement(model.null_errors(measured), measured)
-    print(f"agreement_mv = {1e3 * agreement:.4f}")
-    if not model.beats_null(agreement, null, model.agreement(swapped, measured)):
+    agreement = model.agreement(predicted, measured)
+    null = model.agreement(model.null_errors(measured), measured)
+    against_swapped = model.agreement(swapped, measured)
+    print(f"null_agreement_mv = {1e3 * null:.4f}")
+    print(f"swapped_agreement_mv = {1e3 * against_swapped:.4f}")
+    print(f"agreement_mv = {1e3 * agreement:.4f}", flush=True)
+
+    # the records come after the figures, so that a records run stopped by its time-out has printed them
+    if os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0"):
+        model.save(bench.folder / "records.json", records(bench, preamp, rank, follower, dynamics, sigmas))
+        print(f"records: {bench.folder / 'records.json'}")
+
+    if not model.beats_null(agreement, null, against_swapped):
         print(f"error: the model agrees within {1e3 * agreement:.4f} mV, not within a tenth of the null model's "
               f"{1e3 * null:.4f} mV", file=sys.stderr)
         sys.exit(1)

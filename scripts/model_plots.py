@@ -396,43 +396,44 @@ def plot_offset(records, png):
     figures.save(figure, png)
 
 
+def _map_summary(corner, record, tables):
+    error_map = record["error_map"]
+    worst_set = ", ".join(f"{v:g}" for v in error_map["worst_set"])
+    return (f"{corner} worst {1e3 * error_map['worst_error']:+.4f} mV at ({worst_set}) V, median "
+            f"{error_map['median']:g} V, nearest spacing {1e3 * error_map['spacing']:.0f} mV, "
+            f"of {error_map['sets']} sets")
+
+
+def _spacing_summary(corner, record, tables):
+    spacing = record["spacing"]
+    curves = [v for curve in spacing["model_mv"] for v in curve]
+    difference, case, at, modelled, point = disagreement(spacing)
+    return (f"{corner} model {min(curves):+.4f} to {max(curves):+.4f} mV, largest model - transistors "
+            f"{difference:+.4f} mV ({modelled:+.4f} against {point:+.4f} mV) at "
+            f"{case_label(spacing['cases'][case])}, {at:g} mV")
+
+
+def _handover_summary(corner, record, tables):
+    time, case, landing = handover_plot.slowest(record["handover"])
+    part = f"{corner} slowest model {time:.3g} us, {handover_plot.CASES[case][0]}, {landing:g} mV landing"
+    if corner in tables:
+        time, case, landing = handover_plot.slowest(tables[corner])
+        part += f"; transistors {time:.3g} us, {handover_plot.CASES[case][0]}, {landing:g} mV landing"
+    return part
+
+
+def _offset_summary(corner, record, tables):
+    offset = record["offset"]
+    return (f"{corner} model sigma {offset['model_sigma_mv']:.3f} mV ({len(offset['model_draws_mv'])} "
+            f"draws {offset['draws_sigma_mv']:.3f} mV), transistors {offset['transistor_sigma_mv']:.3f} mV "
+            f"({len(offset['transistor_samples_mv'])} samples)")
+
+
 def summaries(records, tables):
-    """one line per plot, with the figures it shows"""
-    lines = []
-    parts = []
-    for corner, record in records.items():
-        error_map = record["error_map"]
-        worst_set = ", ".join(f"{v:g}" for v in error_map["worst_set"])
-        parts.append(f"{corner} worst {1e3 * error_map['worst_error']:+.4f} mV at ({worst_set}) V, median "
-                     f"{error_map['median']:g} V, nearest spacing {1e3 * error_map['spacing']:.0f} mV, "
-                     f"of {error_map['sets']} sets")
-    lines.append(f"{PNGS[0]}: " + "; ".join(parts))
-    parts = []
-    for corner, record in records.items():
-        spacing = record["spacing"]
-        curves = [v for curve in spacing["model_mv"] for v in curve]
-        difference, case, at, modelled, point = disagreement(spacing)
-        parts.append(f"{corner} model {min(curves):+.4f} to {max(curves):+.4f} mV, largest model - transistors "
-                     f"{difference:+.4f} mV ({modelled:+.4f} against {point:+.4f} mV) at "
-                     f"{case_label(spacing['cases'][case])}, {at:g} mV")
-    lines.append(f"{PNGS[1]}: " + "; ".join(parts))
-    parts = []
-    for corner, record in records.items():
-        time, case, landing = handover_plot.slowest(record["handover"])
-        part = f"{corner} slowest model {time:.3g} us, {handover_plot.CASES[case][0]}, {landing:g} mV landing"
-        if corner in tables:
-            time, case, landing = handover_plot.slowest(tables[corner])
-            part += f"; transistors {time:.3g} us, {handover_plot.CASES[case][0]}, {landing:g} mV landing"
-        parts.append(part)
-    lines.append(f"{PNGS[2]}: " + "; ".join(parts))
-    parts = []
-    for corner, record in records.items():
-        offset = record["offset"]
-        parts.append(f"{corner} model sigma {offset['model_sigma_mv']:.3f} mV ({len(offset['model_draws_mv'])} "
-                     f"draws {offset['draws_sigma_mv']:.3f} mV), transistors {offset['transistor_sigma_mv']:.3f} mV "
-                     f"({len(offset['transistor_samples_mv'])} samples)")
-    lines.append(f"{PNGS[3]}: " + "; ".join(parts))
-    return lines
+    """one line per plot, with the figures it shows at each corner"""
+    describe = (_map_summary, _spacing_summary, _handover_summary, _offset_summary)
+    return [f"{png}: " + "; ".join(part(corner, record, tables) for corner, record in records.items())
+            for png, part in zip(PNGS, describe)]
 
 
 def main(argv=None):
