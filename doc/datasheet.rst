@@ -208,7 +208,7 @@ Rows given at tt alone are held there by the specification.
      - 244 uV
      - 261 uV
      - 252 uV
-     - extracted core, from .noise; model 189 uV at tt
+     - extracted core, from .noise; model 193 uV at tt
    * - model against transistors, static median error
      - 1 mV
      - 0.0004 mV
@@ -380,7 +380,7 @@ Equations
 - Offset: ``sigma^2 = sum_g sigma_g^2`` over the device groups (input pairs, PMOS mirrors, folding sinks, every other preamplifier device, and the rank stage, whose u offset is referred to the input through the preamplifier's gain), each sigma_g from 30 samples of the block alone.
 - Noise: at the preamplifier's output ``Y_out V_k - Y_r VR + G_m,inn VOUT = G_m,inp (V_IN + v_p)``, with ``VR = G_r V_k + v_r`` and ``VOUT = F VR + v_f``; the three equations are solved at each frequency, the sources add in power, and the output density is integrated from 1 Hz to 1 MHz.
 - Hand-over: from the loop's settled state before a step, ``C_out dV_k/dt = I_p(V_IN,k - VOUT, V_k - VR)``, ``C_VR dVR/dt = I_SUM - sum_k I_B(V_k - VR)``, ``tau_F dVOUT/dt = F(VR) - VOUT``, and each input follows its step through the column's 40 ns; integrated in 5 ns steps over 30 us, the time is the last exit of VOUT from the 2 mV band around the new median, as the settle bench measures it.
-  C_out (C1 and the node's own capacitance) comes from the preamplifier's output admittance, C_VR from the VR node's impedance and tau_F from the follower's pole: 0.238 pF, 75 fF and 20 ns at tt.
+  C_out (C1 and the node's own capacitance) comes from the preamplifier's output admittance, C_VR from the VR node's impedance and tau_F from the follower's pole: 0.238 pF, 74 fF and 20 ns at tt (``make model``, commit e55c6da).
 
 Blocks
 ~~~~~~
@@ -495,7 +495,7 @@ Offset and noise
 
 The model's sigma is 16 % and 19 % above the whole selector's 30 samples; 30 samples put a sample sigma within about 26 % of the true one (95 %), and each group's sigma is itself from 30 samples.
 The offset row's own 30 samples at tt give 2.58 mV (signoff run of commit b73d6d9).
-The model's output noise from 1 Hz to 1 MHz is 189 uV at tt and 239 uV at ff_hot, against 197 uV and 244 uV from the noise bench (signoff run of commit b73d6d9).
+The model's output noise from 1 Hz to 1 MHz is 193 uV at tt (``make model`` on commit e55c6da, where the rank stage's free copy has a bias block of its own) and 239 uV at ff_hot, against 197 uV and 244 uV from the noise bench (signoff run of commit b73d6d9); the tt records run of commit 50ed4b5, whose free copy shared its bias lines with the held copy, gave 189 uV.
 
 Hand-over
 ~~~~~~~~~

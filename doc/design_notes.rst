@@ -406,7 +406,9 @@ Run alone on a copy of that deck, the held copy's nested sweep stopped at VR = 2
 The rank deck was then given 1,000 iterations a DC sweep point (itl2) and its references and median gate were swept down from their high end (commit 50ed4b5), but with both copies in one deck the ss_cold run was still in its first sweep after 18 minutes, falling back to gmin and source stepping at point after point.
 Run apart, the held copy with those iterations and the free copy with its sweep run down each finished at ss_cold within about 8 minutes on shared cores.
 The held copy (model/rank.sp) and the free copy (model/rank_free.sp) are now two decks, run side by side (commit 79bf5c4), and the model bench's time-out in signoff/baomedi.toml is 120 minutes.
+In one deck the two copies had also shared one bias block, so the free copy's AC and noise carried the held copy's load on the bias lines: at tt the model's output noise is 193 uV with the copies apart (``make model``, commit e55c6da) against 189 uV together, and C_VR 74 fF against 75 fF.
 Before the time-out the tt and ff_hot runs had printed each input set's model and transistor errors, which put the agreement at 0.0004 mV at both, against 0.128 mV and 0.361 mV for the null model.
+The bench now prints its figures, the agreement among them, before it starts the records, so a records run that runs out of time keeps them in its log.
 The split decks then ran at ss_cold, but the model refused the rank table: J fell by 0.14 pA (0.2 ppm of I_SUM) between two points of u where every pair is off, against a check that allowed no fall at all.
 That step is the solver's (ngspice's current tolerance is 1 pA), so the rank and preamplifier tables may now step back by a millionth of their largest current and no more (commit d0cbbe7); at tt the preamplifier's smallest rise in vd, where the input pair is switched, is 2.4 pA.
 

@@ -27,7 +27,7 @@ Both verdicts and every figure below come from `signoff run` of both configurati
 The core (the three preamplifiers and the rank stage) is drawn by layout/baomedi_core.py and extracted with its wiring capacitance, so every figure is that of the extracted core in the whole selector, while the bias, enable and follower blocks stay schematics with estimated wire loads.
 The n-wells of the core that are not on a supply (the clamp wells on P and the input pairs' wells on their tails) are ports of the core, and the top level gives each the kit's deep n-well junction diode at its drawn area and perimeter, an estimate, since the kit's extraction leaves well capacitance out.
 Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
-The model row and the model figures in brackets come from the model bench with its records, run outside CI at tt and ff_hot on commits 50ed4b5 and 79bf5c4 (datasheet, Model), on the same extracted core; CI runs the same bench at tt.
+The model row and the model figures in brackets come from the model bench with its records, run outside CI at tt and ff_hot on commits 50ed4b5 and 79bf5c4, and the model noise from ``make model`` at tt on commit e55c6da (datasheet, Model), on the same extracted core; CI runs the same bench at tt.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs), ss_hot (ss, 3.0 V, 85 C, passives wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, passives wcs).
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_wcs |
@@ -41,7 +41,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_h
 | wake-up to 2 mV of the median | 10 us | 5.89 us | 6.06 us | 5.66 us | 6.02 us | 5.80 us |
 | supply current, active | 8 uA | 7.44 uA | | | | |
 | supply current, powered down at 85 C | 50 nA | 0.24 nA | | | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 197 uV (model 189 uV) | 161 uV | 244 uV | 261 uV | 252 uV |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 197 uV (model 193 uV) | 161 uV | 244 uV | 261 uV | 252 uV |
 | model against transistors, static median error | 1 mV | 0.0004 mV (null model 0.128 mV) | not run (signoff/pending) | 0.0004 mV (null 0.361 mV) | | |
 
 signoff prints the rows as met "on the schematic" because three of the four blocks have no layout, and its note names them.
