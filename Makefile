@@ -9,7 +9,7 @@ space = $(empty) $(empty)
 CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model model-records model-fault test deps layout wells layout-png signoff clean
+.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model model-records model-fault test deps layout wire-loads wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -74,13 +74,28 @@ test: deps
 deps:
 	@$(PYTHON) -c "import pytest, matplotlib, numpy" 2>/dev/null || $(PYTHON) -m pip install -r requirements.txt
 
-# the script is run every time, so a patched copy of it always rebuilds
+# each block's script is run every time, so a patched copy of it always rebuilds; the assembly reads the
+# blocks' GDS, so they come first
 # the kit's PCell library writes and deletes fixed files in TMPDIR, so each build gets a folder of its own
-layout:
+BLOCKS = baomedi_enable baomedi_bias baomedi_core baomedi_follower
+
+layout: layout-baomedi
+
+layout-baomedi: $(BLOCKS:%=layout-%)
+
+layout-%:
 	mkdir -p build/tmp
 	tmp=$$(mktemp -d $(CURDIR)/build/tmp/layout.XXXXXX) && \
-	TMPDIR=$$tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/baomedi_core.py $(GDS); \
+	TMPDIR=$$tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$*.py build/gds/$*.gds; \
 	status=$$?; rm -rf $$tmp; exit $$status
+
+# the capacitance that the assembly's own wiring adds to the nets between the blocks, for the top level's
+# loads in cells/baomedi.spice
+wire-loads: layout
+	for block in enable bias core follower; do signoff extract signoff/baomedi_$$block.toml baomedi_$$block || exit 1; done
+	signoff extract signoff/baomedi_whole.toml baomedi
+	$(PYTHON) scripts/wire_loads.py build/extracted/baomedi.spice cells/drawn/baomedi.spice build/extracted \
+	  VR VOUT NB NBF NCAS PB PCAS PD PD_B IBIAS EN
 
 # the top level's well junctions must carry the drawn wells' area and perimeter
 wells: layout

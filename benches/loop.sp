@@ -23,8 +23,7 @@ XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XC vdd 0 in1 in2 in3 fb vr nb nbf ncas pb pcas pd pd_b p tp1 tp2 tp3 baomedi_core
 XF vdd 0 vr out nb pd baomedi_follower
-XCS out 0 cap_cmim w=18.26u l=18.26u
-XW 0 vr out nb nbf ncas pb pcas p tp1 tp2 tp3 baomedi_loads
+XW 0 vr out nb nbf ncas pb pcas p tp1 tp2 tp3 vdd pd pd_b ib en baomedi_loads
 VINJ fb out dc 0 ac 1
 IVR 0 vr dc 0 ac 0
 .ends
@@ -35,7 +34,7 @@ VEN en0 0 {vdd}
 REN en0 en 1k
 * state 1 is written out at the top level, so that its inner nodes keep their schematic names on an extracted core
 VA1 a1 0 0.9
-VB1 b1 0 1.2
+VB1 b1 0 dc 1.2 ac 0
 VC1 c1 0 1.5
 XLA1 a1 in11 column
 XLB1 b1 in21 column
@@ -45,8 +44,7 @@ XE1 vdd 0 en pd1 pdb1 baomedi_enable
 XB1 vdd 0 ib1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 baomedi_bias
 XC1 vdd 0 in11 in21 in31 f1 r1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 pw1 tp11 tp21 tp31 baomedi_core
 XF1 vdd 0 r1 o1 nb1 pd1 baomedi_follower
-XCS1 o1 0 cap_cmim w=18.26u l=18.26u
-XW1 0 r1 o1 nb1 nbf1 ncas1 pb1 pcas1 pw1 tp11 tp21 tp31 baomedi_loads
+XW1 0 r1 o1 nb1 nbf1 ncas1 pb1 pcas1 pw1 tp11 tp21 tp31 vdd pd1 pdb1 ib1 en baomedi_loads
 VINJ1 f1 o1 dc 0 ac 1
 IVR1 0 r1 dc 0 ac 0
 
@@ -195,26 +193,43 @@ set pm_deg = "$&pmin"
 set loop_gain_db = "$&a0min"
 set unity_gain_hz = "$&fumin"
 
-* mirror and VR poles of state 1
+* mirror pole of state 1
 let hmir = db(v(xc1.xp2.d1)/v(f1))
-let hvr = db(v(r1)/v(xc1.v2))
-foreach name hmir0 mirror_pole hvr0 vr_pole
+foreach name hmir0 mirror_pole
   let $name = missing
 end
 meas ac hmir0 find hmir at=10
 let lmir = hmir0 - 3
 meas ac mirror_pole when hmir=lmir
-meas ac hvr0 find hvr at=10
-let lvr = hvr0 - 3
-meas ac vr_pole when hvr=lvr
-foreach name hmir0 mirror_pole hvr0 vr_pole
+foreach name hmir0 mirror_pole
   if $name = missing
     echo "error: meas $name failed, so the pole is unknown"
     quit 1
   end
 end
 set mirror_pole_hz = "$&mirror_pole"
+
+* VR pole of state 1, with the loop closed and the median input driven
+* VR couples into the feedback net, which the injection drives apart from VOUT, so the opened loop would
+* show that coupling as a zero in V_R/V_2; closed, VOUT follows VR and the coupling is bootstrapped as in use
+alter @vinj1[acmag]=0
+alter @vb1[acmag]=1
+ac dec 40 1 1g
+let hvr = db(v(r1)/v(xc1.v2))
+foreach name hvr0 vr_pole
+  let $name = missing
+end
+meas ac hvr0 find hvr at=10
+let lvr = hvr0 - 3
+meas ac vr_pole when hvr=lvr
+foreach name hvr0 vr_pole
+  if $name = missing
+    echo "error: meas $name failed, so the pole is unknown"
+    quit 1
+  end
+end
 set vr_pole_hz = "$&vr_pole"
+alter @vb1[acmag]=0
 
 * follower pole, current driven into VR with the loop closed
 alter @ivr1[acmag]=1

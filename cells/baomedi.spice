@@ -5,23 +5,30 @@ XB VDD VSS IBIAS NB NBF NCAS PB PCAS PD PD_B baomedi_bias
 XC VDD VSS VIN1 VIN2 VIN3 VOUT VR NB NBF NCAS PB PCAS PD PD_B P TP1 TP2 TP3 baomedi_core
 XF VDD VSS VR VOUT NB PD baomedi_follower
 
-* sample capacitor, 0.5 pF
-XCS VOUT VSS cap_cmim w=18.26u l=18.26u
-
-XW VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 baomedi_loads
+XW VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN baomedi_loads
 .ends
 
-* estimated loads that no drawn block's extraction carries, kept in one place so that the loop bench,
-* which opens the top level at VFB, loads the selector exactly as the top level does
-.subckt baomedi_loads VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3
-* wiring outside the drawn core
-CWVR VR VSS 5f
-CWVOUT VOUT VSS 10f
-CWNB NB VSS 10f
-CWNBF NBF VSS 10f
-CWNCAS NCAS VSS 10f
-CWPB PB VSS 10f
-CWPCAS PCAS VSS 10f
+* loads that no block's extraction carries, kept in one place so that the loop bench, which opens the top
+* level at VFB, loads the selector exactly as the top level does
+.subckt baomedi_loads VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN
+* wiring of the assembly outside the blocks: the bridges between them and the rails along the strip, from
+* scripts/wire_loads.py on the extraction of layout/baomedi.py (SIGNOFF_WIRING)
+CWVR VR VSS 0.04f
+CWVOUT VOUT VSS 0.28f
+CWNB NB VSS 0.68f
+CWNBF NBF VSS 0.43f
+CWNCAS NCAS VSS 0.35f
+CWPB PB VSS 0.46f
+CWPCAS PCAS VSS 0.19f
+CWPD PD VSS 5.86f
+CWPDB PD_B VSS 0.55f
+CWIBIAS IBIAS VSS 88.88f
+CWEN EN VSS 92.81f
+
+* the follower's isolated p-well on VOUT and its ring on VDD, which no extraction gives either: the kit's
+* isolbox junctions at the areas and perimeters that layout/baomedi_follower.py draws (the ring's n-well
+* widened 0.38 um each side)
+XISO VOUT VDD VSS isolbox w=9.6u l=10u aw=48.12p pw=27.76u ab=111.47p pb=42.24u
 
 * n-well junctions to the substrate of the core's wells on signal nets: the clamps' and the replica's wells
 * on P, and each input pair's well on its tail. Neither the kit's Magic extraction (its extract section leaves

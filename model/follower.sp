@@ -11,8 +11,7 @@ baomedi model block bench: the follower alone, with the sample capacitor
 XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XF vdd 0 vr vout nb pd baomedi_follower
-XCS vout 0 cap_cmim w=18.26u l=18.26u
-XW 0 vr vout nb nbf ncas pb pcas vdd vdd vdd vdd baomedi_loads
+XW 0 vr vout nb nbf ncas pb pcas vdd vdd vdd vdd vdd pd pd_b ib en baomedi_loads
 VR vr 0 dc {vr} ac 1
 
 .control

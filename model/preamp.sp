@@ -14,7 +14,7 @@ XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XC vdd 0 inp in2 in3 inn vr nb nbf ncas pb pcas pd pd_b p tp1 tp2 tp3 baomedi_core
 * the top level's estimated loads and well junctions, VOUT's share tied down
-XW 0 vr 0 nb nbf ncas pb pcas p tp1 tp2 tp3 baomedi_loads
+XW 0 vr 0 nb nbf ncas pb pcas p tp1 tp2 tp3 vdd pd pd_b ib en baomedi_loads
 VINN inn 0 dc {level} ac 0
 VINP inp 0 dc {level+vd} ac 1
 VIN2 in2 0 {level-0.5}

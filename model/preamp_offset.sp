@@ -14,7 +14,7 @@ XE vdd 0 en pd pd_b baomedi_enable
 XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XP vdd 0 inp inn vk vrl gu p nb nbf ncas pb pcas pd pd_b t baomedi_preamp
 XR vdd 0 vk vlo vhi vr vrl gu p nb pb pd pd_b baomedi_rank
-XW 0 vr 0 nb nbf ncas pb pcas p t vdd vdd baomedi_loads
+XW 0 vr 0 nb nbf ncas pb pcas p t vdd vdd vdd pd pd_b ib en baomedi_loads
 VINN inn 0 {level}
 VINP inp 0 {level}
 VR vr 0 {vr}

@@ -19,8 +19,7 @@ VIN vin 0 1.2
 
 XC vdd 0 vin vin vin vin vr nb nbf ncas pb pcas pd pd_b p tp1 tp2 tp3 baomedi_core
 XF vdd 0 vr vout nb pd baomedi_follower
-XCS vout 0 cap_cmim w=18.26u l=18.26u
-XW 0 vr vout nb nbf ncas pb pcas p tp1 tp2 tp3 baomedi_loads
+XW 0 vr vout nb nbf ncas pb pcas p tp1 tp2 tp3 vdd pd pd_b ib en baomedi_loads
 VR vr 0 1.85
 EG eg 0 vr 0 1
 VU vg eg 0

@@ -18,8 +18,7 @@ VIN vin 0 1.2
 
 XC2 vdd 0 vin vin vin vin vr2 nb nbf ncas pb pcas pd pd_b p2 tq1 tq2 tq3 baomedi_core
 XF2 vdd 0 vr2 vout2 nb pd baomedi_follower
-XCS2 vout2 0 cap_cmim w=18.26u l=18.26u
-XW2 0 vr2 vout2 nb nbf ncas pb pcas p2 tq1 tq2 tq3 baomedi_loads
+XW2 0 vr2 vout2 nb nbf ncas pb pcas p2 tq1 tq2 tq3 vdd pd pd_b ib en baomedi_loads
 VM xc2.v1 0 dc {vm} ac 1
 ELO elo 0 xc2.v1 0 1
 VLO elo xc2.v2 0.25

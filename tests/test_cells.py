@@ -18,7 +18,9 @@ def drawn_cells():
     """cells with a layout in the selector's configuration, and the cells they include"""
     config = tomllib.loads((ROOT / "signoff" / "baomedi.toml").read_text())
     found = []
-    pending = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    library = config["library"]
+    pending = list(library["cells"]) if library.get("layout") else []
+    pending += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     while pending:
         name = pending.pop()
         found.append(name)
@@ -72,7 +74,8 @@ def test_top_level_and_loop_bench_carry_the_loads():
 
 
 def test_drawn_cells_found():
-    assert drawn_cells() == ["baomedi_core", "baomedi_preamp", "baomedi_rank"]
+    assert drawn_cells() == ["baomedi_bias", "baomedi_core", "baomedi_enable", "baomedi_follower", "baomedi_preamp",
+                             "baomedi_rank"]
 
 
 @pytest.mark.parametrize("cell", drawn_cells())
