@@ -13,16 +13,16 @@ XW VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN baomedi_lo
 .subckt baomedi_loads VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN
 * wiring of the assembly outside the blocks: the bridges between them and the rails along the strip, from
 * scripts/wire_loads.py on the extraction of layout/baomedi.py (SIGNOFF_WIRING)
-CWVR VR VSS 0.04f
-CWVOUT VOUT VSS 0.28f
-CWNB NB VSS 0.68f
-CWNBF NBF VSS 0.43f
+CWVR VR VSS 0.05f
+CWVOUT VOUT VSS 0.27f
+CWNB NB VSS 0.66f
+CWNBF NBF VSS 0.42f
 CWNCAS NCAS VSS 0.35f
-CWPB PB VSS 0.46f
+CWPB PB VSS 0.45f
 CWPCAS PCAS VSS 0.19f
 CWPD PD VSS 5.86f
 CWPDB PD_B VSS 0.55f
-CWIBIAS IBIAS VSS 88.88f
+CWIBIAS IBIAS VSS 89.74f
 CWEN EN VSS 92.81f
 
 * the follower's isolated p-well on VOUT and its ring on VDD, which no extraction gives either: the kit's

@@ -24,9 +24,6 @@ XML2 E2 D1 VDD VDD sg13_hv_pmos w=10u l=2u ng=2
 XMK1 D1 PCAS E1 VDD sg13_hv_pmos w=10u l=1u
 XMK2 OUT PCAS E2 VDD sg13_hv_pmos w=10u l=1u
 
-* dominant pole
-XC1 OUT VSS cap_cmim w=11.2u l=11.2u $ 0.19 pF, f_u of 1.3 MHz or more at 85 C for the hand-over
-
 * output clamps
 XCU VDD VSS OUT GU P baomedi_upper_clamp
 XCL VDD VSS OUT VRL NB PD PD_B baomedi_lower_clamp

@@ -30,10 +30,11 @@ class Block:
     metal3 tracks between the rows, one track a net; metal4 joins a net's tracks, on its lane for a net
     between blocks (drawn over the block's whole height) and on a free trunk for the block's own nets."""
 
-    def __init__(self, name, rows, lanes):
+    def __init__(self, name, rows, lanes, ends=None):
         self.cell = layout.create_cell(name)
         self.rows = rows
         self.lanes = lanes
+        self.ends = ends or {}
         self.straps = []
         self.reach = {}
         self.pmos = {}
@@ -156,7 +157,10 @@ class Block:
             for y in ys:
                 via(self.cell, 3, x, y)
             if net in self.lanes:
-                lane(self.cell, self.lanes[net], 0.0, self.height)
+                # a lane reaches only the edges where its net goes on, so the net carries no stub
+                end = self.ends.get(net)
+                lane(self.cell, self.lanes[net], min(ys) - 0.145 if end == "up" else 0.0,
+                     max(ys) + 0.145 if end == "down" else self.height)
             else:
                 ys += self.reach.get(net, [])
                 box(self.cell, "Metal4", x - HALF, min(ys) - 0.145, x + HALF, max(ys) + 0.145)
@@ -221,8 +225,9 @@ SHARED = ["VDD", "VSS", "VRL", "GU", "P", "NB", "NBF", "NCAS", "PB", "PCAS", "PD
 preamps = []
 for k in (1, 2, 3):
     lanes = {net: net for net in SHARED} | {"INP": f"VIN{k}", "INN": "VOUT", "OUT": f"V{k}"}
-    preamp = Block(f"baomedi_preamp{k}", preamp_rows, lanes)
-    preamp.capacitor(11.2, "OUT", 4.4, 30.0)
+    ends = {"INP": "down", "OUT": "up"} | ({net: "up" for net in ("VRL", "GU", "P")} if k == 1 else {})
+    preamp = Block(f"baomedi_preamp{k}", preamp_rows, lanes, ends)
+    preamp.capacitor((9.76, 10.2, 10.61)[k - 1], "OUT", 4.4, 30.0)
     preamp.wire()
     preamps.append(preamp)
 
@@ -260,7 +265,8 @@ rank_rows = [
     ("VDD", [tap("VDD"), dummy(p, 2, 1, "VDD"), units[1], units[0], dummy(p, 2, 1, "VDD")]),
 ]
 rank = Block("baomedi_rank", rank_rows, {net: net for net in ("VDD", "VSS", "V1", "V2", "V3", "VR", "VRL", "GU", "P",
-                                                               "NB", "PB", "PD", "PD_B")})
+                                                               "NB", "PB", "PD", "PD_B")},
+             {"VR": "up"} | {net: "down" for net in ("V1", "V2", "V3", "VRL", "GU", "P", "PB", "PD_B")})
 rank.wire()
 
 # core: the three preamplifiers one above the other from the inputs, the rank stage above them, and the
@@ -279,8 +285,9 @@ for net, blocks in passing.items():
 box(core, "ThickGateOx", 0, 0, WIDTH, y)
 
 # port labels on the lanes and rails
-for net in ("VIN1", "VIN2", "VIN3", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B", "P"):
+for net in ("VIN1", "VIN2", "VIN3", "NB", "NBF", "NCAS", "PB", "PCAS", "PD", "PD_B"):
     label(core, "Metal4", net, LANE[net], 0.3)
+label(core, "Metal4", "P", LANE["P"], spans[2][1] - 0.3)
 label(core, "Metal4", "VFB", LANE["VOUT"], 0.3)
 label(core, "Metal4", "VR", LANE["VR"], y - 0.3)
 for net in ("VDD", "VSS"):

@@ -42,14 +42,15 @@ CAP_SPAN = (2.6, 17.4)
 
 # Metal4 lanes, 0.5 um apart: VSS and VDD under their rails, the output between the VSS lane and an empty
 # one, then the inputs, the enable and bias lines, and the core's own lines between its preamplifiers and
-# its rank stage. A lane couples about 0.17 fF/um to the next, so the output runs beside no bias line, and
-# VR has PCAS (which the rank stage and the follower do not use) and VRL beside it.
+# its rank stage. A lane couples about 0.17 fF/um to the next, so the output runs beside no bias line, VR
+# beside PCAS (which the rank stage and the follower do not use) and an empty lane, and each preamplifier's
+# output, which crosses the preamplifiers above it to the rank stage, between two empty lanes.
 LANE = {"VSS": 1.5, "VDD": 18.5, "VOUT": 2.0, "VIN1": 3.0, "VIN2": 3.5, "VIN3": 4.0, "PD": 4.5, "PD_B": 5.0,
         "NB": 5.5, "NBF": 6.0, "NCAS": 6.5, "PB": 7.0, "PCAS": 7.5, "VR": 8.0,
-        "VRL": 8.5, "GU": 9.0, "P": 9.5, "V1": 10.0, "V2": 10.5, "V3": 11.0}
-# Metal4 x left for a block's own trunks: the rest of the 0.5 um grid but the empty lane beside VOUT, and
-# the stubs under IBIAS and EN
-FREE = [x for x in (round(0.5 + 0.5 * k, 2) for k in range(39)) if x not in LANE.values() and x != 2.5]
+        "GU": 9.0, "P": 9.5, "V1": 10.5, "V2": 11.5, "V3": 12.5, "VRL": 13.5}
+EMPTY = [2.5, 8.5, 10.0, 11.0, 12.0, 13.0]
+# Metal4 x left for a block's own trunks: the rest of the 0.5 um grid, and the stubs under IBIAS and EN
+FREE = [x for x in (round(0.5 + 0.5 * k, 2) for k in range(39)) if x not in LANE.values() and x not in EMPTY]
 
 layout = db.Layout()
 layout.dbu = 0.001
