@@ -1,6 +1,5 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-GDS = build/gds/baomedi_core.gds
 CONFIG ?= signoff/baomedi.toml
 CORNERS = tt ss_cold ff_hot ss_hot ff_hot_wcs
 comma = ,
@@ -9,7 +8,7 @@ space = $(empty) $(empty)
 CORNER_LIST = $(subst $(space),$(comma),$(CORNERS))
 TRANSFER_RUN = build/signoff/$(basename $(notdir $(CONFIG))).sim.transfer/spec/transfer/tt
 
-.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model model-records model-fault test deps layout wire-loads wells layout-png signoff clean
+.PHONY: demo handover handover-fine handover-mismatch bias-sensitivity clamps noise model model-records model-fault test deps layout extracted wire-loads whole crossings wells layout-png signoff clean
 
 demo: deps layout
 	signoff sim $(CONFIG) transfer --corner tt
@@ -89,24 +88,40 @@ layout-%:
 	TMPDIR=$$tmp PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/$*.py build/gds/$*.gds; \
 	status=$$?; rm -rf $$tmp; exit $$status
 
-# the capacitance that the assembly's own wiring adds to the nets between the blocks, for the top level's
-# loads in cells/baomedi.spice
-wire-loads: layout
+# every drawn block and the whole selector extracted by signoff into build/extracted/
+extracted: layout
 	for block in enable bias core follower; do signoff extract signoff/baomedi_$$block.toml baomedi_$$block || exit 1; done
 	signoff extract signoff/baomedi_whole.toml baomedi
+
+# the capacitance that the assembly's own wiring adds to the nets between the blocks, for the top level's
+# loads in cells/baomedi.spice
+wire-loads: extracted
 	$(PYTHON) scripts/wire_loads.py build/extracted/baomedi.spice cells/drawn/baomedi.spice build/extracted \
 	  VR VOUT NB NBF NCAS PB PCAS PD PD_B IBIAS EN
+
+# the loop (taken from the closed loop), settle and wake benches on the whole selector drawn and extracted
+# with the wiring between its blocks, at the five corners; outside CI
+whole: deps layout
+	signoff sim signoff/baomedi_whole.toml loop_closed settle wake --corner $(CORNER_LIST) -j 2
+
+# the shortest benches at the crossings outside the five corners, with every drawn block extracted; outside CI
+CROSSINGS = ff_hot_low ff_cold_high sf_cold_low fs_cold_low fs_hot_high sf_hot_high ss_cold_bcs
+CROSSING_BENCHES = function error20 loop settle wake supply_off
+
+crossings: deps extracted
+	for bench in $(CROSSING_BENCHES); do for crossing in $(CROSSINGS); do \
+	  $(PYTHON) scripts/crossing.py benches/$$bench.sp $$crossing $(foreach block,$(BLOCKS),--extracted build/extracted/$(block).spice) || exit 1; \
+	done; done
 
 # the top level's well junctions must carry the drawn wells' area and perimeter
 wells: layout
 	$(PYTHON) scripts/wells.py build/gds/baomedi_core_wells.txt cells/baomedi.spice
 
 layout-png: layout
-	$(PYTHON_EXE) scripts/layout_png.py $(GDS) doc/core_layout.png
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/baomedi.gds doc/strip_layout.png --across --width 2400
 
 signoff: layout
-	signoff run signoff/baomedi_core.toml
-	signoff run $(CONFIG)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

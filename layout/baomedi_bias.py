@@ -73,22 +73,29 @@ def jumper(x1, x2, end):
     box(cell, "Metal1", x1, end - 0.08, x2, end + 0.08)
 
 
+def mirror_row(kind, w, l, y, units, pitch, ends, nets, line, supply):
+    """one line's mirror units side by side, gates bridged in poly onto the diode's net, a dummy at each end;
+    each unit's drain goes to its net's track, 0 to 1 um under the row's top"""
+    bottom, top = dummy(kind, ends[0], l, 0.92, y, -1)
+    xs = [ends[1] + pitch * k for k in range(len(units))]
+    for name, x in zip(units, xs):
+        device(kind, w, l, x, y)
+        net, drop_by = nets[name]
+        pin(net, x + w / 2, top, top - drop_by)
+    for x1, x2 in zip(xs, xs[1:]):
+        bridge(x1 + w, x2, y, l)
+        gate(line, (x1 + w + x2) / 2, top - 0.5)
+    dummy(kind, ends[0], l, ends[2], y, 1)
+    box(cell, "Metal1", 0.62, bottom - 0.08, 19.32, bottom + 0.08)
+    stack(supply, LANE[supply], bottom)
+    return bottom, top
+
+
 # nb line: the input diode between the pmos-line and cascode-gate units
 ya = MARGIN
 l, w = 6, 1.5
-bottom, top = dummy("nmosHV", w, l, 0.92, ya, -1)
-units = ["XMG", "XMN", "XMN", "XMKN", "XMN", "XMN", "XMG"]
-xs = [3.22 + 2.0 * k for k in range(len(units))]
-for name, x in zip(units, xs):
-    device("nmosHV", w, l, x, ya)
-    net, track = {"XMG": ("PB", top), "XMN": ("NB", top - 0.5), "XMKN": ("PCAS", top - 1.0)}[name]
-    pin(net, x + w / 2, top, track)
-for x1, x2 in zip(xs, xs[1:]):
-    bridge(x1 + w, x2, ya, l)
-    gate("NB", (x1 + w + x2) / 2, top - 0.5)
-dummy("nmosHV", w, l, 17.52, ya, 1)
-box(cell, "Metal1", 0.62, bottom - 0.08, 19.32, bottom + 0.08)
-stack("VSS", LANE["VSS"], bottom)
+bottom, top = mirror_row("nmosHV", w, l, ya, ["XMG", "XMN", "XMN", "XMKN", "XMN", "XMN", "XMG"], 2.0, (w, 3.22, 17.52),
+                         {"XMG": ("PB", 0.0), "XMN": ("NB", 0.5), "XMKN": ("PCAS", 1.0)}, "NB", "VSS")
 top_a = ya + l + 0.68
 
 # park switches and the series switch, with the substrate tie under the vss lane
@@ -157,20 +164,8 @@ top_c = yc + l + 0.68
 # pmos line: the diode's units among the folding-sink and cascode-gate units
 yd = top_c + 1.24
 l, w = 4, 2
-bottom, top = yd + 0.15, yd + l + 0.53
-dummy("pmosHV", 1.0, l, 0.92, yd, -1)
-units = ["XMFP", "XMPB", "XMFP", "XMCP", "XMPB", "XMFP"]
-xs = [2.72 + 2.5 * k for k in range(len(units))]
-for name, x in zip(units, xs):
-    device("pmosHV", w, l, x, yd)
-    net, track = {"XMFP": ("NBF", top), "XMPB": ("PB", top - 0.5), "XMCP": ("NCAS", top - 1.0)}[name]
-    pin(net, x + w / 2, top, track)
-for x1, x2 in zip(xs, xs[1:]):
-    bridge(x1 + w, x2, yd, l)
-    gate("PB", (x1 + w + x2) / 2, top - 0.5)
-dummy("pmosHV", 1.0, l, 18.02, yd, 1)
-box(cell, "Metal1", 0.62, bottom - 0.08, 19.32, bottom + 0.08)
-stack("VDD", LANE["VDD"], bottom)
+bottom, top = mirror_row("pmosHV", w, l, yd, ["XMFP", "XMPB", "XMFP", "XMCP", "XMPB", "XMFP"], 2.5, (1.0, 2.72, 18.02),
+                         {"XMFP": ("NBF", 0.0), "XMPB": ("PB", 0.5), "XMCP": ("NCAS", 1.0)}, "PB", "VDD")
 box(cell, "pSD", 0.52, yd - 0.18, 19.42, yd + l + 0.86)
 top_d = yd + l + 0.68
 

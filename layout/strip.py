@@ -1,18 +1,3 @@
-"""The column strip that every block of the selector is drawn into, and the few drawing calls that the block
-scripts share.
-
-The strip is WIDTH wide, with its inputs at y = 0 and VOUT at the far end. Blocks are stacked along y in
-the order enable, bias, core, follower; each block spans x = 0 to WIDTH, and the assembly (layout/baomedi.py)
-places them one above the other, so that a net that runs between blocks stays at one x all the way.
-
-- The shared lines VDD, VSS, IBIAS and EN are Metal5 rails along the whole strip, clear of the side edges so
-  that strips abut side by side.
-- Every net between blocks has a Metal4 lane at a fixed x (LANE), drawn by each block that uses the net over
-  the block's whole height, and by the assembly over the blocks that it only passes. A block keeps Metal4 off
-  every other lane; its own trunks use the x in FREE.
-- Metal5 between the rails (CAP_SPAN) and TopMetal1 are for the MIM capacitors.
-- A block keeps its devices, wells and implants 1 um inside its lower and upper edges.
-"""
 import os
 import sys
 from pathlib import Path
@@ -32,10 +17,14 @@ LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "
 VERTICAL = {"Metal1", "Metal2", "Metal4", "Metal5"}
 HALF = 0.105  # half a minimum wire
 
+# every block spans the strip's width and is stacked along it from the inputs (y = 0) to VOUT; a net
+# between blocks keeps one x all the way, on its lane, which each block that uses it draws over its
+# height and the assembly draws over the blocks that it only passes
 WIDTH = 20.0
 MARGIN = 1.0  # devices, wells and implants from a block's lower and upper edges
 
-# Metal5 rails: (left, right); IBIAS and EN outside, so a capacitor's plate beside a rail is on VSS or VDD
+# Metal5 rails along the whole strip, clear of its sides so that strips abut: (left, right); IBIAS and EN
+# outside, so a capacitor's plate beside a rail is on VSS or VDD
 RAIL = {"IBIAS": (0.35, 0.65), "VSS": (1.0, 2.0), "VDD": (18.0, 19.0), "EN": (19.35, 19.65)}
 # Metal5 left to the capacitors: 0.6 um from a rail, the space beside a plate wider than 10 um
 CAP_SPAN = (2.6, 17.4)

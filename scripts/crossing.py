@@ -48,18 +48,24 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+DRAWN = ("baomedi_enable", "baomedi_bias", "baomedi_core", "baomedi_follower")
+
+
 def cells_with(extracted, folder):
-    """a copy of cells/ in which the drawn core is the extracted netlist"""
-    extracted = Path(extracted)
-    text = extracted.read_text()
-    if not text.lstrip().startswith("*") or ".subckt baomedi_core " not in text:
-        raise ValueError(f"{extracted}: not an extracted baomedi_core")
+    """a copy of cells/ in which each drawn block given is its extracted netlist"""
+    paths = [extracted] if isinstance(extracted, (str, Path)) else list(extracted)
     copy = folder / "cells"
     copy.mkdir(parents=True, exist_ok=True)
     for cell in (ROOT / "cells").glob("*.spice"):
         (copy / cell.name).write_text(cell.read_text())
-    # the benches' clamp probes instantiate the clamp cells of the preamplifier's file
-    (copy / "baomedi_core.spice").write_text(text + "\n.include baomedi_preamp.spice\n")
+    for path in paths:
+        text = Path(path).read_text()
+        match = re.search(r"^\.subckt\s+(\w+)\s", text, re.M)
+        if not text.lstrip().startswith("*") or not match or match.group(1) not in DRAWN:
+            raise ValueError(f"{path}: not an extracted block of {', '.join(DRAWN)}")
+        # the benches' clamp probes instantiate the clamp cells of the preamplifier's file
+        extra = "\n.include baomedi_preamp.spice\n" if match.group(1) == "baomedi_core" else ""
+        (copy / f"{match.group(1)}.spice").write_text(text + extra)
     return copy
 
 
@@ -82,7 +88,8 @@ def run(deck, crossing, folder, extracted=None):
     cells = f".include {cells_with(extracted, folder) if extracted else ROOT / 'cells'}/"
     body = [re.sub(r"^\.include cells/", cells, line) for line in text[1:]]
     if extracted:
-        nets = {word.lower() for word in re.findall(r"[\w.]+", Path(extracted).read_text()) if "_" in word}
+        paths = [extracted] if isinstance(extracted, (str, Path)) else extracted
+        nets = {word.lower() for path in paths for word in re.findall(r"[\w.]+", Path(path).read_text()) if "_" in word}
         body = [flat_probes(line, nets) for line in body]
     (folder / "run.sp").write_text(text[0] + "\n" + header(*CROSSINGS[crossing]) + "\n".join(body))
     (folder / ".spiceinit").write_text(spiceinit())
@@ -99,7 +106,7 @@ def main():
     parser.add_argument("deck")
     parser.add_argument("crossing", choices=sorted(CROSSINGS))
     parser.add_argument("--out", default=str(ROOT / "build/crossings"))
-    parser.add_argument("--extracted", help="netlist of the drawn core, from signoff extract")
+    parser.add_argument("--extracted", action="append", help="netlist of a drawn block, from signoff extract")
     args = parser.parse_args()
     name = Path(args.deck).stem
     code, errors, figures = run(args.deck, args.crossing, Path(args.out) / name / args.crossing, args.extracted)

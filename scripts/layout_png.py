@@ -1,9 +1,27 @@
-import sys
+import argparse
+from pathlib import Path
 
 import klayout.db as db
 import klayout.lay as lay
 
-gds, png = sys.argv[1], sys.argv[2]
+parser = argparse.ArgumentParser()
+parser.add_argument("gds")
+parser.add_argument("png")
+parser.add_argument("--width", type=int, default=600)
+parser.add_argument("--across", action="store_true", help="turn the layout a quarter left, so a strip runs left to right")
+args = parser.parse_args()
+
+gds = args.gds
+if args.across:
+    # a copy whose top cell holds the layout turned, so the picture is wide rather than tall
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.top_cell()
+    turned = layout.create_cell(top.name + "_across")
+    turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R270)))
+    gds = str(Path(args.png).with_name(Path(args.png).stem + "_across.gds"))
+    turned.write(gds)
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -20,4 +38,6 @@ while not layers.at_end():
     layers.next()
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-view.save_image(png, 600, round(600 * box.height() / box.width()))
+view.save_image(args.png, args.width, round(args.width * box.height() / box.width()))
+if args.across:
+    Path(gds).unlink()

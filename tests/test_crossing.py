@@ -133,3 +133,13 @@ def test_garbled_extraction_fails(tmp_path, text):
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         crossing.cells_with(tmp_path / "absent.spice", tmp_path / "run")
+
+
+def test_every_extracted_block_replaces_its_schematic(tmp_path):
+    core, bias = tmp_path / "core.spice", tmp_path / "bias.spice"
+    core.write_text(EXTRACTED)
+    bias.write_text("* baomedi_bias, extracted\n.subckt baomedi_bias VDD VSS\nC0 VDD VSS 2f\n.ends\n")
+    copy = crossing.cells_with([core, bias], tmp_path / "run")
+    assert (copy / "baomedi_bias.spice").read_text() == bias.read_text()
+    assert (copy / "baomedi_core.spice").read_text().startswith(EXTRACTED)
+    assert (copy / "baomedi_follower.spice").read_text() == (crossing.ROOT / "cells/baomedi_follower.spice").read_text()

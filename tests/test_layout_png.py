@@ -31,6 +31,16 @@ def test_picture_of_a_small_layout(tmp_path):
     assert (width, height) == (600, 300)
 
 
+def test_picture_turned_across(tmp_path):
+    gds, png = tmp_path / "square.gds", tmp_path / "square.png"
+    assert run("-c", SQUARE, str(gds)).returncode == 0
+    assert run(str(SCRIPT), str(gds), str(png), "--across", "--width", "300").returncode == 0
+    header = png.read_bytes()[:24]
+    width, height = int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
+    assert (width, height) == (300, 600)
+    assert gds.is_file() and sorted(path.name for path in tmp_path.iterdir()) == ["square.gds", "square.png"]
+
+
 def test_missing_layout_fails(tmp_path):
     result = run(str(SCRIPT), str(tmp_path / "absent.gds"), str(tmp_path / "absent.png"))
     assert result.returncode != 0
