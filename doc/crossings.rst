@@ -3,10 +3,117 @@ Corner crossings
 
 Signoff holds every row at five corners: tt, ss_cold, ff_hot, ss_hot (ss, 3.0 V, 85 C, wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, wcs).
 Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow outside those five: fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
-Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted build/extracted/baomedi_core.spice`` for the extracted core.
+Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted`` for each drawn block's netlist from ``signoff extract`` (``make crossings`` runs them all).
+
+Drawn strip, every block extracted
+----------------------------------
+
+Run on 2026-12-25 on commit c1f206c, at the stated bias of exactly 0.5 uA and with the well junctions modelled, with every block drawn by its script in layout/ and extracted by ``signoff extract`` (wiring capacitance), and the assembly's own wiring as the top level's loads, the netlist of signoff/baomedi.toml.
+The benches are function, error20, loop, settle (hand-over landings of 1 mV to 10 mV from both clamps, with 2.2 mV), wake and supply_off.
+The lower-clamp columns come from the loop bench and the static error is the settle bench's final error, figures that no row locks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - wrong picks
+     - error20 (mV)
+     - phase margin (deg)
+     - lower clamp margin (deg)
+     - lower clamp overshoot (%)
+     - settle (us)
+     - settle static error (mV)
+     - wake (us)
+     - power-down (nA)
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 0
+     - 0.38
+     - 52.4
+     - 72.6
+     - 40.4
+     - 2.61
+     - 0.82
+     - 6.19
+     - 0.47
+   * - ff_cold_high
+     - ff, 3.6 V, -20 C, bcs
+     - 0
+     - 0.43
+     - 50.8
+     - 71.1
+     - 57.8
+     - 2.23
+     - 0.85
+     - 5.98
+     - 0.13
+   * - sf_cold_low
+     - sf, 3.0 V, -20 C, wcs
+     - 0
+     - 0.22
+     - 52.5
+     - 72.9
+     - 45.3
+     - 2.04
+     - 0.40
+     - 6.57
+     - 0.07
+   * - fs_cold_low
+     - fs, 3.0 V, -20 C, wcs
+     - 0
+     - 0.24
+     - 52.8
+     - 72.8
+     - 46.0
+     - 2.20
+     - 0.44
+     - 6.48
+     - 0.07
+   * - sf_hot_high
+     - sf, 3.6 V, 85 C, bcs
+     - 0
+     - 0.65
+     - 51.9
+     - 72.9
+     - 40.3
+     - 3.20
+     - 0.82
+     - 6.41
+     - 0.32
+   * - fs_hot_high
+     - fs, 3.6 V, 85 C, bcs
+     - 0
+     - 0.66
+     - 52.2
+     - 72.9
+     - 40.7
+     - 3.44
+     - 0.85
+     - 6.33
+     - 0.27
+   * - ss_cold_bcs
+     - ss, 3.0 V, -20 C, bcs
+     - 0
+     - 0.23
+     - 51.1
+     - 70.5
+     - 53.6
+     - 1.99
+     - 0.38
+     - 6.73
+     - 0.07
+
+Every row holds at every crossing.
+The phase margin is lowest at the cold fast and cold bcs crossings, 50.8 and 51.1 degrees, where the unity-gain frequency reaches 2.10 MHz and 2.01 MHz.
+The lower clamp overshoots by up to 58 % at ff, -20 C, 3.6 V, while its phase margin stays above 70 degrees.
+The slowest hand-over is 3.44 us (fs, 85 C, 3.6 V), the static error stays within 0.85 mV and the wake-up within 6.73 us.
 
 Extracted core, clamp references that track the median output
 -------------------------------------------------------------
+
+This record was made before the strip, on the core drawn 112 um across.
+
 
 Run on 2026-12-25 on commit b73d6d9, at the stated bias of exactly 0.5 uA and with the well junctions modelled, with the core drawn by layout/baomedi_core.py and extracted by ``signoff extract signoff/baomedi_core.toml baomedi_core`` (wiring capacitance), in the whole selector whose bias, enable and follower blocks stay schematics with their estimated wire loads.
 The benches are function, error20, loop, settle (hand-over landings of 1 mV to 10 mV from both clamps, with 2.2 mV), wake and supply_off.

@@ -3,11 +3,13 @@ Baomedi datasheet
 
 Baomedi selects the median of three column voltages and holds it on an internal 0.5 pF cap_cmim sample capacitor for the column ADC.
 It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
-The core (three preamplifiers and the rank stage) is drawn and extracted with its wiring capacitance, and the bias, enable and follower blocks are schematics with estimated wire loads.
+Every block is drawn, and the selector is one column strip 20 um wide and 522.42 um long (see Layout).
 
-Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of both configurations on commit b73d6d9 (``signoff run signoff/baomedi_core.toml`` and ``signoff run signoff/baomedi.toml``, both SIGNOFF PASS), with the extracted core in the whole selector.
-In that run every bench feeds IBIAS with exactly 0.5 uA while the selector runs, and the n-wells of the core that sit on no supply carry an estimated junction (see Layout).
-Figures marked model come from the model bench with its records, run outside CI (see Model), and figures from other runs outside CI say so where they are given.
+Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of each configuration on commit c1f206c (``signoff run`` of signoff/baomedi.toml, baomedi_whole.toml, baomedi_core.toml, baomedi_bias.toml, baomedi_enable.toml and baomedi_follower.toml), with every block extracted.
+signoff/baomedi.toml extracts each block on its own and adds the assembly's own wiring between them as the top level's loads; signoff/baomedi_whole.toml extracts the strip in one piece.
+In those runs every bench feeds IBIAS with exactly 0.5 uA while the selector runs, and the wells that sit on no supply carry an estimated junction (see Layout).
+Figures marked model come from the model bench, and figures from other runs outside CI say so where they are given.
+The records made outside CI before the strip was drawn (Bias sensitivity, Model records, the hand-over and noise plots and Hand-over under mismatch) come from the core drawn 112 um across, with the other blocks as schematics, and have not been run again on the strip.
 
 Ports
 -----
@@ -45,7 +47,7 @@ Operation
 
 Preamplifier k compares VIN_k with the output and drives its output V_k up when VIN_k is the higher.
 It is a PMOS pair (W = 20 um, L = 1 um, 0.125 uA a side in weak inversion, n-well on the tail) folded into cascoded NMOS sinks of 0.375 uA and loaded by a weak-inversion PMOS cascode mirror.
-Its dominant pole is set by C1, a 0.19 pF cap_cmim from V_k to VSS.
+Its dominant pole is set by about 0.23 pF on V_k: a cap_cmim from V_k to VSS (0.14 pF to 0.17 pF, one size an output) and the output's wiring along the strip.
 
 Rank pair k compares V_k with the rank node VR.
 A pair whose input is below VR sends its whole tail current I_SS = 0.5 uA into its diode half on VR, and a pair whose input is above sends none.
@@ -116,6 +118,7 @@ Specification
 
 Every row of the specification at the five signoff corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs), ss_hot (ss, 3.0 V, 85 C, passives wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, passives wcs).
 Rows given at tt alone are held there by the specification.
+Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on its own and the assembly's wiring as loads.
 
 .. list-table::
    :header-rows: 1
@@ -136,55 +139,95 @@ Rows given at tt alone are held there by the specification.
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
    * - median error, inputs 50 mV apart
      - 5 mV
-     - 0.26 mV
-     - 0.16 mV
-     - 0.54 mV
-     - 0.25 mV
-     - 0.55 mV
-     - extracted core, and the core alone in signoff/baomedi_core.toml
+     - 0.41 mV
+     - 0.27 mV
+     - 0.76 mV
+     - 0.48 mV
+     - 0.77 mV
+     - extracted blocks
+   * - median error, inputs 50 mV apart, whole strip
+     - 5 mV
+     - 0.41 mV
+     - 0.27 mV
+     - 0.76 mV
+     - 0.48 mV
+     - 0.77 mV
+     - the whole strip extracted in one piece (signoff/baomedi_whole.toml)
+   * - median error, inputs 50 mV apart, core alone
+     - 5 mV
+     - 0.41 mV
+     - 0.27 mV
+     - 0.76 mV
+     - 0.48 mV
+     - 0.77 mV
+     - the extracted core (signoff/baomedi_core.toml)
    * - median error, two inputs 20 mV apart
      - 10 mV
+     - 0.36 mV
      - 0.23 mV
-     - 0.14 mV
-     - 0.51 mV
-     - 0.21 mV
-     - 0.51 mV
-     - extracted core
+     - 0.69 mV
+     - 0.40 mV
+     - 0.69 mV
+     - extracted blocks
    * - offset sigma, 30 mismatch samples
      - 4 mV
-     - 2.58 mV
+     - 2.79 mV
      -
      -
      -
      -
-     - extracted core; model 3.02 mV
+     - extracted blocks; model 3.02 mV
    * - loop phase margin
      - 50 deg
-     - 53.5 deg
-     - 54.1 deg
+     - 52.4 deg
+     - 52.7 deg
+     - 52.0 deg
+     - 53.8 deg
+     - 53.3 deg
+     - extracted blocks
+   * - loop phase margin, follower and core extracted
+     - 50 deg
+     - 52.4 deg
      - 52.6 deg
-     - 55.2 deg
-     - 54.8 deg
-     - extracted core
+     - 51.9 deg
+     - 53.8 deg
+     - 53.3 deg
+     - signoff/baomedi_follower.toml, the other blocks schematics
    * - settling to 2 mV after a 1 V step, every landing
      - 4 us
-     - 2.31 us
-     - 2.04 us
-     - 2.86 us
-     - 3.07 us
-     - 3.32 us
-     - extracted core
+     - 2.57 us
+     - 2.20 us
+     - 3.28 us
+     - 3.06 us
+     - 3.62 us
+     - extracted blocks
    * - wake-up to 2 mV of the median
      - 10 us
-     - 5.89 us
-     - 6.06 us
-     - 5.66 us
-     - 6.02 us
-     - 5.80 us
-     - extracted core
+     - 6.43 us
+     - 6.84 us
+     - 6.13 us
+     - 6.85 us
+     - 6.22 us
+     - extracted blocks
+   * - wake-up, bias block extracted alone
+     - 10 us
+     - 4.31 us
+     - 4.46 us
+     - 4.12 us
+     - 4.47 us
+     - 4.23 us
+     - signoff/baomedi_bias.toml, the other blocks schematics
+   * - wake-up, enable block extracted alone
+     - 10 us
+     - 4.25 us
+     - 4.37 us
+     - 4.09 us
+     - 4.41 us
+     - 4.20 us
+     - signoff/baomedi_enable.toml, the other blocks schematics
    * - supply current, active
      - 8 uA
      - 7.44 uA
@@ -192,7 +235,7 @@ Rows given at tt alone are held there by the specification.
      -
      -
      -
-     - extracted core
+     - extracted blocks
    * - supply current, powered down at 85 C
      - 50 nA
      - 0.24 nA
@@ -200,33 +243,32 @@ Rows given at tt alone are held there by the specification.
      -
      -
      -
-     - extracted core
+     - extracted blocks
    * - output noise, 1 Hz to 1 MHz (stretch)
      - 300 uV
-     - 197 uV
-     - 161 uV
-     - 244 uV
-     - 261 uV
-     - 252 uV
-     - extracted core, from .noise; model 193 uV at tt
+     - 200 uV
+     - 164 uV
+     - 251 uV
+     - 266 uV
+     - 257 uV
+     - extracted blocks, from .noise; model 197 uV at tt
    * - model against transistors, static median error
      - 1 mV
      - 0.0004 mV
-     - not run (signoff/pending)
-     - 0.0004 mV
      -
      -
-     - model and extracted core, model bench (see Model); null model 0.128 mV at tt
+     -
+     -
+     - model and extracted blocks, model bench (see Model); null model 0.128 mV
 
-signoff prints the rows as met "on the schematic" because the bias, enable and follower blocks have no layout, and its note names them.
 The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
-The operating point of the same inputs gives 0.128 mV at worst at tt (model bench, see Model).
+With one block extracted and the others schematics, the wake-up reads about 2 us shorter. The core's schematic carries none of the wiring of its lanes along the strip, for which its MIMs are cut, and that is the largest difference between those netlists, though the split of the 2 us was not measured; the follower's configuration therefore extracts the core with the follower, so its loop runs on outputs loaded as drawn.
 The settling row holds every landing of a non-median input that becomes the median, down to 1 mV from the old output (see Hand-over).
-The slowest case is a landing of 5 mV or 6 mV: leaving the upper clamp near the bottom of the range at tt (6 mV, 2.31 us), ss_cold (5 mV, 2.04 us), ff_hot (6 mV, 2.86 us) and ff_hot_wcs (6 mV, 3.32 us), and leaving the lower clamp near the top at ss_hot (6 mV, 3.07 us).
-The row holds with 17 % margin at its slowest corner.
-The settle bench prints the final static error of each case beside it: 0.55 mV, 0.37 mV, 0.91 mV, 0.74 mV and 0.91 mV at worst at the five corners, each from a case with two inputs equal at an end of the range (0.70 V, and 1.70 V at ss_hot), within the 1 mV budget that keeps the 2 mV windows reachable.
+The slowest case is a 6 mV landing leaving the upper clamp near the bottom of the range at tt (2.57 us), ss_cold (2.20 us), ff_hot (3.28 us) and ff_hot_wcs (3.62 us), and a 10 mV landing leaving the lower clamp near the top at ss_hot (3.06 us).
+The row holds with 9 % margin at its slowest corner, against 17 % with the core drawn 112 um across (commit b73d6d9), because each preamplifier output now runs along the strip (see Layout).
+The settle bench prints the final static error of each case beside it: 0.56 mV, 0.38 mV, 0.93 mV, 0.71 mV and 0.92 mV at worst at the five corners, each from a case with two inputs equal at an end of the range, within the 1 mV budget that keeps the 2 mV windows reachable.
 
-The large steps and the wake-up, with the wells modelled, from the same settle and wake benches:
+The large steps and the wake-up from the same settle and wake benches:
 
 .. list-table::
    :header-rows: 1
@@ -238,31 +280,125 @@ The large steps and the wake-up, with the wells modelled, from the same settle a
      - ss_hot
      - ff_hot_wcs
    * - settle case 1, the median input steps from 0.72 V to 1.68 V and back (rising, falling)
-     - 1.70, 1.49 us
-     - 1.66, 1.52 us
-     - 1.80, 1.43 us
-     - 2.08, 1.70 us
-     - 2.00, 1.60 us
+     - 2.07, 1.46 us
+     - 2.00, 1.51 us
+     - 2.20, 2.99 us
+     - 2.45, 1.54 us
+     - 2.39, 3.07 us
    * - settle case 2, all three inputs step together from 0.70 V to 0.74 V up to 1.66 V to 1.70 V and back (rising, falling)
-     - 1.60, 1.51 us
-     - 1.60, 1.43 us
-     - 1.64, 1.91 us
-     - 1.91, 2.26 us
-     - 1.87, 2.36 us
+     - 1.45, 2.24 us
+     - 1.47, 1.60 us
+     - 2.45, 2.80 us
+     - 1.64, 2.21 us
+     - 1.59, 2.87 us
    * - 5 mV hand-over at mid-range (0.5 V step, record beside the row)
-     - 2.19 us
-     - 1.96 us
-     - 2.70 us
-     - 2.51 us
-     - 3.13 us
+     - 2.41 us
+     - 2.10 us
+     - 3.08 us
+     - 2.34 us
+     - 3.40 us
    * - wake-up, the slowest of four input sets
-     - 5.89 us
-     - 6.06 us
-     - 5.66 us
-     - 6.02 us
-     - 5.80 us
+     - 6.43 us
+     - 6.84 us
+     - 6.13 us
+     - 6.85 us
+     - 6.22 us
 
-Outside the five corners, the shortest benches run at the seven crossings of crossings.rst (outside CI on the extracted core of commit b73d6d9) meet every row: 3.00 us of settling and 0.85 mV of static error at worst, and 51.3 degrees of phase margin at ff, -20 C, 3.6 V with bcs passives, where the unity-gain frequency reaches 2.28 MHz.
+The wake-up is 0.5 us to 0.8 us longer than with the core drawn 112 um across (commit b73d6d9). The IBIAS and EN rails along the strip add 90 fF and 93 fF to those pins and the bias block now carries its extracted wiring; how the delay splits between them was not measured.
+
+Outside the five corners, the shortest benches run at the seven crossings of crossings.rst (outside CI on 2026-12-25, every block extracted, on the circuit of commit c1f206c) meet every row: 3.44 us of settling and 0.85 mV of static error at worst, and 50.8 degrees of phase margin at ff, -20 C, 3.6 V with bcs passives, where the unity-gain frequency reaches 2.10 MHz.
+
+Whole strip
+~~~~~~~~~~~
+
+signoff/baomedi_whole.toml extracts the strip in one piece, with the wiring between its blocks, and holds whole_median_error_50mv on it in CI: 0.41 mV, 0.27 mV, 0.76 mV, 0.48 mV and 0.77 mV at the five corners.
+The loop, settle and wake benches ran once on that netlist at the five corners outside CI (``make whole``, on commit c1f206c), beside the same benches on the blocks extracted apart with the assembly's wiring as loads (the signoff run of signoff/baomedi.toml, and ``signoff sim signoff/baomedi.toml loop_closed`` at the five corners, on the same commit).
+The strip's flat netlist cannot be opened at VFB, so its loop gain is taken from the closed loop: with T = VOUT/VIN at the median preamplifier's input pin, the loop gain is T/(1 - T) (benches/loop_closed.sp).
+On one netlist that estimate reads 3.8 to 4.1 degrees below the opened loop of benches/loop.sp (48.6 against 52.4 degrees at tt on the blocks extracted apart), a difference of the method whose cause was not isolated, so the table compares the two netlists by one method.
+The strip's own extraction carries none of the estimated well junctions and isolbox junctions, which the blocks' netlist does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_hot_wcs
+   * - phase margin, taken from the closed loop
+     - blocks extracted apart
+     - 48.6 deg
+     - 49.1 deg
+     - 47.9 deg
+     - 50.2 deg
+     - 49.7 deg
+   * - phase margin, taken from the closed loop
+     - whole strip
+     - 49.3 deg
+     - 49.8 deg
+     - 48.6 deg
+     - 50.8 deg
+     - 50.2 deg
+   * - unity-gain frequency, from the closed loop
+     - blocks extracted apart
+     - 1.63 MHz
+     - 1.82 MHz
+     - 1.44 MHz
+     - 1.24 MHz
+     - 1.29 MHz
+   * - unity-gain frequency, from the closed loop
+     - whole strip
+     - 1.64 MHz
+     - 1.83 MHz
+     - 1.44 MHz
+     - 1.24 MHz
+     - 1.29 MHz
+   * - settling, every landing
+     - blocks extracted apart
+     - 2.57 us
+     - 2.20 us
+     - 3.28 us
+     - 3.06 us
+     - 3.62 us
+   * - settling, every landing
+     - whole strip
+     - 2.57 us
+     - 2.20 us
+     - 3.28 us
+     - 3.00 us
+     - 3.62 us
+   * - static error after settling
+     - blocks extracted apart
+     - 0.56 mV
+     - 0.38 mV
+     - 0.93 mV
+     - 0.71 mV
+     - 0.92 mV
+   * - static error after settling
+     - whole strip
+     - 0.56 mV
+     - 0.38 mV
+     - 0.93 mV
+     - 0.71 mV
+     - 0.92 mV
+   * - wake-up
+     - blocks extracted apart
+     - 6.43 us
+     - 6.84 us
+     - 6.13 us
+     - 6.85 us
+     - 6.22 us
+   * - wake-up
+     - whole strip
+     - 6.30 us
+     - 6.76 us
+     - 5.95 us
+     - 6.74 us
+     - 6.07 us
+
+On the whole strip the closed-loop phase margin is 0.5 to 0.7 degrees higher than on the blocks extracted apart, the settling within 0.06 us and the wake-up 0.08 us to 0.18 us shorter, so the wiring between the blocks, which lies in no block's extraction (0.05 fF on VR and 0.27 fF on VOUT, see Layout), does not lower the margins. How much of the difference comes from the well junctions that the strip's netlist lacks was not measured.
 
 Bias sensitivity
 ----------------
@@ -558,7 +694,8 @@ Loop
 ----
 
 The loop gain is measured by a voltage source in series between VOUT and VFB, with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
-The loop bench builds the top level with the same wire loads as cells/baomedi.spice (CWVR, CWVOUT, the bias lines and the modelled well junctions), and takes its clamp probes' NB, PD and PD_B through copies.
+The loop bench builds the top level with the same loads as cells/baomedi.spice (the assembly's wiring and the modelled well junctions), and takes its clamp probes' NB, PD and PD_B through copies.
+The VR pole is taken with the loop closed and the median input driven, because VR couples to the VFB lane, which the injection drives apart from VOUT (design notes).
 The table gives the worst state at each corner, from the loop bench of the signoff run.
 
 .. list-table::
@@ -571,41 +708,41 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - ss_hot
      - ff_hot_wcs
    * - phase margin
-     - 53.5 deg
-     - 54.1 deg
-     - 52.6 deg
-     - 55.2 deg
-     - 54.8 deg
+     - 52.4 deg
+     - 52.7 deg
+     - 52.0 deg
+     - 53.8 deg
+     - 53.3 deg
    * - unity-gain frequency
-     - 1.74 MHz
-     - 1.91 MHz
-     - 1.56 MHz
-     - 1.31 MHz
-     - 1.36 MHz
+     - 1.63 MHz
+     - 1.80 MHz
+     - 1.45 MHz
+     - 1.24 MHz
+     - 1.30 MHz
    * - DC loop gain
      - 75.4 dB
      - 76.0 dB
      - 75.2 dB
      - 77.1 dB
      - 75.2 dB
-   * - VR pole
-     - 7.18 MHz
-     - 8.20 MHz
-     - 6.17 MHz
-     - 5.75 MHz
-     - 5.97 MHz
+   * - VR pole, loop closed
+     - 7.10 MHz
+     - 8.13 MHz
+     - 6.07 MHz
+     - 5.73 MHz
+     - 5.96 MHz
    * - follower (VOUT) pole
-     - 6.57 MHz
-     - 7.16 MHz
      - 5.90 MHz
-     - 5.01 MHz
-     - 5.10 MHz
+     - 6.51 MHz
+     - 5.24 MHz
+     - 4.53 MHz
+     - 4.60 MHz
    * - PMOS mirror pole
-     - 6.87 MHz
-     - 8.02 MHz
-     - 5.82 MHz
-     - 5.69 MHz
-     - 5.83 MHz
+     - 5.80 MHz
+     - 6.78 MHz
+     - 4.90 MHz
+     - 4.80 MHz
+     - 4.93 MHz
    * - clamp current into the median output, upper and lower
      - 0.31, 0.45 nA
      - 0.25, 0.35 nA
@@ -613,8 +750,8 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 0.50, 0.30 nA
      - 0.34, 0.54 nA
 
-The extracted wiring on VR (about 23 fF in the core and 5 fF estimated at the top level) and the rank tails of 0.5 uA put the VR pole at 3.9 to 4.4 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.7 to 3.8 times and the mirror pole at 3.7 to 4.3 times.
-C1 of 0.19 pF raises the unity-gain frequency to 1.31 MHz or more at 85 C for the hand-over, and the phase margin is lowest at ff_hot, 52.6 degrees.
+The VR pole lies at 4.2 to 4.6 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.5 to 3.7 times and the mirror pole at 3.4 to 3.9 times, and the phase margin is lowest at ff_hot, 52.0 degrees.
+Each preamplifier output carries about 0.23 pF with its wiring along the strip, which puts the unity-gain frequency at 1.24 MHz or more at 85 C for the hand-over.
 The clamp currents are those of the median preamplifier's clamp copies in the states with the median at 1.2 V, 0.75 V and 1.65 V, the largest of the three.
 The DC loop gain is lower than the 80 dB of the plan because the clamps' references follow VR with a gain a little off one, so part of the clamps' leakage conductance loads V_k.
 
@@ -622,7 +759,7 @@ The lower clamp is a feedback loop of its own, in which the NMOS pair compares V
 The loop bench takes its loop gain from preamplifier 1 in the state with VIN1 = 0.9 V, 0.3 V below the output, where the input pair is fully switched and V_k follows VRL through the clamp alone.
 With unity feedback the loop gain is h/(1 - h), where h = V_k/VRL in the AC run that drives current into VR.
 The bench also steps VIN1 by 0.3 V from the state with two equal inputs at 1.2 V into each clamp, and prints how far V_k passes its final level, relative to its move against VR.
-The figures below come from the same run, with the core extracted.
+The figures below come from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -634,43 +771,43 @@ The figures below come from the same run, with the core extracted.
      - ss_hot
      - ff_hot_wcs
    * - lower clamp phase margin
-     - 73.4 deg
-     - 74.0 deg
-     - 72.7 deg
-     - 75.6 deg
-     - 75.6 deg
+     - 72.9 deg
+     - 72.8 deg
+     - 73.0 deg
+     - 74.8 deg
+     - 75.2 deg
    * - lower clamp unity-gain frequency
-     - 1.50 MHz
-     - 1.67 MHz
-     - 1.34 MHz
-     - 1.15 MHz
-     - 1.17 MHz
+     - 1.37 MHz
+     - 1.56 MHz
+     - 1.18 MHz
+     - 1.07 MHz
+     - 1.09 MHz
    * - lower clamp overshoot
-     - 26.5 %
-     - 27.7 %
-     - 25.6 %
-     - 17.7 %
-     - 18.7 %
+     - 42.8 %
+     - 44.9 %
+     - 41.0 %
+     - 33.3 %
+     - 34.3 %
    * - upper clamp overshoot
-     - 1.4 %
-     - 0.3 %
-     - 2.7 %
-     - 2.1 %
-     - 1.9 %
+     - 5.4 %
+     - 4.2 %
+     - 6.8 %
+     - 6.1 %
+     - 5.8 %
 
 The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
-With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more, so the overshoot is about twice that of the earlier 1:1 pair (13 % to 15 %), while the phase margin stays above 72 degrees.
+With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more. On the strip the overshoot is 33 % to 45 %, against 18 % to 28 % with the core drawn 112 um across (commit b73d6d9); the cause of that rise was not isolated, and the clamp's phase margin stays above 72 degrees.
 The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
-At the seven corner crossings of crossings.rst, run outside CI on the extracted core of commit b73d6d9, the lower clamp keeps 71.1 degrees or more and overshoots by 40.3 % at most, at ff, -20 C and 3.6 V with bcs passives.
+At the seven corner crossings of crossings.rst, run outside CI on the same circuit, the lower clamp keeps 70.5 degrees or more and overshoots by 57.8 % at most, at ff, -20 C and 3.6 V with bcs passives.
 
 Transfer curve
 --------------
 
 .. image:: transfer.png
 
-The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V, with the core extracted (run outside CI on 2026-12-25 on commit b73d6d9).
-The error stays below 0.52 mV, and its largest value is at the corners of the curve where two inputs are equal, because there the two preamplifier outputs share the rank current and each sits about n U_T ln 3 from VR, nearer one of its clamps.
+The curve is made by ``make demo`` at tt with VIN1 = 0.9 V and VIN2 = 1.5 V, with every block extracted (run outside CI on 2026-12-25 on the circuit of commit c1f206c).
+The error stays below 0.52 mV (0.517 mV), and its largest value is at the corners of the curve where two inputs are equal, because there the two preamplifier outputs share the rank current and each sits about n U_T ln 3 from VR, nearer one of its clamps.
 
 Hand-over
 ---------
@@ -790,14 +927,67 @@ Every node's level in power-down is listed in power_down.rst.
 Layout
 ------
 
-.. image:: core_layout.png
+.. image:: strip_layout.png
 
-The core is drawn by layout/baomedi_core.py (``make layout``) from the kit's SG13_dev PCells, one finger a PCell, in rows of transistors with metal3 tracks between them.
-It measures 112.1 um by 159.1 um, 17,835 um2 as signoff reports it, and its DRC and LVS are clean in signoff/baomedi_core.toml.
-Gates strap down and diffusions strap up on metal2 to the tracks, and metal4 trunks join a net's tracks.
-The three preamplifiers are one cell, placed side by side in one orientation, so their shared nets (the bias lines, supplies, VFB, VRL, GU and P) run on full-width tracks that join by abutment, and one metal4 spine on the left of the core takes them to the rank stage.
-The rank stage sits under the preamplifiers, and each preamplifier output reaches its rank pair by one metal4 riser.
-C1 sits over each preamplifier's transistors on Metal5 and TopMetal1.
+The selector is drawn as one column strip, 20.00 um wide and 522.42 um long (10,448 um2 as signoff reports it); the picture has the inputs at the left end and VOUT at the right.
+Each block is drawn by its own script in layout/ from the kit's SG13_dev PCells, and layout/baomedi.py places the four blocks along the strip with a 1 um gap between neighbours (``make layout``).
+Every net between blocks keeps one x along the strip, on a Metal4 lane that each block draws over its height wherever it uses the net, so abutment wires the blocks; the assembly adds only the bridges across the gaps, the input lanes past the enable and bias blocks, and the four Metal5 rails.
+The rails and lanes stay 0.35 um or more inside the strip's sides and every well of a signal net at least 0.78 um, so strips abut side by side; layout/strip.py holds the rails' and lanes' positions.
+The MIM capacitors sit over the transistors on Metal5 and TopMetal1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (script)
+     - From the input end
+     - Length
+     - Contents
+   * - baomedi_enable (layout/baomedi_enable.py)
+     - 0 um
+     - 5.30 um
+     - the two inverters in one row
+   * - baomedi_bias (layout/baomedi_bias.py)
+     - 6.30 um
+     - 29.62 um
+     - four rows of mirror units lying along the strip
+   * - baomedi_core (layout/baomedi_core.py)
+     - 36.92 um
+     - 456.10 um
+     - the three preamplifiers one after another in one orientation (112.5 um each), then the rank stage (118.6 um)
+   * - baomedi_follower (layout/baomedi_follower.py)
+     - 494.02 um
+     - 28.40 um
+     - the sink, the follower in the kit's isolated p-well and the 0.5 pF sample capacitor over them
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Position (x across the strip)
+   * - VIN1, VIN2, VIN3
+     - Metal4
+     - 3.0 um, 3.5 um and 4.0 um, at the input end
+   * - VOUT
+     - Metal4
+     - 2.0 um, at the output end
+   * - IBIAS
+     - Metal5
+     - 0.35 um to 0.65 um, the whole length
+   * - VSS
+     - Metal5
+     - 1.0 um to 2.0 um, the whole length
+   * - VDD
+     - Metal5
+     - 18.0 um to 19.0 um, the whole length
+   * - EN
+     - Metal5
+     - 19.35 um to 19.65 um, the whole length
+
+Each preamplifier's output crosses the preamplifiers above it to the rank stage, so a lane's coupling to its neighbours (about 0.17 fF/um at the least spacing) decides what the long nets carry.
+VOUT runs between the VSS lane and an empty lane, VR beside PCAS, which the rank stage and the follower do not use, and an empty lane, and each V_k between two empty lanes; a lane ends where its net does.
+``signoff extract`` of the core (commit c1f206c) puts 28 fF of wiring on VR, 84 fF, 70 fF and 57 fF on V1, V2 and V3, 108 fF on GU, 89 fF on VRL, 128 fF on P and 31 fF on each tail, against 23 fF, 37 fF to 40 fF, 45 fF, 54 fF, 67 fF and 19 fF in the core drawn 112 um across before.
+C1 is therefore one MIM an output in the core's schematic, cut by that output's wiring (9.76 um, 10.2 um and 10.61 um a side), so each output carries about the 0.23 pF that it did (design notes, Preamplifier outputs along the strip).
 
 .. list-table::
    :header-rows: 1
@@ -805,39 +995,70 @@ C1 sits over each preamplifier's transistors on Metal5 and TopMetal1.
    * - Devices
      - Placement
    * - input pair XM1, XM2
-     - four fingers of 10 um in ABBA order with a dummy at each end, in an n-well of their own on T
+     - four fingers of 10 um in ABBA order across the strip with a dummy at each end, in an n-well of their own on T
    * - PMOS mirror XML1, XML2
-     - four fingers of 5 um in ABBA order with a dummy at each end
+     - a cross-quad of 5 um fingers over two rows (1 2 and 2 1), with a dummy at each row end
    * - folding sinks XMS1, XMS2
-     - cross-quad over two rows, the upper segments of both sinks in one row and the lower segments in the other, with a dummy at each row end
+     - the two sink stacks in ABBA order along the strip, one segment a row (2B, 1B, 1A, 2A), each between dummies
    * - rank pairs XMA, XMB
-     - each pair's halves interdigitated (ABBA) in one row with a dummy at each end
+     - each pair in a row of its own, halves in ABBA order with a dummy at each end
    * - rank tails XMT1 to XMT3
-     - one common-centroid row (1 2 3, tie, 3 2 1) with a dummy at each end
+     - common-centroid over three rows (1 2, 3 3, 2 1)
    * - I_SUM units XMU1 to XMU3
-     - one common-centroid row (1 2 3, tie, 3 2 1) with a dummy at each end
+     - common-centroid over three rows (1 2, 3 3, 2 1) with a dummy at each row end
    * - clamp devices
-     - in the bottom rows of each preamplifier, next to the rank stage that makes VRL and GU; the upper clamp XMCU in an n-well of its own on P; the lower clamp pair as nine fingers of 1 um in one row, eight on V_k and one on VRL
+     - in the bottom rows of each preamplifier; the upper clamp XMCU in an n-well of its own on P; the lower clamp pair as eight 1 um fingers on V_k around the one on VRL over two rows
    * - upper clamp replica XMRU
-     - six fingers of 6 um in an n-well of its own on P, in the bottom row of the rank stage
+     - six fingers of 6 um in an n-well of its own on P, in the rank stage's lowest row
    * - reference follower and diodes XMF1, XMF2, XMF3
-     - in the second row of the rank stage beside their sinks, XMF2 as four fingers of 9 um, XMF3 as two of 0.6 um
+     - XMF1 and XMF3 in one row beside their sinks, XMF2 as four fingers of 9 um in the next
+   * - bias mirrors
+     - each line's units side by side in one row and one orientation with a dummy at each end, lying with L along the strip, each diode next to the units it sets
+   * - follower XMF, sink XMS and sample capacitor
+     - XMF as four fingers in the kit's isolbox with its body on VOUT, the sink as eight 1.5 um by 6 um units in one row, and the 13.6 um by 24.51 um cap_cmim over both
 
-The rank pairs sit in the top row of the rank stage with the tails and the I_SUM units under them, so VR and the tail nodes stay short.
-``signoff extract signoff/baomedi_core.toml baomedi_core`` (run on 2026-12-25 on commit b73d6d9) puts about 23 fF of wiring on VR, 37 fF to 40 fF on each V_k, 45 fF on GU, 54 fF on VRL, 67 fF on P and 19 fF on each tail, and VR's tracks keep an empty track on each side.
-Substrate and n-well ties lie within the kit's latch-up distances, as the kit's deck checks (LU.a, LU.b).
-
-The n-wells on signal nets end 0.62 um past the first and last active of their row, so each is the smallest the rows allow: the wells on P (the three upper clamps and the replica) total 168 um2 with 100 um of edge, and each input pair's well on its tail 197 um2 with 58 um of edge (``make layout`` prints them).
+The n-wells on signal nets end 0.62 um past the first and last active of their row: the wells on P (the three upper clamps and the replica) total 168 um2 with 100 um of edge, and each input pair's well on its tail 197 um2 with 58 um of edge (``make layout`` prints them).
 Those nets are ports of the core (P, TP1 to TP3), because no extraction of the kit gives a well's junction: the extract section of the kit's Magic technology leaves well capacitance to be done, and the MOS models carry no well diode.
 The top level therefore models each well by the kit's deep n-well diode ddnwpsub at its drawn area and perimeter, an estimate of the n-well to substrate junction, and ``make wells`` (run in CI) fails when the two differ by more than 1 %.
-An AC run of the two junctions alone at tt (outside CI, not kept) gives 37 fF to 47 fF on P and 25 fF to 33 fF on each tail over 1 V to 3 V of reverse bias.
-The project's own measurement (scripts/layout_rules.py, the rules bench of signoff/baomedi_core.toml in the signoff run) puts the farthest point of any N+ area outside an n-well 15.99 um from a substrate tie, against 20 um, and finds no spacing below the wide-metal rules on Metal1 to Metal5 or TopMetal2.
-The only wide metal of the core is Metal1 pads under 1 um long and the Metal5 plates of C1, and none of them has a neighbour within the rule's reach.
+The follower's isolated p-well is modelled the same way, by the kit's isolbox junctions at the drawn well (the ring's n-well is drawn 0.38 um wider each side for NW.e1 under ThickGateOx); signoff's LVS has no isolbox device, so the ring is not compared (signoff/pending).
+
+The wiring that lies in no block's extraction is the assembly's: ``make wire-loads`` subtracts the blocks' extracted capacitance of each net from the whole selector's (scripts/wire_loads.py on commit c1f206c), and the top level's loads in cells/baomedi.spice take these values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Whole selector extracted
+     - Blocks extracted alone
+     - Assembly's wiring
+   * - VR
+     - 35.92 fF
+     - 35.87 fF
+     - 0.05 fF
+   * - VOUT
+     - 153.66 fF
+     - 153.39 fF
+     - 0.27 fF
+   * - NB, NBF, NCAS, PB, PCAS
+     - 106.8 fF to 232.1 fF
+     - 106.6 fF to 231.5 fF
+     - 0.19 fF to 0.66 fF
+   * - PD, PD_B
+     - 183.88 fF, 153.54 fF
+     - 178.03 fF, 152.99 fF
+     - 5.86 fF, 0.55 fF
+   * - IBIAS, EN
+     - 97.03 fF, 99.20 fF
+     - 7.30 fF, 6.39 fF
+     - 89.74 fF, 92.81 fF (the rails along the strip)
+
+The project's own measurement (scripts/layout_rules.py, the rules bench of signoff/baomedi_whole.toml and signoff/baomedi_core.toml in the signoff run) puts the farthest point of any N+ area outside an n-well of the whole strip 18.23 um from a substrate tie (the core alone: 10.46 um), against 20 um, and finds no spacing below the wide-metal rules on Metal1 to Metal5 or TopMetal2.
+The wide metal of the strip is its VSS and VDD rails, 1 um wide on Metal5, and the Metal5 plates of the MIM capacitors, which keep 0.6 um from the rails.
 
 Planted faults
 --------------
 
-Each planted fault is a patch under tests/faults/, which signoff applies to a copy of the project before it rebuilds the layout and reruns the row that must catch it.
+Each planted fault is a patch under tests/faults/, which signoff applies to a copy of the project before it rebuilds the layout and reruns the row or check that must catch it.
 
 .. list-table::
    :header-rows: 1
@@ -854,15 +1075,18 @@ Each planted fault is a patch under tests/faults/, which signoff applies to a co
    * - input_finger_gate
      - one finger of an input pair strapped to the wrong input in the layout
      - LVS of signoff/baomedi_core.toml
+   * - bias_bridge_slip
+     - the bridge list between the bias block and the core names NB twice and NBF not at all, so the core's folding-sink line is left open in the assembly
+     - LVS of signoff/baomedi_whole.toml
 
 Integration notes
 -----------------
 
 - IBIAS takes 0.5 uA from a generator referred to VDD, and every figure here is simulated with exactly 0.5 uA into the pin. Each 1 % of bias error moves the settling time by about 0.8 % and the wake-up by about 0.9 % (see Bias sensitivity). The generator must stop when EN is low. The series switch opens the pin in power-down, and a generator left running drives the pin to its own compliance; the benches model that with a 100 MOhm return to VDD that is connected only in power-down.
 - EN is a full-swing input. It drives the enable inverters, so every switch sees the rail on its gate.
-- The sample capacitor and the follower are inside the IP. The benches load VOUT with the 0.5 pF and 10 fF of estimated wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin.
+- The sample capacitor and the follower are inside the IP, drawn in the follower block. The benches load VOUT with the 0.5 pF and its extracted wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin.
 - The benches drive each input through 20 kOhm and 2 pF, a column line. Other sources have not been simulated.
-- The settling row holds every landing, down to 1 mV from the old output, at the five corners, 3.32 us at worst (ff_hot_wcs). Under mismatch a hand-over can take longer (see Hand-over under mismatch), so a column ADC that samples 4 us after a step keeps that record's margin in mind.
+- The settling row holds every landing, down to 1 mV from the old output, at the five corners, 3.62 us at worst (ff_hot_wcs). Under mismatch a hand-over can take longer (see Hand-over under mismatch), so a column ADC that samples 4 us after a step keeps that record's margin in mind.
 - The selector has no clocked logic, so it needs no clock, reset or digital timing.
 
 Reliability exception
@@ -874,8 +1098,8 @@ Every such device uses at least those lengths, and the 0.3 V excess at the top o
 Limits of this release
 ----------------------
 
-The bias, enable and follower blocks are not drawn, so their figures carry estimated wire loads.
+The strip is 522 um long, four times the 130 um that the plan estimated, because a row across 20 um holds only one or two of the preamplifier's long devices; the lane plan holds the long nets' wiring (see Layout).
 Each clamp's current into the median output spreads 2.6 to 2.7 times over level and corner against the factor of 2 its references aim for, and signoff/pending lists it, with the static error of two equal inputs at 0.70 V at ff_hot, which a DC operating point puts at 1.02 mV, and the clamps' sensitivity to mismatch (see Hand-over under mismatch).
-The n-well junctions of the wells on P and on the input pairs' tails are an estimate from the kit's deep n-well diode, since the kit's extraction leaves well capacitance out.
+The junctions of the wells on P, of the input pairs' wells and of the follower's isolated p-well are estimates from the kit's junction models, since the kit's extraction leaves well capacitance out; the whole strip's own extraction (signoff/baomedi_whole.toml) carries none of them, and signoff's LVS does not compare the isolation ring.
 The hand-over under mismatch is a record and not a row.
 Maximum and minimum selection through I_SUM, and a five-input version, are not part of this release.

@@ -3,7 +3,7 @@ Design notes
 
 Each failure met while designing the selector is kept here with its cause and fix.
 The figures come from ``signoff sim`` runs of the benches named in each note, on the circuit as it stood before the fix and, where a note gives both, after it.
-They are schematic figures unless the note says that the core was extracted, in which case the bias, enable and follower blocks were still schematics.
+They are schematic figures unless the note says that the core was extracted, in which case the bias, enable and follower blocks were still schematics; the notes from Output lane beside the bias lines on come from the strip, with every block drawn and extracted.
 
 Folding sinks in triode
 -----------------------
@@ -419,3 +419,50 @@ With the rank bench running, the ss_cold records run on commit d0cbbe7 reached t
 Nine levels finished, with 206 to 330 falls back to gmin stepping a level; the levels 0.70 V and 1.30 V had written 4 and 1 of their 27 tables after 28 and 20 minutes, and the run was stopped.
 A copy of those two decks with 1,000 Newton iterations a sweep point (the rank bench's fix) wrote about one table a minute, about 20 minutes a level, and was stopped too.
 The cause, which sweep points fail and why at ss_cold alone, was not isolated; the model has no figures at ss_cold and signoff/pending lists it.
+
+Output lane beside the bias lines
+---------------------------------
+
+The first strip plan put the VOUT lane (the core's VFB) between the PB and PCAS lanes, 0.29 um from each over the core's 456 um.
+The extraction of the core (``signoff extract``, commit bcaacfc) coupled VFB to PB by 78 fF and to PCAS by 58 fF, so the output moved the tail and cascode gate lines of every preamplifier and of the I_SUM units.
+The opened loop bench read 66.7 deg at tt on that netlist, 10 deg above the schematic, and the VR pole could not be measured (see below), while the loop taken from the closed loop read 53.1 deg.
+VOUT now runs between the VSS lane and an empty lane, and its largest coupling is 97 fF to VSS; the opened loop reads 54.4 deg at tt and the closed loop 51.1 deg on that netlist, 2 deg apart as on the schematic.
+
+VR pole hidden by the opened loop
+---------------------------------
+
+The loop bench took the VR pole as the 3 dB point of V_R/V_2 with the loop opened at VFB.
+On the drawn core, VR couples to the VFB lane (20 fF at first, 7.6 fF once the lanes moved), and the injection drives VFB apart from VOUT, so V_R/V_2 rose to +25 dB at 1 GHz instead of falling and the measure failed.
+In use VFB is VOUT, which follows VR, so that coupling is bootstrapped.
+The VR pole is now taken with the loop closed and the median input driven (benches/loop.sp), which is the rank stage's own transfer as it runs.
+
+Preamplifier outputs along the strip
+------------------------------------
+
+Each preamplifier output V_k crosses the preamplifiers above it to the rank stage.
+With the V_k lanes side by side and beside P, the core's extraction (commit bcaacfc) put 176 fF, 137 fF and 90 fF of wiring on V1, V2 and V3 (V1 to P 79 fF, V1 to V2 59 fF), against 37 fF to 40 fF in the core drawn across 112 um, and on the clamp references 184 fF (GU), 149 fF (VRL) and 196 fF (P) against 45 fF to 67 fF.
+The settle bench at tt then took 4.25 us (a 6 mV landing from the upper clamp at the bottom of the range, on preamplifier 1) against 2.31 us before and the 4 us limit.
+On a copy of that netlist with the V_k wiring scaled to 0.4 the case took 2.87 us, and with the references' and VR's wiring scaled to 0.35 it took 3.68 us, so the outputs' load was the larger part.
+Each V_k lane now has an empty lane on each side, VR and VRL are apart, and a lane runs only to the edges where its net goes on; that leaves 84 fF, 70 fF and 57 fF on V1 to V3, 28 fF on VR, 108 fF on GU, 89 fF on VRL and 128 fF on P.
+C1 moved from the preamplifier into the core as one MIM an output, each cut by its own output's wiring (9.76 um, 10.2 um and 10.61 um a side against 11.2 um), so every output carries about the 0.23 pF it had with the core drawn across.
+The settle bench at tt then takes 2.57 us (commit c1f206c).
+
+Sample capacitor pad on the VSS rail
+------------------------------------
+
+With the VOUT lane moved to x = 2.0 um, the follower's top-plate pad, drawn on that lane, lay on the VSS rail, and LVS found VOUT shorted to VSS.
+The pad now sits inside the capacitor at x = 13 um and a metal3 track takes it to the lane.
+
+Isolated p-well in LVS
+----------------------
+
+With the follower's isolbox line (XISO) in its schematic, signoff's LVS stopped: its KLayout path has no isolbox device, and Magic extracts none.
+The line left the follower's subcircuit and went to the top level's loads at the drawn well's area and perimeter (the ring's n-well is drawn 0.38 um wider each side, because the kit's ring gives its n+ tie 0.24 um of n-well where NW.e1 asks 0.62 um under ThickGateOx).
+The follower's body matches VOUT only inside the drawn isolated p-well, which LVS still checks; the ring's n-well on VDD is not compared, and signoff/pending lists it.
+
+Follower's configuration on a schematic core
+--------------------------------------------
+
+signoff/baomedi_follower.toml first listed the follower alone, so its loop bench ran on the core's schematic, which carries the MIMs cut for the output lanes but not the lanes' wiring.
+Its outputs were then 57 fF to 84 fF lighter than drawn, the unity-gain frequency higher, and the phase margin 49.7 deg at ff_hot against the row's 50 deg (signoff run of commit c1f206c), while the same bench with every block extracted gives 52.0 deg.
+The configuration now extracts the core with the follower.

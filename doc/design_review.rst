@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
-Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, and the last three from a review of the model.
+Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, three from a review of the model, and the last from the review of the plan to draw the selector as a column strip.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -169,8 +169,8 @@ Where a case is not covered yet, the row says so.
      - a DC operating point of two equal inputs at both ends of the range at every corner, not yet a bench of the project
    * - Independent review: the pole table no longer holds at the raised f_u. The follower pole is 3.7 to 3.8 times f_u against 5, the VR pole 3.9 to 4.4 times against 5.5, and at ff, -20 C, 3.6 V with bcs passives the phase margin is 51.3 degrees at 2.28 MHz.
      - moderate
-     - Accepted with the margin recorded: every corner and crossing keeps 51.3 degrees or more. A follower sink raised to 1.25 uA lost the operating point at ss_cold (design notes).
-     - loop at the five corners in CI; loop at the seven crossings (crossings.rst, commit b73d6d9)
+     - Accepted with the margin recorded: every corner and crossing keeps 51.3 degrees or more, and on the drawn strip 50.8 degrees or more (signoff run and crossings of commit c1f206c). A follower sink raised to 1.25 uA lost the operating point at ss_cold (design notes).
+     - loop at the five corners in CI; loop at the seven crossings (crossings.rst, commits b73d6d9 and c1f206c)
    * - Independent review: P and VRL lag VR in 1 V steps. P rises at 0.71 V/us behind VR's 0.73 V/us (110 mV behind at most) and ends up to 274 mV above VR in a fall; VRL, charged by 62 nA, comes up to 40 mV above VR in a fall, so the lower clamps pull for a moment on the falling median output.
      - minor
      - Not fixed; the large-step settle cases and the wake-up meet their rows with margin (2.36 us and 6.06 us at worst).
@@ -181,7 +181,7 @@ Where a case is not covered yet, the row says so.
      - settle at the crossings (crossings.rst, commit b73d6d9)
    * - Independent review: the lower clamp overshoots 18 % to 28 % at the corners and 40 % at ff, -20 C, 3.6 V with the 8:1 pair, against 10 % to 15 % before.
      - minor
-     - Recorded; the clamp's small-signal phase margin stays above 71 degrees.
+     - Recorded; the clamp's small-signal phase margin stays above 71 degrees. On the strip the overshoot is 33 % to 45 % at the corners and the margin above 72 degrees (signoff run of commit c1f206c).
      - loop bench's lower_clamp_overshoot_pct at the corners and crossings
    * - The model's preamplifier gain was a secant drawn through the operating point of the whole closed loop, so its needed level equalled that point and its offset was the input difference at which the transistors settled: its agreement of 0.00001 mV held by construction, and it could predict no input set whose loop it had not simulated.
      - serious
@@ -195,3 +195,7 @@ Where a case is not covered yet, the row says so.
      - serious
      - model/preamp.sp drives VR from a source, so the core's own reference followers make the clamp gates from VR, and takes the output current against u = V_k - VR and the level. The static error is read where the median output sits at the rank stage's distance u from VR, so the leakage at that distance enters as an offset, not as a gain.
      - model bench at tt in CI; the model bench's records at ff_hot (commit 79bf5c4, outside CI); not yet at ss_cold (signoff/pending)
+   * - In a strip of at most 20 um the core runs long, so VR, VOUT and VFB cross 100 um to 150 um between blocks, which would add 15 fF to 30 fF to VR against its 50 fF budget and bring the VR pole to about 4.4 f_u; that wiring lies in no block's extraction, and the whole-selector configuration holds only the error row.
+     - serious
+     - The strip is 522 um long, the core 456 um. Every net between blocks runs on a lane that the blocks themselves draw, so the blocks' extractions carry it, and the top level's loads take the rest from the assembly's extraction (``make wire-loads`` on commit c1f206c: 0.05 fF on VR, 0.27 fF on VOUT, 90 fF and 93 fF on the IBIAS and EN rails). VR carries 28 fF of wiring in the core and lies beside no moving lane, VOUT beside no bias line, and each preamplifier output's MIM is cut by its lane's wiring (design notes). The VR pole is 5.7 MHz to 8.1 MHz, 4.2 to 4.6 times f_u, and the phase margin 52.0 deg at worst (signoff run of signoff/baomedi.toml, commit c1f206c).
+     - whole_median_error_50mv (signoff/baomedi_whole.toml, every corner, in CI); the loop taken from the closed loop, settle and wake on the whole strip extracted in one piece at the five corners (``make whole`` on commit c1f206c, outside CI), recorded in the datasheet beside the same benches on the blocks extracted apart (Whole strip)

@@ -36,7 +36,6 @@ class Block:
         self.lanes = lanes
         self.ends = ends or {}
         self.straps = []
-        self.reach = {}
         self.pmos = {}
         self.wells = []
         self.draw_rows()
@@ -162,7 +161,6 @@ class Block:
                 lane(self.cell, self.lanes[net], min(ys) - 0.145 if end == "up" else 0.0,
                      max(ys) + 0.145 if end == "down" else self.height)
             else:
-                ys += self.reach.get(net, [])
                 box(self.cell, "Metal4", x - HALF, min(ys) - 0.145, x + HALF, max(ys) + 0.145)
 
         for net in ("VDD", "VSS"):
