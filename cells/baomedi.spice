@@ -12,7 +12,7 @@ XW VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN baomedi_lo
 * level at VFB, loads the selector exactly as the top level does
 .subckt baomedi_loads VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN
 * wiring of the assembly outside the blocks: the bridges between them and the rails along the strip, from
-* scripts/wire_loads.py on the extraction of layout/baomedi.py (SIGNOFF_WIRING)
+* make wire-loads (scripts/wire_loads.py) on the extraction of commit c1f206c
 CWVR VR VSS 0.05f
 CWVOUT VOUT VSS 0.27f
 CWNB NB VSS 0.66f

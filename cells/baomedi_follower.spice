@@ -2,8 +2,8 @@
 .subckt baomedi_follower VDD VSS VR VOUT NB PD
 
 * follower in the kit's isolbox, its p-well tied to VOUT
-* the isolbox has no line here: signoff's LVS reads no isolbox and Magic extracts none, and XMF's body
-* matches VOUT only inside the isolated well, so LVS still checks it
+* the isolbox's junctions are in the top level's loads, because signoff's LVS reads no isolbox and Magic
+* extracts none; XMF's body matches VOUT only inside the isolated well, so LVS still checks the well
 XMF VDD VR VOUT VOUT sg13_hv_nmos w=20u l=0.6u ng=4 $ well on VOUT keeps VGS near 0.6 V; L=0.6u for 3.3 V on the gate
 
 * sink
