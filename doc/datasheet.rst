@@ -949,7 +949,7 @@ The MIM capacitors sit over the transistors on Metal5 and TopMetal1.
    * - baomedi_bias (layout/baomedi_bias.py)
      - 6.30 um
      - 29.62 um
-     - four rows of mirror units lying along the strip
+     - four rows with L along the strip: the NB line's units, the switches, the 10 um diodes, and the PMOS line's units
    * - baomedi_core (layout/baomedi_core.py)
      - 36.92 um
      - 456.10 um
