@@ -51,14 +51,18 @@ def spiceinit():
 DRAWN = ("baomedi_enable", "baomedi_bias", "baomedi_core", "baomedi_follower")
 
 
+def netlists(extracted):
+    """the extracted netlists given, as a list: one path or several"""
+    return [extracted] if isinstance(extracted, (str, Path)) else list(extracted)
+
+
 def cells_with(extracted, folder):
     """a copy of cells/ in which each drawn block given is its extracted netlist"""
-    paths = [extracted] if isinstance(extracted, (str, Path)) else list(extracted)
     copy = folder / "cells"
     copy.mkdir(parents=True, exist_ok=True)
     for cell in (ROOT / "cells").glob("*.spice"):
         (copy / cell.name).write_text(cell.read_text())
-    for path in paths:
+    for path in netlists(extracted):
         text = Path(path).read_text()
         match = re.search(r"^\.subckt\s+(\w+)\s", text, re.M)
         if not text.lstrip().startswith("*") or not match or match.group(1) not in DRAWN:
@@ -88,8 +92,7 @@ def run(deck, crossing, folder, extracted=None):
     cells = f".include {cells_with(extracted, folder) if extracted else ROOT / 'cells'}/"
     body = [re.sub(r"^\.include cells/", cells, line) for line in text[1:]]
     if extracted:
-        paths = [extracted] if isinstance(extracted, (str, Path)) else extracted
-        nets = {word.lower() for path in paths for word in re.findall(r"[\w.]+", Path(path).read_text()) if "_" in word}
+        nets = {word.lower() for path in netlists(extracted) for word in re.findall(r"[\w.]+", Path(path).read_text()) if "_" in word}
         body = [flat_probes(line, nets) for line in body]
     (folder / "run.sp").write_text(text[0] + "\n" + header(*CROSSINGS[crossing]) + "\n".join(body))
     (folder / ".spiceinit").write_text(spiceinit())

@@ -1,4 +1,5 @@
 import argparse
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -12,14 +13,16 @@ parser.add_argument("--across", action="store_true", help="turn the layout a qua
 args = parser.parse_args()
 
 gds = args.gds
+scratch = tempfile.TemporaryDirectory()
 if args.across:
-    # a copy whose top cell holds the layout turned, so the picture is wide rather than tall
+    # a copy whose top cell holds the layout turned, so the picture is wide rather than tall; it is written
+    # to a scratch folder, never beside the picture
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
     turned = layout.create_cell(top.name + "_across")
     turned.insert(db.CellInstArray(top.cell_index(), db.Trans(db.Trans.R270)))
-    gds = str(Path(args.png).with_name(Path(args.png).stem + "_across.gds"))
+    gds = str(Path(scratch.name) / "across.gds")
     turned.write(gds)
 
 view = lay.LayoutView()
@@ -39,5 +42,4 @@ while not layers.at_end():
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 view.save_image(args.png, args.width, round(args.width * box.height() / box.width()))
-if args.across:
-    Path(gds).unlink()
+scratch.cleanup()
