@@ -25,7 +25,7 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi_bias.toml, baomedi_enable.toml, baomedi_follower.toml (DRC, LVS and extraction of each block, wake-up or phase margin with it extracted) | SIGNOFF PASS each | the follower's isolation ring is not compared by LVS (signoff/pending, a limit of signoff) |
 
-Every verdict and figure below comes from `signoff run` of each configuration on 2026-12-25 on commit c1f206c (signoff/baomedi_follower.toml run again once it listed the core with the follower, which its row needs; see the datasheet), with every block drawn and extracted (the selector's configuration extracts each block on its own and adds the assembly's wiring between them as loads, so its figures are those of the extracted blocks).
+Every verdict and figure below comes from `signoff run` of each configuration on 2026-12-25 on commit c1f206c (signoff/baomedi_follower.toml run again once it listed the core with the follower, which its row needs; see the datasheet); `.ci/run` on a clean clone of commit 8f8e02e gave SIGNOFF PASS for all six configurations again, with the selector's worst figures unchanged, with every block drawn and extracted (the selector's configuration extracts each block on its own and adds the assembly's wiring between them as loads, so its figures are those of the extracted blocks).
 The n-wells that sit on no supply (the clamp wells on P, the input pairs' wells on their tails and the follower's isolated p-well) carry the kit's junction models at their drawn areas, an estimate, since the kit's extraction leaves well capacitance out.
 Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
 The model row comes from the model bench at tt in the same run; the model's records were last made outside CI on the core drawn across 112 um (commits 50ed4b5 and 79bf5c4) and have not been rerun on the strip.
