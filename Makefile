@@ -24,15 +24,20 @@ handover: deps layout
 handover-fine: deps layout
 	signoff sim $(CONFIG) handover --corner ss_hot --at fine=1
 
-# the hand-over landings of 3 to 6 mV from both clamps at tt, 16 fixed-seed mismatch samples, each settled to
-# its own final value; a record for the datasheet, from a configuration of its own that CI does not run
+# the hand-over landings of 3 to 6 mV from both clamps over 16 fixed-seed mismatch samples, each settled to its
+# own final value: the worst sample at tt and ss_hot, records for the datasheet, and the settling_mismatch row
+# at ff_hot_wcs. The rows give the corners, since --corner would hold that row's 3 sigma to 4 us at tt and
+# ss_hot as well
 handover-mismatch: deps layout
-	signoff sim benches/handover_mismatch.toml handover_mismatch --corner tt --samples 16
+	signoff sim benches/handover_mismatch.toml handover_mismatch --samples 16
 
-# settle and wake with the bias generator at 0.45 uA and 0.55 uA, at tt and ss_hot: the datasheet's bias
-# sensitivity, outside CI
+# every row's bench with the bias generator at 0.45 uA and 0.55 uA at ss_hot and ff_hot_wcs, on the extracted
+# blocks: the datasheet's bias tolerance, outside CI; the sampled rows (offset, settling_mismatch) and the model
+# are not rerun
+BIAS_BENCHES = function error50 error20 loop settle wake supply supply_off noise
+
 bias-sensitivity: deps layout
-	signoff sim $(CONFIG) settle wake --corner tt,ss_hot --at ibias=0.45u,0.55u
+	signoff sim $(CONFIG) $(BIAS_BENCHES) --corner ss_hot,ff_hot_wcs --at ibias=0.45u,0.55u -j 4
 
 # the clamp references and the clamp currents at the median, medians of 0.75 V, 1.2 V and 1.65 V, at the five
 # corners, on the schematic because the deck probes the clamp devices by name; outside CI

@@ -2,10 +2,14 @@ baomedi hand-over under mismatch: landings of 3 to 6 mV from both clamps, each s
 .include cells/baomedi.spice
 .include benches/fixture.sp
 
-* the settle bench's hand-over cases 14 to 17 and 22 to 25: VIN1 leaves a clamp at 12 us and lands
+* plain Newton fails on every case's operating point, and gmin stepping starts from zero anyway,
+* so go straight to it and save the itl1 iterations
+.option noopiter
+
+* the settle bench's hand-over cases 14 to 17 and 22 to 25: VIN1 leaves a clamp at 2 us and lands
 * 3, 4, 5 or 6 mV beyond the old median VIN2; each case is a run of its own, and a run is one mismatch sample
 .param a0=0.7 a1=1.693 b=1.69 c=1.7
-VA a 0 pwl(0 {a0} 12u {a0} 12.005u {a1})
+VA a 0 pwl(0 {a0} 2u {a0} 2.005u {a1})
 VB b 0 {b}
 VC c 0 {c}
 X1 a in1 column
@@ -38,25 +42,25 @@ while k < 8
     alterparam c = 0.7
   end
   reset
-  tran 20n 26u
+  tran 20n 16u
   * the band is 2 mV about this sample's own final value, taken at the window's end
   let vf = missing
   let vpeak = missing
-  meas tran vf find v(out) at=25.9u
+  meas tran vf find v(out) at=15.9u
   let err = abs(v(out) - vf)
-  meas tran vpeak max err from=12u to=25.9u
+  meas tran vpeak max err from=2u to=15.9u
   if vf = missing or vpeak = missing
     echo "error: case $&k: the final value or the peak error was not measured"
     quit 1
   end
   if vpeak gt 0.002
     let tx = missing
-    meas tran tx when err=0.002 cross=last from=12u to=25.9u
+    meas tran tx when err=0.002 cross=last from=2u to=15.9u
     if tx = missing
       echo "error: case $&k: no last exit from the band"
       quit 1
     end
-    let t = tx - 12u
+    let t = tx - 2u
   else
     let t = 0
   end

@@ -1,4 +1,4 @@
-baomedi loop gain, voltage injected in series between VOUT and VFB
+baomedi loop gain by the general method, voltage and current injected in turn between VOUT and VFB
 .include cells/baomedi.spice
 
 * the selector runs throughout, so the bias generator delivers exactly ibias and its output resistance is out
@@ -24,8 +24,6 @@ XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XC vdd 0 in1 in2 in3 fb vr nb nbf ncas pb pcas pd pd_b p tp1 tp2 tp3 baomedi_core
 XF vdd 0 vr out nb pd baomedi_follower
 XW 0 vr out nb nbf ncas pb pcas p tp1 tp2 tp3 vdd pd pd_b ib en baomedi_loads
-VINJ fb out dc 0 ac 1
-IVR 0 vr dc 0 ac 0
 .ends
 
 VDD vdd 0 {vdd}
@@ -46,6 +44,7 @@ XC1 vdd 0 in11 in21 in31 f1 r1 nb1 nbf1 ncas1 pb1 pcas1 pd1 pdb1 pw1 tp11 tp21 t
 XF1 vdd 0 r1 o1 nb1 pd1 baomedi_follower
 XW1 0 r1 o1 nb1 nbf1 ncas1 pb1 pcas1 pw1 tp11 tp21 tp31 vdd pd1 pdb1 ib1 en baomedi_loads
 VINJ1 f1 o1 dc 0 ac 1
+IINJ1 0 o1 dc 0 ac 0
 IVR1 0 r1 dc 0 ac 0
 
 * one median input, two equal, three equal, both ends of the range
@@ -54,6 +53,16 @@ X2 vdd vgen en o2 f2 r2 opened a=1.2 b=1.2 c=1.5 step=-0.3
 X3 vdd vgen en o3 f3 r3 opened a=1.2 b=1.2 c=1.2 step=0.3
 X4 vdd vgen en o4 f4 r4 opened a=0.7 b=0.75 c=0.8
 X5 vdd vgen en o5 f5 r5 opened a=1.6 b=1.65 c=1.7
+
+* injection at the break of each state: the voltage in series, the current into the follower's side
+VINJ2 f2 o2 dc 0 ac 1
+IINJ2 0 o2 dc 0 ac 0
+VINJ3 f3 o3 dc 0 ac 1
+IINJ3 0 o3 dc 0 ac 0
+VINJ4 f4 o4 dc 0 ac 1
+IINJ4 0 o4 dc 0 ac 0
+VINJ5 f5 o5 dc 0 ac 1
+IINJ5 0 o5 dc 0 ac 0
 
 * clamp probes: copies of the median preamplifier's clamps in states 1, 4 and 5, on copies of its output and references
 * the copies draw nothing from the selectors, and their currents are the clamp currents into V2
@@ -149,37 +158,65 @@ set lower_clamp_overshoot_pct = "$&overshoot"
 let overshoot = 100*(upperpeak - upperend)/(upperend - upper0)
 set upper_clamp_overshoot_pct = "$&overshoot"
 
-* loop gain with the voltage injection
+* loop gain, general method
+* Tv comes from the voltage injection and Ti from the current injection at the same break, and
+* T = (Tv Ti - 1)/(Tv + Ti + 2); Tv alone is printed beside it, since it holds only while the follower's
+* output impedance is small against the feedback net's load
+ac dec 40 1 100meg
+let k = 0
+while k < 5
+  let n = k + 1
+  let tv$&n = -v(o$&n)/v(f$&n)
+  let k = k + 1
+end
+set voltage_plot = $curplot
+foreach n 1 2 3 4 5
+  alter vinj$n acmag = 0
+  alter iinj$n acmag = 1
+end
 ac dec 40 1 100meg
 let pmin = 360
+let pvmin = 360
 let a0min = 1000
 let fumin = 1e12
 let k = 0
 while k < 5
   let n = k + 1
-  let t = -v(o$&n)/v(f$&n)
+  let tv = {$voltage_plot}.tv$&n
+  let ti = -1/i(vinj$&n) - 1
+  let t = (tv*ti - 1)/(tv + ti + 2)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let tvdb = db(tv)
+  let tvph = 180/pi*cph(tv)
   let fu$&n = missing
   let ph$&n = missing
   let a0$&n = missing
+  let fv$&n = missing
+  let pv$&n = missing
   meas ac fu$&n when tdb=0
   meas ac ph$&n find tph at=fu$&n
   meas ac a0$&n find tdb at=1
-  if fu$&n = missing
+  meas ac fv$&n when tvdb=0
+  meas ac pv$&n find tvph at=fv$&n
+  if fu$&n = missing or fv$&n = missing
     echo "error: the loop gain of state $&n never crosses 0 dB, so it has no phase margin"
     quit 1
   end
-  if ph$&n = missing or a0$&n = missing
+  if ph$&n = missing or a0$&n = missing or pv$&n = missing
     echo "error: the phase or the dc loop gain of state $&n was not measured"
     quit 1
   end
   let unity = fu$&n
   let pm = 180 + ph$&n
+  let pmv = 180 + pv$&n
   let gain = a0$&n
-  echo "state $&n: unity gain $&unity Hz, phase margin $&pm deg, dc loop gain $&gain dB"
+  echo "state $&n: unity gain $&unity Hz, phase margin $&pm deg, voltage injection alone $&pmv deg, dc loop gain $&gain dB"
   if pm lt pmin
     let pmin = pm
+  end
+  if pmv lt pvmin
+    let pvmin = pmv
   end
   if gain lt a0min
     let a0min = gain
@@ -190,10 +227,15 @@ while k < 5
   let k = k + 1
 end
 set pm_deg = "$&pmin"
+set pm_voltage_deg = "$&pvmin"
 set loop_gain_db = "$&a0min"
 set unity_gain_hz = "$&fumin"
+foreach n 1 2 3 4 5
+  alter iinj$n acmag = 0
+end
 
 * mirror pole of state 1
+setplot $voltage_plot
 let hmir = db(v(xc1.xp2.d1)/v(f1))
 foreach name hmir0 mirror_pole
   let $name = missing
@@ -270,6 +312,7 @@ set lower_clamp_pm_deg = "$&margin"
 echo "lower_clamp_overshoot_pct = $lower_clamp_overshoot_pct"
 echo "upper_clamp_overshoot_pct = $upper_clamp_overshoot_pct"
 echo "pm_deg = $pm_deg"
+echo "pm_voltage_deg = $pm_voltage_deg"
 echo "loop_gain_db = $loop_gain_db"
 echo "unity_gain_hz = $unity_gain_hz"
 echo "mirror_pole_hz = $mirror_pole_hz"

@@ -2,11 +2,15 @@ baomedi settling to 2 mV of the median after 1 V input steps, both edges
 .include cells/baomedi.spice
 .include benches/fixture.sp
 
-* inputs step at 12 us and back at 26 us; each case is a run of its own
+* plain Newton fails on every case's operating point, and gmin stepping starts from zero anyway,
+* so go straight to it and save the itl1 iterations
+.option noopiter
+
+* inputs step at 2 us, from the operating point, and back at 16 us; each case is a run of its own
 .param a0=0.7 a1=0.7 b0=0.72 b1=1.68 c0=1.7 c1=1.7
-VA a 0 pwl(0 {a0} 12u {a0} 12.005u {a1} 26u {a1} 26.005u {a0})
-VB b 0 pwl(0 {b0} 12u {b0} 12.005u {b1} 26u {b1} 26.005u {b0})
-VC c 0 pwl(0 {c0} 12u {c0} 12.005u {c1} 26u {c1} 26.005u {c0})
+VA a 0 pwl(0 {a0} 2u {a0} 2.005u {a1} 16u {a1} 16.005u {a0})
+VB b 0 pwl(0 {b0} 2u {b0} 2.005u {b1} 16u {b1} 16.005u {b0})
+VC c 0 pwl(0 {c0} 2u {c0} 2.005u {c1} 16u {c1} 16.005u {c0})
 X1 a in1 column
 X2 b in2 column
 X3 c in3 column
@@ -125,16 +129,16 @@ while k < cases
   let p = rc1[k]
   alterparam c1 = $&p
   reset
-  tran 20n 40u
+  tran 20n 30u
   let runworst = 0
   let runstatic = 0
   let runupper = 0
   let runlower = 0
   foreach edge 1 2
     if $edge eq 1
-      let ts = 12u
+      let ts = 2u
     else
-      let ts = 26u
+      let ts = 16u
     end
     let tw = ts + 13.9u
     let tq = ts - 0.1u

@@ -12,7 +12,7 @@ XW VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN baomedi_lo
 * level at VFB, loads the selector exactly as the top level does
 .subckt baomedi_loads VSS VR VOUT NB NBF NCAS PB PCAS P TP1 TP2 TP3 VDD PD PD_B IBIAS EN
 * wiring of the assembly outside the blocks: the bridges between them and the rails along the strip, from
-* make wire-loads (scripts/wire_loads.py) on the extraction of commit c1f206c
+* make wire-loads (scripts/wire_loads.py) on the extraction of the strip with the zeros drawn, 557.8 um long
 CWVR VR VSS 0.05f
 CWVOUT VOUT VSS 0.27f
 CWNB NB VSS 0.66f
@@ -22,8 +22,8 @@ CWPB PB VSS 0.45f
 CWPCAS PCAS VSS 0.19f
 CWPD PD VSS 5.86f
 CWPDB PD_B VSS 0.55f
-CWIBIAS IBIAS VSS 89.74f
-CWEN EN VSS 92.81f
+CWIBIAS IBIAS VSS 97.07f
+CWEN EN VSS 99.27f
 
 * the follower's isolated p-well on VOUT and its ring on VDD, which no extraction gives either: the kit's
 * isolbox junctions at the areas and perimeters that layout/baomedi_follower.py draws (the ring's n-well

@@ -403,60 +403,84 @@ On the whole strip the closed-loop phase margin is 0.5 to 0.7 degrees higher tha
 Bias sensitivity
 ----------------
 
-``make bias-sensitivity`` runs the settle and wake benches at tt and ss_hot with IBIAS at 0.45 uA and 0.55 uA, 10 % either side of its stated 0.5 uA (run outside CI on 2026-12-25 on commit b73d6d9, with the core extracted).
-The 0.5 uA column comes from the signoff run.
+``make bias-sensitivity`` runs the bench of every row that is not sampled (function, error50, error20, loop, settle, wake, supply, supply_off and noise) at ss_hot and ff_hot_wcs with IBIAS at 0.45 uA and 0.55 uA, 10 % either side of its stated 0.5 uA, on the extracted blocks (run outside CI on 2026-12-25 on the circuit of this release, the figures of ``signoff sim`` with ``--at ibias=0.45u,0.55u``).
+The offset and settling_mismatch rows and the model were not rerun.
+The 0.5 uA figures are those of the Specification table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - corner
-     - 0.45 uA
-     - 0.5 uA
-     - 0.55 uA
-   * - settling, slowest case (limit 4 us)
-     - tt
-     - 2.49 us
-     - 2.31 us
-     - 2.17 us
-   * - settling, slowest case (limit 4 us)
-     - ss_hot
-     - 3.34 us
-     - 3.07 us
-     - 2.85 us
-   * - 5 mV hand-over at mid-range
-     - tt
-     - 2.36 us
-     - 2.19 us
-     - 2.06 us
-   * - 5 mV hand-over at mid-range
-     - ss_hot
-     - 2.72 us
-     - 2.51 us
-     - 2.35 us
-   * - wake-up (limit 10 us)
-     - tt
-     - 6.47 us
-     - 5.89 us
-     - 5.42 us
-   * - wake-up (limit 10 us)
-     - ss_hot
-     - 6.61 us
-     - 6.02 us
-     - 5.54 us
-   * - static error printed by settle (budget 1 mV)
-     - tt
-     - 0.57 mV
+   * - Row
+     - ss_hot, 0.45 uA
+     - ss_hot, 0.55 uA
+     - ff_hot_wcs, 0.45 uA
+     - ff_hot_wcs, 0.55 uA
+   * - wrong median picks (limit 0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - median error, inputs 50 mV apart (limit 5 mV)
      - 0.55 mV
-     - 0.53 mV
+     - 0.44 mV
+     - 0.86 mV
+     - 0.71 mV
+   * - median error, two inputs 20 mV apart (limit 10 mV)
+     - 0.47 mV
+     - 0.37 mV
+     - 0.78 mV
+     - 0.64 mV
+   * - phase margin (limit 50 deg)
+     - 58.7 deg
+     - 59.7 deg
+     - 58.4 deg
+     - 59.4 deg
+   * - settling, slowest case (limit 4 us)
+     - 3.48 us
+     - 2.94 us
+     - 4.06 us
+     - 3.46 us
+   * - 5 mV hand-over at mid-range
+     - 2.62 us
+     - 2.30 us
+     - 3.83 us
+     - 3.25 us
    * - static error printed by settle (budget 1 mV)
-     - ss_hot
-     - 0.75 mV
-     - 0.74 mV
-     - 0.74 mV
+     - 0.71 mV
+     - 0.70 mV
+     - 0.96 mV
+     - 0.87 mV
+   * - wake-up (limit 10 us)
+     - 7.49 us
+     - 6.27 us
+     - 6.74 us
+     - 5.66 us
+   * - supply current, active (limit 8 uA at tt)
+     - 6.64 uA
+     - 8.11 uA
+     - 6.72 uA
+     - 8.21 uA
+   * - supply current, powered down at 85 C (limit 50 nA)
+     - 0.14 nA
+     - 0.14 nA
+     - 0.65 nA
+     - 0.65 nA
+   * - output noise, 1 Hz to 1 MHz (stretch, 300 uV)
+     - 278 uV
+     - 239 uV
+     - 270 uV
+     - 232 uV
+   * - output noise, 1 Hz to 100 MHz
+     - 602 uV
+     - 593 uV
+     - 602 uV
+     - 593 uV
 
-Over the 20 % span the slowest settling case moves 0.7 % (tt) to 0.8 % (ss_hot) for each 1 % of bias, and the wake-up 0.9 %; the split of these sensitivities between the hand-over's crawl and its slewing has not been measured.
-A bias 10 % low keeps the settling at 3.34 us and the wake-up at 6.61 us at ss_hot.
+Every row holds at both ends except two.
+With IBIAS 10 % low the slowest settling case, the 6 mV landing from the upper clamp, takes 4.06 us at ff_hot_wcs, against 3.73 us at 0.5 uA, because gm1 falls with the bias and the crawl from the clamp goes as C1 over gm1.
+With IBIAS 10 % high the supply current rises with it, to 8.21 uA at ff_hot_wcs, since every branch is a mirror of IBIAS.
+Interpolating between the runs, every row holds with IBIAS from 0.46 uA to 0.53 uA, which is the tolerance this release states for the bias generator; signoff/pending keeps the 10 % tolerance open.
+Over the 20 % span the slowest settling case moves 0.8 % (ss_hot, ff_hot_wcs) for each 1 % of bias, and the wake-up 0.9 %.
 
 Model
 -----
@@ -693,10 +717,12 @@ The planted fault mirror_cascode_gate moves the model through the preamplifier b
 Loop
 ----
 
-The loop gain is measured by a voltage source in series between VOUT and VFB, with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
+The loop gain is measured by Middlebrook's general method at the break between VOUT and VFB: a series voltage source and a shunt current source inject in turn, and T = (Tv Ti - 1)/(Tv + Ti + 2).
+A voltage source alone reads the loop only while the follower's output impedance (about 40 kOhm) is small against the VFB lane and gates near the crossover, which on the strip it is not, so the bench prints that figure beside the general one as a check of the method.
+It is measured with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
 The loop bench builds the top level with the same loads as cells/baomedi.spice (the assembly's wiring and the modelled well junctions), and takes its clamp probes' NB, PD and PD_B through copies.
 The VR pole is taken with the loop closed and the median input driven, because VR couples to the VFB lane, which the injection drives apart from VOUT (design notes).
-The table gives the worst state at each corner, from the loop bench of the signoff run.
+The table gives the worst state at each corner, from ``signoff sim signoff/baomedi.toml loop loop_closed`` at the five corners on the circuit of this release, every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -707,18 +733,30 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - ff_hot
      - ss_hot
      - ff_hot_wcs
-   * - phase margin
-     - 52.4 deg
-     - 52.7 deg
-     - 52.0 deg
-     - 53.8 deg
-     - 53.3 deg
+   * - phase margin, general method
+     - 58.0 deg
+     - 62.9 deg
+     - 53.5 deg
+     - 59.2 deg
+     - 59.0 deg
+   * - phase margin, voltage injection alone
+     - 61.4 deg
+     - 66.7 deg
+     - 56.9 deg
+     - 62.4 deg
+     - 62.3 deg
+   * - phase margin, loop_closed
+     - 56.7 deg
+     - 61.5 deg
+     - 52.3 deg
+     - 58.0 deg
+     - 57.8 deg
    * - unity-gain frequency
-     - 1.63 MHz
-     - 1.80 MHz
-     - 1.45 MHz
-     - 1.24 MHz
-     - 1.30 MHz
+     - 1.73 MHz
+     - 2.04 MHz
+     - 1.51 MHz
+     - 1.32 MHz
+     - 1.38 MHz
    * - DC loop gain
      - 75.4 dB
      - 76.0 dB
@@ -726,23 +764,23 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 77.1 dB
      - 75.2 dB
    * - VR pole, loop closed
-     - 7.10 MHz
-     - 8.13 MHz
-     - 6.07 MHz
-     - 5.73 MHz
-     - 5.96 MHz
+     - 6.86 MHz
+     - 7.83 MHz
+     - 5.91 MHz
+     - 5.54 MHz
+     - 5.76 MHz
    * - follower (VOUT) pole
-     - 5.90 MHz
-     - 6.51 MHz
-     - 5.24 MHz
-     - 4.53 MHz
-     - 4.60 MHz
+     - 5.83 MHz
+     - 6.44 MHz
+     - 5.17 MHz
+     - 4.49 MHz
+     - 4.55 MHz
    * - PMOS mirror pole
-     - 5.80 MHz
-     - 6.78 MHz
-     - 4.90 MHz
-     - 4.80 MHz
-     - 4.93 MHz
+     - 5.74 MHz
+     - 6.63 MHz
+     - 4.88 MHz
+     - 4.76 MHz
+     - 4.88 MHz
    * - clamp current into the median output, upper and lower
      - 0.31, 0.45 nA
      - 0.25, 0.35 nA
@@ -750,8 +788,10 @@ The table gives the worst state at each corner, from the loop bench of the signo
      - 0.50, 0.30 nA
      - 0.34, 0.54 nA
 
-The VR pole lies at 4.2 to 4.6 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.5 to 3.7 times and the mirror pole at 3.4 to 3.9 times, and the phase margin is lowest at ff_hot, 52.0 degrees.
-Each preamplifier output carries about 0.23 pF with its wiring along the strip, which puts the unity-gain frequency at 1.24 MHz or more at 85 C for the hand-over.
+Each preamplifier output's MIM goes to VSS through 142 kOhm of rhigh, three 16 um segments, which puts a zero near 4 f_u and a pole from the resistor and the output's own wiring near 12 f_u (design notes, Phase margin by the general method).
+The VR pole lies at 3.8 to 4.2 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.2 to 3.4 times and the mirror pole at 3.2 to 3.6 times; the zero more than pays for them, and the phase margin is lowest at ff_hot, 53.5 degrees, against the 53 degrees the design aims at.
+loop_closed takes T = H/(1 - H) from the closed loop with the median input driven and reads 1.1 to 1.4 degrees below the general method at every corner; the design notes give the likely cause.
+Each preamplifier output carries about 0.23 pF with its wiring along the strip, which puts the unity-gain frequency at 1.32 MHz or more at 85 C for the hand-over.
 The clamp currents are those of the median preamplifier's clamp copies in the states with the median at 1.2 V, 0.75 V and 1.65 V, the largest of the three.
 The DC loop gain is lower than the 80 dB of the plan because the clamps' references follow VR with a gain a little off one, so part of the clamps' leakage conductance loads V_k.
 
@@ -771,35 +811,35 @@ The figures below come from the same run.
      - ss_hot
      - ff_hot_wcs
    * - lower clamp phase margin
-     - 72.9 deg
-     - 72.8 deg
-     - 73.0 deg
-     - 74.8 deg
-     - 75.2 deg
+     - 77.9 deg
+     - 81.0 deg
+     - 75.8 deg
+     - 79.8 deg
+     - 80.3 deg
    * - lower clamp unity-gain frequency
-     - 1.37 MHz
-     - 1.56 MHz
-     - 1.18 MHz
-     - 1.07 MHz
-     - 1.09 MHz
+     - 1.32 MHz
+     - 1.52 MHz
+     - 1.13 MHz
+     - 1.03 MHz
+     - 1.04 MHz
    * - lower clamp overshoot
-     - 42.8 %
-     - 44.9 %
-     - 41.0 %
-     - 33.3 %
-     - 34.3 %
+     - 36.6 %
+     - 37.3 %
+     - 37.2 %
+     - 27.8 %
+     - 28.2 %
    * - upper clamp overshoot
-     - 5.4 %
-     - 4.2 %
-     - 6.8 %
-     - 6.1 %
-     - 5.8 %
+     - 3.2 %
+     - 2.0 %
+     - 5.2 %
+     - 3.6 %
+     - 3.4 %
 
 The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
-With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more. On the strip the overshoot is 33 % to 45 %, against 18 % to 28 % with the core drawn 112 um across (commit b73d6d9); the cause of that rise was not isolated, and the clamp's phase margin stays above 72 degrees.
+With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more. On the strip the overshoot is 28 % to 38 %, against 18 % to 28 % with the core drawn 112 um across (commit b73d6d9); the cause of that rise was not isolated, and the clamp's phase margin stays above 75 degrees.
 The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
-At the seven corner crossings of crossings.rst, run outside CI on the same circuit, the lower clamp keeps 70.5 degrees or more and overshoots by 57.8 % at most, at ff, -20 C and 3.6 V with bcs passives.
+At the seven corner crossings of crossings.rst, where the loop bench ran again outside CI on the circuit of this release, the phase margin is 53.4 degrees or more (sf, 85 C, 3.6 V, bcs) and the lower clamp keeps 75.0 degrees or more and overshoots by 50.9 % at most, at ff, -20 C and 3.6 V with bcs passives.
 
 Transfer curve
 --------------
@@ -829,40 +869,50 @@ The output passes up to 13.5 mV from the new median on the way (settle bench, pe
 Hand-over under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make handover-mismatch`` runs the settle bench's hand-over landings of 3, 4, 5 and 6 mV from both clamps (cases 14 to 17 and 22 to 25) at tt over 16 fixed-seed mismatch samples of the kit's statistical models, from benches/handover_mismatch.toml, a configuration kept outside signoff/ that CI does not run.
-Each landing is timed from its input step to the last exit of VOUT from 2 mV of that sample's own final value, since a sample's offset moves the final value by a few millivolts.
-The same configuration was also run at ss_hot with ``--corner ss_hot``.
-The records below come from the runs of 2026-12-25 on commit b73d6d9, with the core extracted.
+benches/handover_mismatch.sp runs the settle bench's hand-over landings of 3, 4, 5 and 6 mV from both clamps over fixed-seed mismatch samples of the kit's statistical models, one run a sample.
+Each landing is timed from its input step to the last exit of VOUT from 2 mV of that sample's own final value, taken 13.9 us after the step, since a sample's offset moves the final value by a few millivolts.
+The settling_mismatch row holds mean plus 3 sigma of each sample's worst landing to 4 us over 16 samples at ff_hot_wcs, in CI.
+``make handover-mismatch`` adds tt and ss_hot as records (benches/handover_mismatch.toml, outside CI).
+The figures below come from that target, run on 2026-12-25 on the circuit of this release with every block extracted.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, 16 samples
-     - ss_hot, 16 samples
+     - tt
+     - ss_hot
+     - ff_hot_wcs (the row)
    * - worst hand-over of each sample, least to greatest
-     - 1.58 us to 3.02 us
-     - 1.51 us to 3.92 us
+     - 1.61 us to 3.36 us
+     - 1.72 us to 3.76 us
+     - 2.02 us to 4.07 us
    * - mean and standard deviation of those worst times
-     - 2.12 us, 0.41 us
-     - 2.85 us, 0.51 us
+     - 2.21 us, 0.46 us
+     - 2.74 us, 0.46 us
+     - 2.76 us, 0.59 us
+   * - mean plus 3 sigma (limit 4 us at ff_hot_wcs)
+     - 3.57 us
+     - 4.10 us
+     - 4.53 us
    * - samples whose worst landing takes more than 4 us
      - 0 of 16
-     - 0 of 16 (sample 12 takes 3.92 us)
-   * - the same landings at nominal matching (settle bench, to 2 mV of the median)
-     - 2.31 us
-     - 3.07 us
+     - 0 of 16
+     - 1 of 16
+   * - the slowest case at nominal matching (settle bench, to 2 mV of the median)
+     - 2.65 us
+     - 3.19 us
+     - 3.73 us
 
-This is a record and not a row: the specification's settling row is judged at nominal matching.
-At both corners the slowest sample (sample 12) is slow on a 3 mV landing leaving the upper clamp (3.02 us at tt, 3.92 us at ss_hot), because its upper clamp sits farther from the median than at nominal matching; at ss_hot that sample keeps 2 % of margin to 4 us.
-The reference follower XMF1 (0.45 um by 1 um) and the lower clamp's reference finger XMLB (1 um by 1 um) are small, so the clamp positions carry a threshold sigma of about 10 mV and 7 mV by the kit's mismatch coefficients, and signoff/pending keeps that sensitivity open.
+The row is not met and stays open in signoff/pending.
+The samples' spread comes mostly from the preamplifiers' input offsets, which move a 3 mV to 6 mV landing across the whole 1 mV to 15 mV sweep, while the clamp-setting devices add about 0.2 us a sigma at most (XMF1) and 0.1 us (XMCU); the design notes (Hand-over under mismatch) keep the sensitivities and the three attempts, none of which lowered the figure.
+The final value is not quite final: on the first attempt's netlist the output still moved up to 0.57 mV over the last 2 us of the window in 21 of the 128 cases at ff_hot_wcs, as the old median's preamplifier creeps into its clamp, and timed against the value 39.9 us after the step that netlist read 4.95 us instead of 5.47 us.
 
 Noise spectrum
 --------------
 
 .. image:: noise.png
 
-The output noise density with the inputs at 0.9 V, 1.2 V and 1.5 V, from the noise bench at the five corners, made by ``make noise`` (run outside CI on 2026-12-25 on commit b73d6d9 with the core extracted).
+The output noise density with the inputs at 0.9 V, 1.2 V and 1.5 V, from the noise bench at the five corners on the extracted blocks (``signoff sim signoff/baomedi.toml noise`` at the five corners and scripts/noise_plot.py, as ``make noise`` runs them, outside CI on 2026-12-25 on the circuit of this release).
 Flicker noise sets the density below a few kHz, and above it the density is flat up to the peaking near the loop's unity-gain frequency.
 The row integrates 1 Hz to 1 MHz, but the column ADC samples the noise up to the follower's bandwidth.
 The noise bench therefore also prints the output noise from 1 Hz to 100 MHz, which the ADC's noise budget must take.
@@ -877,22 +927,21 @@ The noise bench therefore also prints the output noise from 1 Hz to 100 MHz, whi
      - ss_hot
      - ff_hot_wcs
    * - 1 Hz to 1 MHz (the row)
-     - 197 uV
-     - 161 uV
-     - 244 uV
-     - 261 uV
-     - 252 uV
+     - 196 uV
+     - 159 uV
+     - 248 uV
+     - 257 uV
+     - 249 uV
    * - 1 Hz to 100 MHz
-     - 605 uV
-     - 526 uV
-     - 702 uV
-     - 660 uV
-     - 660 uV
+     - 548 uV
+     - 483 uV
+     - 640 uV
+     - 597 uV
+     - 597 uV
 
-The figures come from the noise bench of the signoff run.
-The row's band is noisiest at the hot corners, 261 uV at ss_hot against the 300 uV stretch limit.
-Most of the full-band noise lies in the peaking between 1 MHz and a few MHz.
-ngspice's .noise is a small-signal estimate at the operating point. The integrals of the plotted spectra agree with the bench's figures within 0.5 % (``make noise`` prints them).
+The row's band is noisiest at the hot corners, 257 uV at ss_hot against the 300 uV stretch limit.
+Most of the full-band noise lies in the peaking between 1 MHz and a few MHz; the zero under each C1 damps that peaking, so the full-band noise at tt is 548 uV with its resistors, which add their own thermal noise, against 576 uV with them shorted on a copy of the netlist (design notes).
+ngspice's .noise is a small-signal estimate at the operating point. The integrals of the plotted spectra agree with the bench's figures within 0.5 %.
 
 Current budget
 --------------

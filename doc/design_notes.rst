@@ -466,3 +466,135 @@ Follower's configuration on a schematic core
 signoff/baomedi_follower.toml first listed the follower alone, so its loop bench ran on the core's schematic, which carries the MIMs cut for the output lanes but not the lanes' wiring.
 Its outputs were then 57 fF to 84 fF lighter than drawn, the unity-gain frequency higher, and the phase margin 49.7 deg at ff_hot against the row's 50 deg (signoff run of commit c1f206c), while the same bench with every block extracted gives 52.0 deg.
 The configuration now extracts the core with the follower.
+
+Phase margin by the general method
+----------------------------------
+
+The loop bench first broke the loop with a series voltage source between VOUT and VFB alone.
+That reads the loop gain only while the follower's output impedance (about 40 kOhm at 1 uA) is small against the VFB lane and the three input gates near the crossover, and on the strip it is not.
+Middlebrook's general method (voltage and current injection at the same break, T = (Tv Ti - 1)/(Tv + Ti + 2)) gave 49.6, 50.0, 48.9, 51.1 and 50.5 deg at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs on commit 718138d, where the voltage source alone read 52.4 to 53.8 deg, so the row failed at three corners.
+The bench now takes every state by the general method and prints the voltage-only figure beside it; tests/test_loop_method.py runs the bench's own measurement on five loops of known gain (tests/cases/loop_known.sp), where the general method lands within 0.003 deg of the true margin and the voltage source alone reads 4.7 to 35 deg high.
+
+A resistor in series with each C1 puts a left-half-plane zero in the loop.
+The runs below are ``signoff sim signoff/baomedi.toml loop`` on every block extracted, or the same deck on a copy of the extracted netlist with the resistor changed, which was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_hot_wcs
+   * - before (commit 718138d)
+     - 49.6
+     - 50.0
+     - 48.9
+     - 51.1
+     - 50.5
+   * - 1: one rhigh segment of 47 kOhm, 71 kOhm, 95 kOhm or 118 kOhm under each MIM (copies of the tt netlist)
+     - 52.6, 54.0, 55.4, 56.7
+     -
+     -
+     -
+     -
+   * - 2: 95 kOhm in two segments, drawn
+     - 55.4
+     - 59.5
+     - 52.0
+     - 56.7
+     - 56.4
+   * - 3: 119 kOhm, 142 kOhm or 166 kOhm (copies of the ff_hot netlist)
+     -
+     -
+     - 52.8, 53.5, 54.1
+     -
+     -
+   * - 4, kept: 142 kOhm in three segments, drawn
+     - 58.0
+     - 62.9
+     - 53.5
+     - 59.2
+     - 59.0
+
+The zero gives less than the 18 deg that gm1 R = 1/3 promises, because about a third of each output's 0.23 pF (its lane and the gates and junctions on it) sits on V_k itself and not behind the resistor.
+The zero then lies at 1/(2 pi R C_MIM), near 4 f_u with 142 kOhm, and a pole at 1/(2 pi R C_s), where C_s is the MIM in series with the rest, follows it at about 12 f_u.
+The flat gain between them is gm1 R times the MIM's share of the output's capacitance, about 0.23 at tt and 0.38 at ss_cold, where wcs passives and -20 C raise the resistor by 39 %; gm1 R itself, the figure that the loop and compensation plan keeps below 0.5, is 0.36 at tt and 0.58 at ss_cold, where the margin is 62.9 deg.
+Each resistor is three rhigh segments of 0.5 um by 16 um, one a row across the strip below its MIM, and the strip grew by 35.4 um to 557.8 um.
+The resistors make noise in .noise: on a copy of the tt netlist the output noise to 100 MHz is 548.3 uV with them, 548.5 uV with ideal resistors of the same value and 544.0 uV with those made noiseless, and 575.7 uV with them shorted, because the margin also damps the loop's peaking.
+The loop bench at the seven crossings of doc/crossings.rst, every block extracted, gives 53.4 deg to 63.1 deg, lowest at sf, 85 C, 3.6 V with bcs passives (``python3 scripts/crossing.py benches/loop.sp`` on the circuit of this note).
+XMF1 resized for matching (Hand-over under mismatch) loaded VR with 2.7 um2 of gate and took the worst margin to 52.9 deg at ff_hot, which is one reason it was not kept.
+The loop_closed bench, which takes T = H/(1 - H) from the closed loop with the median input driven, reads 1.1 deg to 1.4 deg below the general method in the same state at every corner (52.3 deg against 53.5 deg at ff_hot).
+It takes the forward path from the median input's gate as the loop's own, while the loop runs through VFB and the other gate of every input pair; that this accounts for the difference is an explanation, not isolated by a run.
+An independent review broke the loop a second time, between the rank stage and the follower's gate, and read 53.1 deg where the VFB break read 52.9 deg on the same netlist (with XMF1 resized), so the general method at VFB holds and loop_closed is the estimate that reads low.
+
+Hand-over under mismatch
+------------------------
+
+The settling row was first judged at nominal matching only.
+benches/handover_mismatch.sp times the 3 mV to 6 mV landings from both clamps of each mismatch sample against that sample's own final value, and the settling_mismatch row asks mean plus 3 sigma of 4 us or less over 16 samples at ff_hot_wcs.
+On commit 718138d, with every block extracted, that bench gives 5.50 us (mean 2.70 us, sigma 0.94 us, worst 3.83 us; ``signoff sim signoff/baomedi.toml handover_mismatch --corner ff_hot_wcs --samples 16`` on a copy of that commit with this bench).
+
+The devices that set the clamp positions were shifted one at a time on the schematic at ff_hot_wcs (a source in series with the gate, nominal matching, the bench's eight landings; copies of the deck, not kept), to find which of them matter.
+The worst landing moved as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, shift
+     - Threshold sigma
+     - Worst landing, us (2.45 us unshifted)
+   * - XMF1 (reference follower), +10 mV and -10 mV
+     - 10.4 mV
+     - 2.62 and 2.22
+   * - XMCU (upper clamp), +8 mV and -8 mV
+     - 8.2 mV
+     - 2.55 and 2.35
+   * - XMLB (lower clamp reference finger), +7 mV and -7 mV
+     - 7.0 mV
+     - 2.45 and 2.44
+   * - XMF3 (P diode), +7 mV
+     - 3.2 mV
+     - 2.31
+   * - XMRS (replica sink), +10 mV
+     - 3.3 mV
+     - 2.22
+   * - XMFP (P branch source), +4 mV
+     - 1.3 mV
+     - 2.30
+   * - XMF2 (VRL diode), +4 mV
+     - 1.2 mV
+     - 2.44
+   * - XMFL (VRL branch source), +7 mV
+     - 2.3 mV
+     - 2.41
+
+Weighted by its threshold sigma, XMF1 moves the worst landing by about 0.2 us a sigma and XMCU by about 0.1 us, and the others by 0.07 us or less, which together leave most of the samples' spread unexplained.
+The rest comes from the preamplifiers' input offsets (2.8 mV sigma at the output), which move a 3 mV to 6 mV landing anywhere across a 1 mV to 15 mV sweep.
+At nominal matching at ff_hot_wcs, extracted, the landings from the upper clamp take 3.58 us at 6 mV, 3.48 us at 8 mV and 3.13 us at 10 mV, and those from the lower clamp 2.22 us at 6 mV and 2.54 us at 8 mV (a copy of the bench with these landings, not kept), so a sample whose offsets widen a landing sits near 3.5 us to 4.5 us, and the samples fall into a fast and a slow group, which widens sigma.
+A landing wider than the 10 mV between the two upper inputs hands the median on to the third input, which itself leaves the upper clamp 136 mV above VR with a few millivolts of overdrive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Mean plus 3 sigma (16 samples, ff_hot_wcs)
+   * - 1: the zero under each C1 (see Phase margin by the general method) and XMF1 as two 1.35 um by 1 um devices in series, 2.7 um2 at the old VR - S, for a threshold sigma of about 4.3 mV (extracted)
+     - 5.47 us (mean 2.98 us, worst 4.50 us); 3.23 us on the schematic
+   * - 2: XMCU 0.6 um wide and its replica XMRU 72 um (120 times), 5.8 mV of threshold sigma on the upper clamp (schematic, same seeds as the 3.23 us of attempt 1)
+     - 3.64 us on the schematic, so not kept
+   * - 3: the three MIMs cut to 0.8 of their area, for about 15 % more f_u (a copy of the attempt 1 netlist, same seeds)
+     - 5.22 us (worst 4.04 us), but the phase margin at ff_hot fell to 48.3 deg, so not kept
+   * - kept: the zero alone, XMF1 back at 0.45 um by 1 um (extracted)
+     - 4.53 us (mean 2.76 us, sigma 0.59 us, worst 4.07 us)
+
+The schematic reads much faster than the extraction because the MIMs are cut for the lanes' wiring that only the extraction carries.
+Samples with the same seed are paired only within one netlist, because the kit draws each device's mismatch in the netlist's order, and a device added or moved changes every draw after it; 16 samples give sigma to about 18 %, so the differences between netlists above are within the sampling spread, and only attempt 2 against attempt 1 on the schematic is a paired comparison.
+XMF1's two devices in series keep L = 1 um: on the schematic, P - V2 falls 6.5 mV and V2 - VRL rises 9.3 mV over the range at tt, against 4.2 mV and 7.0 mV with the single 0.45 um device, while 0.9 um by 2 um, the same W/L in one device, let P - V2 fall 16 mV (make clamps on copies, not kept).
+An independent review found the pair's references 4 mV to 6 mV off the single device's at ss_hot, 2 dB less DC loop gain at every corner and the 3 mV to 6 mV landings at ss_hot 0.25 us slower at nominal matching, and its gate on VR cost 0.7 deg of phase margin at ff_hot, while it did not lower the row's figure, so XMF1 went back to one 0.45 um by 1 um device.
+XMLB was left at 1 um by 1 um, since its 7 mV sigma hardly moves the worst landing, and XMCU at 0.3 um, since attempt 2 did not help.
+The bench's final value is taken 13.9 us after the edge, and with attempt 1 the output still moved up to 0.57 mV over the last 2 us in 21 of the 128 cases: landings from the upper clamp undershoot and climb back over tens of microseconds, as the old median's preamplifier creeps into its clamp.
+Timed against the value 39.9 us after the edge, attempt 1 gave 4.95 us (worst 3.89 us) instead of 5.47 us.
+The row stays open in signoff/pending.

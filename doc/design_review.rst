@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
-Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, three from a review of the model, and the last from the review of the plan to draw the selector as a column strip.
+Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, three from a review of the model, one from the review of the plan to draw the selector as a column strip, two from the review of the loop's measurement and the hand-over's yield, and the last four from an independent review of the zero under each C1 and of the reference follower's resizing.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -199,3 +199,27 @@ Where a case is not covered yet, the row says so.
      - serious
      - The strip is 522 um long, the core 456 um. Every net between blocks runs on a lane that the blocks themselves draw, so the blocks' extractions carry it, and the top level's loads take the rest from the assembly's extraction (``make wire-loads`` on commit c1f206c: 0.05 fF on VR, 0.27 fF on VOUT, 90 fF and 93 fF on the IBIAS and EN rails). VR carries 28 fF of wiring in the core and lies beside no moving lane, VOUT beside no bias line, and each preamplifier output's MIM is cut by its lane's wiring (design notes). The VR pole is 5.7 MHz to 8.1 MHz, 4.2 to 4.6 times f_u, and the phase margin 52.0 deg at worst (signoff run of signoff/baomedi.toml, commit c1f206c).
      - whole_median_error_50mv (signoff/baomedi_whole.toml, every corner, in CI); the loop taken from the closed loop, settle and wake on the whole strip extracted in one piece at the five corners (``make whole`` on commit c1f206c, outside CI), recorded in the datasheet beside the same benches on the blocks extracted apart (Whole strip)
+   * - The loop bench broke the loop with a series voltage source between VOUT and VFB alone, which holds only while the follower's output impedance (about 40 kOhm) is small against the VFB load near the crossover, and on the strip it is not. Middlebrook's general method gave 49.6, 50.0, 48.9, 51.1 and 50.5 deg at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs and 47.8 deg at ff, -20 C, 3.6 V, bcs, against the bench's 52.4 to 53.8 deg, so the row failed at three corners.
+     - serious
+     - The loop bench takes every state by the general method and prints the voltage-only figure beside it. A 142 kOhm rhigh resistor in series with each C1 puts a zero near 4 f_u. The worst margin is 53.5 deg at ff_hot and 53.4 deg at the crossings (sf, 85 C, 3.6 V, bcs), against the 53 deg the plan aims at.
+     - loop bench at the five corners in CI; tests/test_loop_method.py on five loops of known gain; the loop bench at the seven crossings (``python3 scripts/crossing.py benches/loop.sp`` with every block extracted, this commit, outside CI: 53.4 deg to 63.1 deg); loop_closed, written from the top cell, reads 1.1 deg to 1.4 deg lower at every corner, and a second break between the rank stage and the follower agrees with the VFB break within 0.3 deg (design notes)
+   * - The hand-over had almost no margin under mismatch or bias error, and the settling row was judged at nominal matching only. At ff_hot_wcs, 32 samples of the 3 mV to 6 mV landings from the upper clamp put mean plus 3 sigma near 4.7 us; at nominal matching a 6 mV landing took 3.94 us with IBIAS at 0.45 uA. XMF1, XMLB and XMCU, which set the clamp positions, are 0.3 um2 to 1 um2.
+     - serious
+     - Not met. The settling_mismatch row (16 samples at ff_hot_wcs, mean plus 3 sigma at most 4 us) runs in CI and gives 4.53 us. Each clamp-setting device was shifted alone to find its weight, and three attempts were recorded (XMF1 as a series pair, a wider upper clamp, smaller MIMs), none kept; the spread comes mostly from the preamplifiers' input offsets, which move a landing across the whole sweep (design notes, Hand-over under mismatch). The row and the bias tolerance, 0.46 uA to 0.53 uA against the 10 % asked, are open in signoff/pending.
+     - settling_mismatch in CI; ``make handover-mismatch`` at tt and ss_hot and ``make bias-sensitivity`` at ss_hot and ff_hot_wcs on the extracted blocks, this commit, outside CI (datasheet)
+   * - Independent review of the zero and of XMF1 made two 1.35 um by 1 um devices in series: the pair moved VR - VRL and P - VR by 4 mV to 6 mV at ss_hot against the single device, cost 2 dB of DC loop gain at every corner and 0.7 deg of phase margin at ff_hot, and slowed the 3 mV to 6 mV landings at ss_hot from 3.22 us to 3.47 us at nominal matching, while it did not lower the settling_mismatch figure.
+     - moderate
+     - XMF1 is back at one 0.45 um by 1 um device, and the pair is kept as attempt 1 in the design notes.
+     - loop, settle and handover_mismatch on the extracted blocks (signoff sim of this commit); the review's own copies of the netlists (not kept)
+   * - Independent review: with the resistor counted whole, gm1 R is 0.58 at ss_cold against the 0.5 the plan allows.
+     - minor
+     - Accepted. The review found no flat region in the loop gain, a gain margin of 14.7 dB or more at ff_hot and 15.3 dB at ss_cold and a loop gain of -12 dB at 3 f_u, and the flat gain counted with the MIM's share of C1 is 0.38 at ss_cold (design notes).
+     - the review's loop runs with gain margin on copies of the loop bench (not kept); the loop bench's phase margin in CI
+   * - Independent review: when EN falls, the park switch empties V_k faster than the MIM's R C, and Z_k, the node between each MIM and its resistor, swings to -1.6 V to -2.0 V for about 0.1 us at ff_hot_wcs, 3.6 V.
+     - minor
+     - Not changed. Only the MIM's bottom plate and the rhigh body sit on Z_k, over the substrate, so no junction conducts; the voltage that the kit allows across rhigh to the substrate was not checked, and no bench drops EN from the active state.
+     - the review's EN-drop transient on a copy of the netlist (not kept)
+   * - Independent review: the zero costs 0.03 us to 0.04 us of hand-over time at nominal matching and 0.02 us to 0.08 us a sample under mismatch.
+     - minor
+     - Accepted; the settling figures of the datasheet are those of the circuit with the zero.
+     - settle in CI

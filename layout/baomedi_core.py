@@ -25,16 +25,21 @@ def dummy(kind, w, l, net):
     return (kind, w, l, net, net, net)
 
 
+def resistor(w, l, left, right):
+    return ("r", w, l, left, None, right)
+
+
 class Block:
     """Rows of devices across the strip, bottom up. Gates strap down and diffusions strap up on metal2 to
     metal3 tracks between the rows, one track a net; metal4 joins a net's tracks, on its lane for a net
     between blocks (drawn over the block's whole height) and on a free trunk for the block's own nets."""
 
-    def __init__(self, name, rows, lanes, ends=None):
+    def __init__(self, name, rows, lanes, ends=None, pinned=None):
         self.cell = layout.create_cell(name)
         self.rows = rows
         self.lanes = lanes
         self.ends = ends or {}
+        self.pinned = pinned or {}
         self.straps = []
         self.pmos = {}
         self.wells = []
@@ -47,7 +52,7 @@ class Block:
             return []
         entries = self.rows[row][1]
         if part == "gate":
-            return sorted({e[4] for e in entries if e[0] != "tap"})
+            return sorted({e[4] for e in entries if e[0] not in ("tap", "r")})
         return sorted({e[3] for e in entries if e[0] != "tap"} | {e[5] for e in entries})
 
     def draw_rows(self):
@@ -62,6 +67,9 @@ class Block:
             for kind, w, l, drain, gate, source in entries:
                 if kind == "tap":
                     x = self.tap(index, well, x, y, source)
+                elif kind == "r":
+                    x = self.resistor(index, w, l, x, y, drain, source)
+                    height = max(height, w)
                 else:
                     x = self.device(index, kind, w, l, x, y, drain, gate, source)
                     height = max(height, w)
@@ -102,6 +110,15 @@ class Block:
             self.straps.append((row, "sd", net, sx, y + w - 0.145))
         return right
 
+    def resistor(self, row, w, l, x, y, left, right):
+        """rhigh turned along the row, its heads strapped up like a device's diffusions"""
+        origin = x + l + 0.61
+        place(self.cell, pcell("rhigh", w=f"{w}u", l=f"{l}u"), origin, y, rotation=1)
+        for hx, net in ((origin - l - 0.28, left), (origin + 0.28, right)):
+            via(self.cell, 1, hx, y + w / 2)
+            self.straps.append((row, "sd", net, hx, y + w / 2))
+        return origin + 0.61
+
     def tap(self, row, well, x, y, net):
         self.pmos.setdefault(row, [[]]).append([])
         place(self.cell, pcell("ntap1" if well else "ptap1", w="1u", l="1u"), x, y)
@@ -132,7 +149,10 @@ class Block:
             count[net] = count.get(net, 0) + 1
         self.trunk = {net: LANE[lane_name] for net, lane_name in self.lanes.items() if net in count}
         taken = set(self.trunk.values())
-        own = [net for net in count if count[net] > 1 and net not in self.lanes]
+
+        # a pinned trunk shares its x with a trunk that lies clear of it along the strip
+        self.trunk |= self.pinned
+        own = [net for net in count if count[net] > 1 and net not in self.lanes and net not in self.pinned]
         for net in sorted(own, key=lambda net: sorted(xs[net])[len(xs[net]) // 2]):
             middle = sorted(xs[net])[len(xs[net]) // 2]
             self.trunk[net] = min((x for x in FREE if x not in taken), key=lambda x: abs(x - middle))
@@ -169,13 +189,22 @@ class Block:
             drop(self.cell, net, self.height - 0.5)
         box(self.cell, "ThickGateOx", 0, 0, WIDTH, self.height)
 
-    def capacitor(self, side, top_net, x, y):
-        """cap_cmim with its bottom plate on the VSS rail and its top plate taken up to a pad over a trunk"""
+    def capacitor(self, side, top_net, bottom_net, x):
+        """cap_cmim just above its bottom plate's track, the plate taken down its trunk from the plate's lower
+        margin and the top plate up to a pad over a trunk"""
+        xb = self.trunk[bottom_net]
+        (yb,) = [yt for key, yt in self.track.items() if key[2] == bottom_net]
+        y = yb + 0.9
+        assert x <= xb <= x + side, (self.cell.name, xb)
         place(self.cell, pcell("cmim", w=f"{side}u", l=f"{side}u"), x, y)
         xt = self.trunk[top_net]
 
-        # bottom plate along its lower edge into the VSS rail
-        box(self.cell, "Metal5", LANE["VSS"], y - 0.6, x + side + 0.6, y)
+        # bottom plate down to its track
+        for net, xo in self.trunk.items():
+            spans = [yt for key, yt in self.track.items() if key[2] == net]
+            assert net == bottom_net or xo != xb or min(spans) > y + 0.5 or max(spans) < yb - 0.5, (self.cell.name, net)
+        via(self.cell, 4, xb, y - 0.3)
+        box(self.cell, "Metal4", xb - HALF, yb - 0.145, xb + HALF, y - 0.155)
 
         # top plate over the edge of the bottom plate to a pad of its own
         pad = y + side + 2.0
@@ -187,7 +216,7 @@ class Block:
 
 n, p = "n", "p"
 
-# preamplifier, bottom up: the clamps, the folding sinks as two stacks in ABBA along the strip, the
+# preamplifier, bottom up: the clamps, C1's series resistor in three rows, the folding sinks as two stacks in ABBA along the strip, the
 # cascodes, the input pair in ABBA with dummies, the mirror as a cross-quad over two rows, its cascodes
 # and the tail; the sink and mirror dummies are kept short, so each row fits across the strip
 preamp_rows = [
@@ -198,6 +227,9 @@ preamp_rows = [
             *[dev("XMLA", n, 1, 1, "VDD", "OUT", "CT") for _ in range(2)], tap("VSS")]),
     (None, [tap("VSS"), *[dev("XMLA", n, 1, 1, "VDD", "OUT", "CT") for _ in range(4)],
             dev("XMLT", n, 1.5, 6, "CT", "NB", "VSS"), tap("VSS")]),
+    (None, [tap("VSS"), resistor(0.5, 16, "VSS", "ZN")]),
+    (None, [tap("VSS"), resistor(0.5, 16, "ZM", "ZN")]),
+    (None, [tap("VSS"), resistor(0.5, 16, "ZM", "Z")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), dev("XMS2B", n, 2, 10, "S2", "NBF", "VSS"), dummy(n, 2, 1, "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), dev("XMS1B", n, 2, 10, "S1", "NBF", "VSS"), dummy(n, 2, 1, "VSS"), tap("VSS")]),
     (None, [tap("VSS"), dummy(n, 2, 1, "VSS"), dev("XMS1A", n, 2, 10, "F1", "NBF", "S1"), dummy(n, 2, 1, "VSS"), tap("VSS")]),
@@ -224,8 +256,8 @@ preamps = []
 for k in (1, 2, 3):
     lanes = {net: net for net in SHARED} | {"INP": f"VIN{k}", "INN": "VOUT", "OUT": f"V{k}"}
     ends = {"INP": "down", "OUT": "up"} | ({net: "up" for net in ("VRL", "GU", "P")} if k == 1 else {})
-    preamp = Block(f"baomedi_preamp{k}", preamp_rows, lanes, ends)
-    preamp.capacitor((9.76, 10.2, 10.61)[k - 1], "OUT", 4.4, 30.0)
+    preamp = Block(f"baomedi_preamp{k}", preamp_rows, lanes, ends, {"Z": 14.0})
+    preamp.capacitor((9.76, 10.2, 10.61)[k - 1], "OUT", "Z", 4.4)
     preamp.wire()
     preamps.append(preamp)
 

@@ -11,6 +11,9 @@ Each block is benched alone (model/preamp.sp, model/rank.sp, model/follower.sp) 
 
 In the loop V_FB = VOUT, each preamplifier settles where I_p = 0, so V_k - VR = U(V_IN,k - VOUT), and the
 rank stage settles where the pairs take I_SUM between them. The model solves that for VOUT.
+
+The hand-over (HandOver) adds the nodes that a step leaves behind: the output's C1 behind its zero resistor,
+the lower clamp's mirror gate, the input pair's tail and the PMOS mirror's lag, read from the same benches.
 """
 import json
 import math
@@ -89,6 +92,17 @@ def between(rows, grid, x):
     k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
     w = min(max((x - grid[k]) / (grid[k + 1] - grid[k]), 0.0), 1.0)
     return (1 - w) * rows[k] + w * rows[k + 1]
+
+
+def on_grid(table, xs, ys, x, y):
+    """table[i, j] at (xs[i], ys[j]), bilinear at the points (x, y), held at the grid's edges"""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    i = np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2)
+    j = np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2)
+    a = np.clip((x - xs[i]) / (xs[i + 1] - xs[i]), 0.0, 1.0)
+    b = np.clip((y - ys[j]) / (ys[j + 1] - ys[j]), 0.0, 1.0)
+    return ((1 - a) * ((1 - b) * table[i, j] + b * table[i, j + 1])
+            + a * ((1 - b) * table[i + 1, j] + b * table[i + 1, j + 1]))
 
 
 class Follower:
@@ -240,6 +254,19 @@ class Preamp:
         w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
         return k, w
 
+    def currents(self, vd, u, level):
+        """I_p(vd, u) of several outputs at one level, as current_at gives each"""
+        k, w = self._level(level)
+        total = (1 - w) * on_grid(self.current[k], self.vd, self.u, vd, u)
+        if w:
+            total = total + w * on_grid(self.current[k + 1], self.vd, self.u, vd, u)
+        return total
+
+    def tail_current(self, u, level):
+        """half the swing of the output current from one end of vd to the other: the tail's current, which
+        either side of the input pair takes whole"""
+        return float(self.currents(self.vd[-1], u, level) - self.currents(self.vd[0], u, level)) / 2
+
     def current_at(self, vd, u, level):
         """I_p(vd, u) at the output level, linear between the table's points"""
         k, w = self._level(level)
@@ -281,6 +308,123 @@ class Preamp:
             table = np.array([[self.settled_at(vd, level) for vd in grid] for level in self.levels])
             self._dense = grid, table
         return self._dense
+
+
+class MirrorGate:
+    """the lower clamp's mirror gate CD: the current D(V) that its diode feeds into CD and the current M(V) that
+    the mirror puts into the output, against the gate's level V (from a current drawn from CD with the clamp
+    pair's CD half off), and the level V*(u) that CD settles at with the output at VR + u, at each output level"""
+
+    def __init__(self, drawn, gate, output, levels, u, settled):
+        drawn, gate, output = (np.asarray(values, dtype=float) for values in (drawn, gate, output))
+        if not len(drawn) == len(gate) == len(output) or len(drawn) < 4 or drawn[0] != 0:
+            raise ValueError("mirror gate: the law needs four points or more from no current drawn")
+        if np.any(np.diff(drawn) <= 0) or np.any(np.diff(gate) >= 0):
+            raise ValueError("mirror gate: CD must fall as more current is drawn from it")
+        mirror = output[1:] - output[0]
+        if np.any(mirror <= 0):
+            raise ValueError("mirror gate: the mirror must put more current into the output as CD falls")
+        # rising in V: the diode's current falls
+        self.gate = gate[1:][::-1]
+        self.log_diode = np.log(drawn[1:])[::-1]
+        self.ratio = (mirror / drawn[1:])[::-1]
+        low = self.log_diode <= self.log_diode[-1] + math.log(4)
+        self.top_slope = np.polyfit(self.gate[low], self.log_diode[low], 1)[0] if np.count_nonzero(low) > 2 \
+            else (self.log_diode[-1] - self.log_diode[-2]) / (self.gate[-1] - self.gate[-2])
+        self.bottom_slope = (self.log_diode[1] - self.log_diode[0]) / (self.gate[1] - self.gate[0])
+        self.levels = rising(levels, "mirror gate: levels")
+        self.u = rising(u, "mirror gate: u")
+        self.settled = np.asarray(settled, dtype=float)
+        if self.settled.shape != (len(self.levels), len(self.u)):
+            raise ValueError("mirror gate: not one settled level for each output level and u")
+        # CD rises as the output leaves the clamp; near VDD it hangs on femtoamperes, where the solver leaves
+        # steps back of a few tenths of a millivolt
+        if np.any(np.diff(self.settled, axis=1) < -1e-3):
+            raise ValueError("mirror gate: the settled CD must rise with u")
+
+    @classmethod
+    def from_tables(cls, law, levels):
+        """law: the table of CD and the output current against the current drawn from CD; levels: (L, VR, table
+        of CD against the output VK) at each output level"""
+        table = read_table(law, ["i-sweep", "cd", "i(vk)"])
+        grid, rows = None, []
+        for level, vr, path in levels:
+            sweep = read_table(path, ["v-sweep", "cd"])
+            u = rising(sweep["v-sweep"], str(path)) - vr
+            if grid is None:
+                grid = u
+            if u[0] > grid[0] + 1e-4 or u[-1] < grid[-1] - 1e-4:
+                raise ValueError(f"{path}: the sweep of u is narrower than at the first level")
+            rows.append(np.interp(grid, u, sweep["cd"]))
+        return cls(table["i-sweep"], table["cd"], table["i(vk)"], [entry[0] for entry in levels], grid, rows)
+
+    def diode(self, v):
+        """D(V), exponential beyond the law's ends"""
+        v = np.asarray(v, dtype=float)
+        inside = np.interp(v, self.gate, self.log_diode)
+        above = self.log_diode[-1] + self.top_slope * (v - self.gate[-1])
+        below = self.log_diode[0] + self.bottom_slope * (v - self.gate[0])
+        return np.exp(np.where(v > self.gate[-1], above, np.where(v < self.gate[0], below, inside)))
+
+    def mirror(self, v):
+        """M(V), the diode's current times the mirror's ratio, held beyond the law's ends"""
+        return np.interp(v, self.gate, self.ratio) * self.diode(v)
+
+    def settled_at(self, u, level):
+        k = int(np.clip(np.searchsorted(self.levels, level) - 1, 0, len(self.levels) - 2))
+        w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
+        return (1 - w) * np.interp(u, self.u, self.settled[k]) + w * np.interp(u, self.u, self.settled[k + 1])
+
+
+class Tail:
+    """the input pair's tail T: the level T*(vd) at which the pair takes the whole tail current, at each output
+    level (INN at L, INP at L + vd), and the pair's slope n U_T: with one half off T* lies n U_T ln 2 above
+    its level with both halves at vd = 0. The pair takes exp((T - T*) / n U_T) of the tail current"""
+
+    def __init__(self, levels, vd, settled):
+        self.levels = rising(levels, "tail: levels")
+        self.vd = rising(vd, "tail: vd")
+        self.settled = np.asarray(settled, dtype=float)
+        if self.settled.shape != (len(self.levels), len(self.vd)):
+            raise ValueError("tail: not one settled level for each output level and vd")
+        if not self.vd[0] < 0 < self.vd[-1]:
+            raise ValueError("tail: the sweep of vd does not span zero")
+        middle = np.array([np.interp(0.0, self.vd, row) for row in self.settled])
+        self.slope = (self.settled[:, -1] - middle) / math.log(2)
+        if np.any(self.slope <= 0):
+            raise ValueError("tail: T* does not rise as INP leaves the pair to INN")
+
+    @classmethod
+    def from_tables(cls, levels):
+        """levels: (L, table of T against INP with INN at L) at each output level"""
+        grid, rows = None, []
+        for level, path in levels:
+            sweep = read_table(path, ["v-sweep", "v(tp1)"])
+            vd = rising(sweep["v-sweep"], str(path)) - level
+            if grid is None:
+                grid = vd
+            if vd[0] > grid[0] + 1e-6 or vd[-1] < grid[-1] - 1e-6:
+                raise ValueError(f"{path}: the sweep of vd is narrower than at the first level")
+            rows.append(np.interp(grid, vd, sweep["v(tp1)"]) - level)
+        return cls([entry[0] for entry in levels], grid, rows)
+
+    def _weights(self, level):
+        k = int(np.clip(np.searchsorted(self.levels, level) - 1, 0, len(self.levels) - 2))
+        w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
+        return k, w
+
+    def settled_at(self, vd, level):
+        k, w = self._weights(level)
+        relative = (1 - w) * np.interp(vd, self.vd, self.settled[k]) + w * np.interp(vd, self.vd, self.settled[k + 1])
+        return level + relative
+
+    def slope_at(self, level):
+        k, w = self._weights(level)
+        return (1 - w) * self.slope[k] + w * self.slope[k + 1]
+
+    def share(self, tail, vd, level):
+        """the part of the tail current that the pair takes with the tail at T, up to e^40 times the whole"""
+        return np.exp(np.minimum((np.asarray(tail) - self.settled_at(vd, level)) / self.slope_at(level), 40.0))
 
 
 # the loop
@@ -459,41 +603,248 @@ def integrated_noise(frequency, density, low=1.0, high=1e6):
 
 # hand-over
 
-def handover(before, after, preamp, rank, follower, dynamics, band=2e-3, stop=30e-6, step=5e-9):
-    """time from the step of the inputs (before to after, three each) to the last exit of VOUT from the band
-    around the new median (the window, stop, if VOUT is outside at its end), integrating
-        C_out dV_k/dt = I_p(V_IN,k - VOUT, V_k - VR)
-        C_VR dVR/dt = I_SUM - sum I_B(V_k - VR)
-        tau_F dVOUT/dt = F(VR) - VOUT
-        tau_in dV_IN,k/dt = V_step,k - V_IN,k
-    from the loop's settled state before the step"""
-    c_out, c_vr, tau_f, tau_in = (dynamics[key] for key in ("c_out", "c_vr", "tau_follower", "tau_input"))
-    vout = solve(before, preamp, rank, follower)
-    vr = float(follower.drive(vout))
-    state = np.array([vr + preamp.settled_at(v - vout, vout) for v in before] + [vr, vout] + list(before))
-    target = median(after)
-    drive = np.asarray(after, dtype=float)
+def pole_time_constant(frequency, response):
+    """1 / (2 pi f_p), f_p where the phase of the response first falls through -45 deg, linear in log f between
+    the two points around it"""
+    frequency = rising(frequency, "pole: frequency")
+    if len(response) != len(frequency):
+        raise ValueError(f"pole: {len(frequency)} frequencies against {len(response)} values")
+    phase = np.unwrap(np.angle(np.asarray(response, dtype=complex)))
+    if abs(phase[0]) > np.pi / 8:
+        raise ValueError(f"pole: the phase starts at {np.degrees(phase[0]):.1f} deg, not near zero")
+    past = np.nonzero(phase <= -np.pi / 4)[0]
+    if not len(past):
+        raise ValueError("pole: the phase does not fall through -45 deg within the sweep")
+    k = past[0] - 1
+    share = (phase[k] + np.pi / 4) / (phase[k] - phase[k + 1])
+    pole = math.exp(math.log(frequency[k]) + share * math.log(frequency[k + 1] / frequency[k]))
+    return 1 / (2 * np.pi * pole)
 
-    def slope_of(s):
-        vk, vr_now, vout_now, vin = s[:3], s[3], s[4], s[5:]
-        level = float(np.clip(vout_now, preamp.levels[0], preamp.levels[-1]))
-        dk = [preamp.current_at(vin[k] - vout_now, vk[k] - vr_now, level) / c_out for k in range(3)]
-        dr = rank.into_vr(vk - vr_now, vr_now) / c_vr
-        do = (float(follower.output(vr_now)) - vout_now) / tau_f
-        return np.array(dk + [dr, do] + list((drive - vin) / tau_in))
 
-    # a case still outside the band at the window's end takes the window, as in the settle bench
-    last_out, t = 0.0, 0.0
+# Dormand and Prince's 5(4) pair
+STAGES = (
+    (),
+    (1 / 5,),
+    (3 / 40, 9 / 40),
+    (44 / 45, -56 / 15, 32 / 9),
+    (19372 / 6561, -25360 / 2187, 64448 / 6561, -212 / 729),
+    (9017 / 3168, -355 / 33, 46732 / 5247, 49 / 176, -5103 / 18656),
+    (35 / 384, 0, 500 / 1113, 125 / 192, -2187 / 6784, 11 / 84))
+ERROR = (71 / 57600, 0, -71 / 16695, 71 / 1920, -17253 / 339200, 22 / 525, -1 / 40)
+
+
+def integrate(slope_of, state, stop, watch, largest=10e-9, tolerance=2e-6):
+    """state from t = 0 to stop, in steps whose local error stays within tolerance (one for each part of the
+    state, or one for all) and that are no longer than largest; watch(t, state) is called after each step"""
+    t, h = 0.0, largest / 10
+    k_first = slope_of(state)
     while t < stop:
-        k1 = slope_of(state)
-        k2 = slope_of(state + step / 2 * k1)
-        k3 = slope_of(state + step / 2 * k2)
-        k4 = slope_of(state + step * k3)
-        state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        t += step
-        if abs(state[4] - target) > band:
-            last_out = t
-    return last_out
+        h = min(h, stop - t)
+        ks = [k_first]
+        for row in STAGES[1:]:
+            ks.append(slope_of(state + h * sum(a * k for a, k in zip(row, ks))))
+        new = state + h * sum(b * k for b, k in zip(STAGES[-1], ks[:6]))
+        error = float(np.max(np.abs(h * sum(e * k for e, k in zip(ERROR, ks))) / tolerance))
+        if not math.isfinite(error):
+            error = 1e6
+        if error <= 1:
+            t, state, k_first = t + h, new, ks[-1]
+            watch(t, state)
+        h = min(largest, h * min(4.0, max(0.2, 0.9 * (error + 1e-12) ** -0.2)))
+        if h < 1e-15:
+            raise ValueError(f"hand-over: the step fell below a femtosecond at {t:.4g} s")
+    return state
+
+
+def capacitance(frequency, admittance, at=1e5):
+    """C = Im(Y) / (2 pi f) at the point of the sweep at the frequency at"""
+    frequency = rising(frequency, "capacitance: frequency")
+    k = int(np.argmin(np.abs(np.log(frequency / at))))
+    if abs(frequency[k] / at - 1) > 0.01:
+        raise ValueError(f"capacitance: no point of the sweep at {at:g} Hz")
+    return float(np.imag(admittance[k]) / (2 * np.pi * frequency[k]))
+
+
+def resistance(current, voltage):
+    """the least-squares slope of V(I) through a sweep of a current, which must stay straight within 1 %"""
+    current = rising(current, "resistance: current")
+    voltage = np.asarray(voltage, dtype=float)
+    if len(current) < 3 or len(voltage) != len(current):
+        raise ValueError("resistance: fewer than three points")
+    fit = np.polyfit(current, voltage, 1)
+    if np.max(np.abs(np.polyval(fit, current) - voltage)) > 0.01 * np.ptp(voltage):
+        raise ValueError("resistance: the voltage is not straight in the current")
+    if fit[0] <= 0:
+        raise ValueError("resistance: the voltage falls with the current")
+    return float(fit[0])
+
+
+def series_capacitance(frequency, ratio, resistor, at=1e5):
+    """C1 of a capacitor from the held node to Z in series with the resistor from Z to ground, from the ratio
+    H = V_Z / V_node: H / (1 - H) = j w R C1 well below the pole of Z's own capacitance"""
+    frequency = rising(frequency, "series capacitance: frequency")
+    k = int(np.argmin(np.abs(np.log(frequency / at))))
+    if abs(frequency[k] / at - 1) > 0.01:
+        raise ValueError(f"series capacitance: no point of the sweep at {at:g} Hz")
+    h = complex(ratio[k])
+    return float(np.imag(h / (1 - h)) / (2 * np.pi * frequency[k] * resistor))
+
+
+class HandOver:
+    """the loop between a step of its inputs and its settling, as an ODE of its nodes. For each preamplifier k,
+    with u_k = V_k - VR and vd_k = V_IN,k - VOUT:
+        sum_j (C_w delta_kj - C_kj) dV_j/dt = I_k - I_R,k
+        I_k = I_p(0, u_k) + I_N,k - Q_k + M(V_CD,k) - M(V*_CD(u_k))
+        C_1 dV_C,k/dt = I_R,k = (V_k - V_C,k) / R
+        tau_m dQ_k/dt = I_P,k - Q_k
+        C_CD dV_CD,k/dt = D(V_CD,k) - D(V*_CD(u_k)) + C_gt dT_k/dt + C_gv dV_k/dt
+        C_T dT_k/dt = I_tail - I_P,k - I_N,k + C_a dV_IN,k/dt + C_b dVOUT/dt
+    where V_C,k is C1's voltage behind the zero resistor R, C_kj the lanes' couplings, V_CD,k the lower clamp's
+    mirror gate (D its diode's current, M the mirror's, V*_CD where CD settles), Q_k the INP half's current as
+    the PMOS mirror passes it on, and T_k the input pair's tail. The halves take
+        I_P,k, I_N,k = min(s_k (I_tail -/+ dI_k) / 2, I_S),  s_k = exp((T_k - T*(vd_k)) / n U_T)
+    with dI_k = I_p(vd_k, u_k) - I_p(0, u_k) from the table, the part of it beyond +/-I_tail added to I_k as
+    it is, and I_S the folding sink's current. Then
+        C_VR dVR/dt = I_SUM - sum I_B(u_k)
+        C_L dVOUT/dt = G_F (F(VR) - VOUT) + C_b sum (dT_k/dt - dVOUT/dt) + C_in sum dV_IN,k/dt
+        tau_in dV_IN,k/dt = V_step,k - V_IN,k
+    with G_F = C_F / tau_F, C_F the follower's load and C_L that plus the core's VFB net without the pairs'
+    gates to their tails. At rest Q_k = I_P,k and s_k = 1, and I_k = I_p(vd_k, u_k), the static model.
+    The state is V_1..3, V_C,1..3, V_CD,1..3, T_1..3, Q_1..3, VR, VOUT, V_IN,1..3."""
+
+    OUTPUT, ZERO, GATE, TAIL, MIRROR = (slice(3 * k, 3 * k + 3) for k in range(5))
+    VR, VOUT, INPUT = 15, 16, slice(17, 20)
+
+    def __init__(self, parts, dynamics):
+        self.preamp, self.rank, self.follower, self.gate, self.tail = (
+            parts[key] for key in ("preamp", "rank", "follower", "gate", "tail"))
+        self.c_wire, self.c_zero, self.r_zero, self.c_gate = (
+            dynamics[key] for key in ("c_wire", "c_zero", "r_zero", "c_gate"))
+        self.c_gate_tail, self.c_gate_output = dynamics["c_gate_tail"], dynamics["c_gate_output"]
+        self.c_tail, self.c_input, self.c_feedback, self.i_tail = (
+            dynamics[key] for key in ("c_tail", "c_tail_input", "c_tail_feedback", "i_tail"))
+        self.c_vr, self.tau_input, self.tau_mirror = dynamics["c_vr"], dynamics["tau_input"], dynamics["tau_mirror"]
+        self.i_sink = dynamics["i_sink"]
+        self.g_follower = dynamics["c_follower"] / dynamics["tau_follower"]
+        c_load = dynamics["c_follower"] + dynamics["c_vfb"] - 3 * self.c_feedback
+        self.c_output = c_load + 3 * self.c_feedback * (1 - self.c_feedback / self.c_tail)
+        self.c_lane_input = dynamics["c_lane_input"]
+        # the outputs' lanes side by side: C_w to every held node, less the couplings to the other lanes
+        lanes = np.asarray(dynamics["c_lanes"], dtype=float)
+        if lanes.shape != (3, 3) or np.any(np.abs(lanes - lanes.T) > 1e-3 * np.max(np.abs(lanes))):
+            raise ValueError("hand-over: the lanes' couplings are not a symmetric three by three")
+        self.lanes = np.linalg.inv(self.c_wire * np.eye(3) - (lanes - np.diag(np.diag(lanes))))
+
+    def level(self, vout):
+        return float(np.clip(vout, self.preamp.levels[0], self.preamp.levels[-1]))
+
+    def settled(self, inputs):
+        """the loop's state settled at the inputs"""
+        vout = solve(inputs, self.preamp, self.rank, self.follower)
+        vr = float(self.follower.drive(vout))
+        level = self.level(vout)
+        vk = np.array([vr + self.preamp.settled_at(v - vout, vout) for v in inputs])
+        vd = np.asarray(inputs, dtype=float) - vout
+        state = np.zeros(20)
+        state[self.OUTPUT] = state[self.ZERO] = vk
+        state[self.GATE] = self.gate.settled_at(vk - vr, level)
+        state[self.TAIL] = self.tail.settled_at(vd, level)
+        state[self.VR], state[self.VOUT], state[self.INPUT] = vr, vout, inputs
+        state[self.MIRROR] = self.pair(state)[0]
+        return state
+
+    def pair(self, state):
+        """the currents of the input pair's INP and INN halves, s (I_tail -/+ dI) / 2 with dI = I_p(vd, u) -
+        I_p(0, u) from the table, each at most its folding sink's current; the part of dI beyond +/-I_tail (the
+        output's own conductance) is not the pair's and comes third"""
+        vk, tk, vr, vout, vin = (state[self.OUTPUT], state[self.TAIL], state[self.VR], state[self.VOUT],
+                                 state[self.INPUT])
+        level = self.level(vout)
+        u, vd = vk - vr, vin - vout
+        difference = self.preamp.currents(vd, u, level) - self.preamp.currents(np.zeros(3), u, level)
+        paired = np.clip(difference, -self.i_tail, self.i_tail)
+        share = self.tail.share(tk, vd, level)
+        return (np.minimum(share * (self.i_tail - paired) / 2, self.i_sink),
+                np.minimum(share * (self.i_tail + paired) / 2, self.i_sink), difference - paired)
+
+    def output_current(self, state, pair=None):
+        """the current into each V_k: I_p(0, u) and the INN half's current, less the INP half's as the
+        mirror passes it on (Q), and the lower clamp's mirror away from its settled current"""
+        vk, cd, vr, vout = state[self.OUTPUT], state[self.GATE], state[self.VR], state[self.VOUT]
+        level = self.level(vout)
+        u = vk - vr
+        settled = self.gate.settled_at(u, level)
+        _, inn, rest = pair or self.pair(state)
+        return (self.preamp.currents(np.zeros(3), u, level) + rest + inn - state[self.MIRROR]
+                + self.gate.mirror(cd) - self.gate.mirror(settled))
+
+    def slope(self, state, drive):
+        """d state / dt with the inputs heading for drive"""
+        vk, vc, cd, tk, vr, vout, vin = (state[self.OUTPUT], state[self.ZERO], state[self.GATE], state[self.TAIL],
+                                         state[self.VR], state[self.VOUT], state[self.INPUT])
+        level = self.level(vout)
+        u, vd = vk - vr, vin - vout
+        dvin = (np.asarray(drive) - vin) / self.tau_input
+        through = (vk - vc) / self.r_zero
+        settled = self.gate.settled_at(u, level)
+        pair = self.pair(state)
+        charge = self.i_tail - pair[0] - pair[1] + self.c_input * dvin
+        dvout = (self.g_follower * (float(self.follower.output(vr)) - vout) + self.c_lane_input * float(np.sum(dvin))
+                 + self.c_feedback / self.c_tail * float(np.sum(charge))) / self.c_output
+        rates = np.zeros(20)
+        rates[self.OUTPUT] = self.lanes @ (self.output_current(state, pair) - through)
+        rates[self.ZERO] = through / self.c_zero
+        rates[self.TAIL] = (charge + self.c_feedback * dvout) / self.c_tail
+        rates[self.GATE] = (self.gate.diode(cd) - self.gate.diode(settled) + self.c_gate_tail * rates[self.TAIL]
+                            + self.c_gate_output * rates[self.OUTPUT]) / self.c_gate
+        rates[self.MIRROR] = (pair[0] - state[self.MIRROR]) / self.tau_mirror
+        rates[self.VR] = self.rank.into_vr(u, vr) / self.c_vr
+        rates[self.VOUT], rates[self.INPUT] = dvout, dvin
+        return rates
+
+    def time(self, before, after, band=2e-3, stop=30e-6, largest=10e-9):
+        """time from the step of the inputs (before to after, three each) to the last return of VOUT into the
+        band around the new median, linear between steps; still outside at the window's end, stop, takes the
+        window, as in the settle bench"""
+        state = self.settled(before)
+        target = median(after)
+        drive = np.asarray(after, dtype=float)
+        error = abs(state[self.VOUT] - target)
+        track = {"t": 0.0, "error": error, "last": 0.0}
+
+        def watch(t, s):
+            error = abs(s[self.VOUT] - target)
+            if track["error"] > band >= error:
+                t_before, e_before = track["t"], track["error"]
+                track["last"] = t_before + (t - t_before) * (e_before - band) / (e_before - error)
+            track.update(t=t, error=error)
+
+        # 2 uV on each node, 0.1 nA on each Q
+        tolerance = np.full(len(state), 2e-6)
+        tolerance[self.MIRROR] = 1e-10
+        integrate(lambda s: self.slope(s, drive), state, stop, watch, largest, tolerance)
+        return stop if track["error"] > band else track["last"]
+
+
+def folding_sink(driven, output, i_tail):
+    """the folding sink's current from the output current against a current driven into the tail with the
+    INP half taking the tail: the output falls one for one until that half takes its whole sink, I_tail below
+    the sink, and then holds"""
+    driven = rising(driven, "folding sink: current")
+    output = np.asarray(output, dtype=float)
+    if len(output) != len(driven):
+        raise ValueError("folding sink: a current for each point of the sweep")
+    k = int(np.argmin(output))
+    if k == len(output) - 1:
+        raise ValueError("folding sink: the output current still falls at the sweep's end")
+    if slope(driven[:k + 1], output[:k + 1], driven[k // 2], driven[k // 2]) > -0.5:
+        raise ValueError("folding sink: the output current does not follow the current driven into the tail")
+    return float(i_tail + output[0] - output[k])
+
+
+def handover(before, after, parts, dynamics, band=2e-3, stop=30e-6, largest=10e-9):
+    """HandOver(parts, dynamics).time(before, after)"""
+    return HandOver(parts, dynamics).time(before, after, band, stop, largest)
 
 
 # parameter file of a model bench run

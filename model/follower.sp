@@ -13,6 +13,8 @@ XB vdd 0 ib nb nbf ncas pb pcas pd pd_b baomedi_bias
 XF vdd 0 vr vout nb pd baomedi_follower
 XW 0 vr vout nb nbf ncas pb pcas vdd vdd vdd vdd vdd pd pd_b ib en baomedi_loads
 VR vr 0 dc {vr} ac 1
+* a current into VOUT, off but for the output's own run
+IO 0 vout dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -22,6 +24,12 @@ wrdata follower_dc.dat v(vout)
 op
 ac dec 20 1 100meg
 wrdata follower_ac.dat v(vout)
+alter VR ac = 0
+alter IO ac = 1
+ac dec 20 1 100meg
+wrdata follower_output.dat v(vout)
+alter IO ac = 0
+alter VR ac = 1
 noise v(vout) VR dec 20 1 1meg
 setplot previous
 wrdata follower_noise.dat onoise_spectrum

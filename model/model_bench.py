@@ -40,9 +40,10 @@ GROUPS = ("input_pair", "mirror", "folding_sinks", "others")
 PREAMP_CELLS = {"baomedi_preamp", "baomedi_upper_clamp", "baomedi_lower_clamp"}
 WORKERS = 4
 
-# the settle bench's hand-over landings, from the lower clamp near the top of the range and from the upper
-# clamp near the bottom: (before, after) of VIN1 to VIN3
-LANDINGS = (0.003, 0.005, 0.01)
+# the settle bench's hand-over landings (cases 11 to 26), from the lower clamp near the top of the range and
+# from the upper clamp near the bottom: (before, after) of VIN1 to VIN3; each case steps there and back
+LANDINGS = (0.001, 0.0022, 0.0025, 0.003, 0.004, 0.005, 0.006, 0.01)
+SETTLE_WINDOW = 13.9e-6
 
 
 def landing_cases(landing):
@@ -143,6 +144,15 @@ def deck_body(name):
     return "\n".join(line for line in lines if not line.lower().startswith(".include") and line.lower().strip() != ".end")
 
 
+def inner_names(body, flat):
+    """the deck with its probes below the core's instance xc as the netlist names them: xc.xp1.xcl.cd in the
+    schematic, xc.xp1_xcl_cd in a flat extraction"""
+    if not flat:
+        return body
+    return re.sub(r"\bxc\.(x\w+(?:\.\w+)+)", lambda match: "xc." + match.group(1).replace(".", "_"), body,
+                  flags=re.I)
+
+
 def with_parameters(body, parameters):
     """the deck with .param lines for the given values just before its .control section: the last .param wins"""
     if not parameters:
@@ -166,6 +176,7 @@ class Bench:
         if "baomedi_core" not in defined:
             raise SimulationError("the netlist holds no baomedi_core")
         # the blocks' own schematics, where the netlist (an extracted, flat core) has no subckt of theirs
+        self.flat = "baomedi_preamp" not in defined
         self.blocks = "".join(cell_text(name) + "\n" for name in ("baomedi_preamp", "baomedi_rank")
                               if name not in defined)
         self.support = loads_text() + "\n" + (ROOT / "benches/fixture.sp").read_text()
@@ -207,7 +218,8 @@ class Bench:
         span = {"vrlo": math.floor(10 * float(follower.drive(LOW - 0.1))) / 10,
                 "vrhi": math.ceil(10 * float(follower.drive(HIGH + 0.1))) / 10}
         # the held and the free copy are two runs: in one deck at ss_cold the sweeps failed or crawled
-        runs = [("rank", span), ("rank_free", {"vm": float(follower.drive(QUIET[1])), **span})]
+        quiet = float(follower.drive(QUIET[1]))
+        runs = [("rank", {"vq": quiet, **span}), ("rank_free", {"vm": quiet, **span})]
         with ThreadPoolExecutor(2) as pool:
             list(pool.map(lambda run: self.run(run[0], with_parameters(deck_body(run[0]), run[1]), folder), runs))
         return model.Rank.from_table(folder / "rank_share.dat"), folder
@@ -218,15 +230,16 @@ class Bench:
             vr = float(follower.drive(level))
             folder = self.folder / f"preamp_{level:.2f}"
             parameters = {"level": level, "vr": vr, "uk": rank.median_distance(vr)}
-            self.run("preamp", with_parameters(deck_body("preamp"), parameters), folder)
+            self.run("preamp", with_parameters(inner_names(deck_body("preamp"), self.flat), parameters), folder)
             paths = sorted(folder.glob("preamp_static_*.dat"), key=lambda path: int(path.stem.split("_")[-1]))
             if len(paths) < 3:
                 raise SimulationError(f"{folder.name}: {len(paths)} static tables")
-            return level, vr, paths
+            return level, vr, paths, folder
 
         with ThreadPoolExecutor(WORKERS) as pool:
             levels = list(pool.map(one, LEVELS))
-        return model.Preamp.from_tables(levels)
+        return model.Preamp.from_tables([entry[:3] for entry in levels]), [(level, vr, folder)
+                                                                        for level, vr, _, folder in levels]
 
     # offset
 
@@ -352,8 +365,9 @@ def error_map(preamp, rank, follower):
             "worst_set": triples[k].tolist(), "worst_error": float(errors[k])}
 
 
-def records(bench, preamp, rank, follower, dynamics, sigmas):
+def records(bench, parts, dynamics, sigmas):
     """the records that only the model makes, with transistor points where an operating point is cheap"""
+    preamp, rank, follower = parts["preamp"], parts["rank"], parts["follower"]
     started = {"error_map": error_map(preamp, rank, follower)}
     # the whole selector at the map's worst set, as a transistor point beside it
     started["error_map"]["worst_transistors"] = bench.transistors([started["error_map"]["worst_set"]], "whole_worst")[0]
@@ -376,7 +390,7 @@ def records(bench, preamp, rank, follower, dynamics, sigmas):
         for landing in HANDOVER_LANDINGS_MV:
             held = level - rise * landing * 1e-3
             before, after = (start, held, far), (level, held, far)
-            times[name].append(1e6 * model.handover(before, after, preamp, rank, follower, dynamics))
+            times[name].append(1e6 * model.handover(before, after, parts, dynamics))
     started["handover"] = {"landing_mv": HANDOVER_LANDINGS_MV, "model_us": times}
 
     draws = model.offset_draws(sigmas, DRAWS, DRAW_SEED)
@@ -422,9 +436,67 @@ def print_summary(rows):
               f"output current {1e9 * row['sink_max']:+.1f} nA to {1e9 * row['source_max']:+.1f} nA")
 
 
-def noise_and_dynamics(folders):
+def output_parts(runs, quiet_folder):
+    """the lower clamp's mirror gate and the input pair's tail, from every level of the preamplifier bench"""
+    gate = model.MirrorGate.from_tables(quiet_folder / "preamp_mirror.dat",
+                                        [(level, vr, folder / "preamp_mirror_gate.dat") for level, vr, folder in runs])
+    tail = model.Tail.from_tables([(level, folder / "preamp_tail.dat") for level, _, folder in runs])
+    return gate, tail
+
+
+def output_dynamics(preamp_folder, rank_folder, follower_folder, i_tail):
+    """the hand-over's capacitances, the zero resistor, the couplings of the tail, the lower clamp's mirror gate
+    and the lanes, the PMOS mirror's pole and the folding sink, at the quiet median: each capacitance from its
+    node's admittance at 100 kHz, each coupling from the current or the voltage that one node's drive puts on
+    the other"""
+    def ac(folder, name, *columns):
+        return model.read_table(folder / name, ["frequency", *columns])
+
+    admittance = ac(preamp_folder, "preamp_admittance.dat", "i(vk)")
+    output = ac(preamp_folder, "preamp_output_ac.dat", "v(xc.z1)", "cd")
+    gate = ac(preamp_folder, "preamp_mirror_ac.dat", "cd")
+    tail = ac(preamp_folder, "preamp_tail_ac.dat", "v(tp1)", "i(vinp)", "i(vinn)", "cd")
+    feedback = ac(preamp_folder, "preamp_feedback.dat", "i(vinn)", "v(tp1)", "v(tp2)", "v(tp3)")
+    inputs = ac(preamp_folder, "preamp_input.dat", "i(vinn)", "v(tp1)", "d1")
+    lanes = [ac(rank_folder, "rank_lanes_1.dat", "i(vg2)", "i(vg3)"),
+             ac(rank_folder, "rank_lanes_2.dat", "i(vg1)", "i(vg3)")]
+    load = ac(follower_folder, "follower_output.dat", "v(vout)")
+    zero = model.read_table(preamp_folder / "preamp_zero.dat", ["i-sweep", "v(xc.z1)"])
+    sink = model.read_table(preamp_folder / "preamp_sink.dat", ["i-sweep", "i(vk)"])
+
+    def at(table, values):
+        return model.capacitance(table["frequency"], values)
+
+    c_out = at(admittance, -admittance["i(vk)"])
+    r_zero = model.resistance(zero["i-sweep"], zero["v(xc.z1)"])
+    c_zero = model.series_capacitance(output["frequency"], output["v(xc.z1)"], r_zero)
+    # ICD draws its current from CD, so CD's admittance is -1 / V_CD; a node that drives CD puts Y_CD V_CD on it
+    y_gate = -1 / gate["cd"]
+    c_tail = at(tail, 1 / tail["v(tp1)"])
+    c_feedback = at(tail, tail["i(vinn)"] / tail["v(tp1)"])
+    # the VFB net with the tails held: the tails follow INN in this run and carry part of C_b with them
+    held = -feedback["i(vinn)"] + 2j * np.pi * feedback["frequency"] * c_feedback * (
+        feedback["v(tp1)"] + feedback["v(tp2)"] + feedback["v(tp3)"])
+    # what INP puts into VFB apart from what it puts there through its tail
+    direct = inputs["i(vinn)"] - 2j * np.pi * inputs["frequency"] * c_feedback * inputs["v(tp1)"]
+    couplings = [at(lanes[0], lanes[0]["i(vg2)"]), at(lanes[0], lanes[0]["i(vg3)"]), at(lanes[1], lanes[1]["i(vg3)"])]
+    if abs(at(lanes[1], lanes[1]["i(vg1)"]) - couplings[0]) > 0.05 * abs(couplings[0]) + 1e-16:
+        raise ValueError("rank: the couplings of V1 to V2 and of V2 to V1 differ")
+    return {"c_out": c_out, "c_wire": c_out - c_zero, "c_zero": c_zero, "r_zero": r_zero, "c_gate": at(gate, y_gate),
+            "c_gate_tail": at(tail, y_gate * tail["cd"] / tail["v(tp1)"]),
+            "c_gate_output": at(output, y_gate * output["cd"]),
+            "c_tail": c_tail, "c_tail_input": at(tail, tail["i(vinp)"] / tail["v(tp1)"]), "c_tail_feedback": c_feedback,
+            "c_vfb": at(feedback, held), "c_lane_input": at(inputs, direct),
+            "c_lanes": [[0.0, couplings[0], couplings[1]], [couplings[0], 0.0, couplings[2]],
+                        [couplings[1], couplings[2], 0.0]],
+            "tau_mirror": model.pole_time_constant(inputs["frequency"], -inputs["d1"]),
+            "i_tail": i_tail, "i_sink": model.folding_sink(sink["i-sweep"], sink["i(vk)"], i_tail),
+            "c_follower": at(load, 1 / load["v(vout)"])}
+
+
+def noise_and_dynamics(folders, i_tail):
     """the blocks' small-signal tables at the quiet median: the loop's response to each block's noise, the
-    integrated output noise, and the capacitances and time constant of the hand-over model"""
+    integrated output noise, and the capacitances and time constants of the hand-over model"""
     preamp_folder, rank_folder, follower_folder = folders
     inp = model.read_table(preamp_folder / "preamp_gm_inp.dat", ["frequency", "i(vk)"])
     inn = model.read_table(preamp_folder / "preamp_gm_inn.dat", ["frequency", "i(vk)"])
@@ -453,16 +525,9 @@ def noise_and_dynamics(folders):
         density.append(model.output_density(sources, responses))
     total = model.integrated_noise(list(frequency), density)
 
-    def capacitance(table, column, invert=False):
-        """C = Im(Y) / (2 pi f) at 100 kHz"""
-        k = int(np.argmin(np.abs(table["frequency"] - 1e5)))
-        value = table[column][k]
-        admittance = 1 / value if invert else -value
-        return float(admittance.imag / (2 * np.pi * table["frequency"][k]))
-
-    pole = stage["frequency"][int(np.argmin(np.abs(np.angle(stage["v(vout)"]) + np.pi / 4)))]
-    dynamics = {"c_out": capacitance(out, "i(vk)"), "c_vr": capacitance(impedance, "v(vr2)", invert=True),
-                "tau_follower": float(1 / (2 * np.pi * pole)), "tau_input": 20e3 * 2e-12}
+    dynamics = {"c_vr": model.capacitance(impedance["frequency"], 1 / impedance["v(vr2)"]),
+                "tau_follower": model.pole_time_constant(stage["frequency"], stage["v(vout)"]),
+                "tau_input": 20e3 * 2e-12, **output_dynamics(preamp_folder, rank_folder, follower_folder, i_tail)}
     return total, {"frequency": frequency.tolist(), "density": density}, dynamics
 
 
@@ -470,8 +535,10 @@ def main():
     bench = Bench(os.environ)
     follower, follower_folder = bench.follower()
     rank, rank_folder = bench.rank(follower)
-    preamp = bench.preamp(follower, rank)
+    preamp, runs = bench.preamp(follower, rank)
     quiet_folder = bench.folder / f"preamp_{QUIET[1]:.2f}"
+    gate, tail = output_parts(runs, quiet_folder)
+    parts = {"preamp": preamp, "rank": rank, "follower": follower, "gate": gate, "tail": tail}
 
     # static error: the model against the whole selector
     sets = [(f"error50_{k + 1}", inputs) for k, inputs in enumerate(ERROR50)]
@@ -501,12 +568,18 @@ def main():
     sensitivity = (preamp.needed(u_median + 1e-3, level) - preamp.needed(u_median - 1e-3, level)) / 2e-3
     sigmas["rank"] = abs(sensitivity) * model.sigma(bench.rank_offsets(follower))
 
-    noise, spectrum, dynamics = noise_and_dynamics((quiet_folder, rank_folder, follower_folder))
+    noise, spectrum, dynamics = noise_and_dynamics((quiet_folder, rank_folder, follower_folder),
+                                                   preamp.tail_current(u_median, level))
+    dynamics["pair_slope"] = float(tail.slope_at(level))
 
+    # the step and the step back of each landing, as the settle bench takes both edges of a case
     handover = {}
     for landing in LANDINGS:
         for side, (before, after) in landing_cases(landing).items():
-            handover[f"{side}_{1e3 * landing:g}mv"] = model.handover(before, after, preamp, rank, follower, dynamics)
+            handover[f"{side}_{1e3 * landing:g}mv"] = model.handover(before, after, parts, dynamics,
+                                                                     stop=SETTLE_WINDOW)
+            handover[f"{side}_{1e3 * landing:g}mv_back"] = model.handover(after, before, parts, dynamics,
+                                                                          stop=SETTLE_WINDOW)
 
     model.save(bench.folder / "model_parameters.json", {
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "levels": LEVELS,
@@ -520,7 +593,11 @@ def main():
     print(f"model_offset_mv = {1e3 * model.offset_sigma(sigmas):.4f}")
     print(f"model_noise_uv = {1e6 * noise:.2f}")
     for key, value in dynamics.items():
-        print(f"{key} = {value:.6g}")
+        if key == "c_lanes":
+            for j, k in ((1, 2), (1, 3), (2, 3)):
+                print(f"c_lane_{j}{k} = {value[j - 1][k - 1]:.6g}")
+        else:
+            print(f"{key} = {value:.6g}")
     for key, value in handover.items():
         print(f"model_handover_{key}_us = {1e6 * value:.3f}")
     print(f"rank_model_check_mv = {1e3 * rank_check:.4f}")
@@ -535,7 +612,7 @@ def main():
 
     # the records come after the figures, so that a records run stopped by its time-out has printed them
     if os.environ.get("SIGNOFF_RECORDS", "0") not in ("", "0"):
-        model.save(bench.folder / "records.json", records(bench, preamp, rank, follower, dynamics, sigmas))
+        model.save(bench.folder / "records.json", records(bench, parts, dynamics, sigmas))
         print(f"records: {bench.folder / 'records.json'}")
 
     if not model.beats_null(agreement, null, against_swapped):

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import baomedi_model as model
@@ -244,3 +245,103 @@ def test_a_sweep_point_taken_twice_fails():
 def test_a_sweep_with_swapped_columns_fails():
     with pytest.raises(ValueError, match="expected"):
         bench.read_sweep(ROOT / "tests/cases/model_sweep_down.dat", ["v(vr2)", "v-sweep"])
+
+
+def test_inner_probes_of_a_flat_core():
+    body = "ICD xc.xp1.xcl.cd 0 dc 0\nlet cd = v(xc.xp1.xcl.cd)\nVK xc.v1 0\nIZ 0 xc.z1\nprint v(tp1)"
+    assert bench.inner_names(body, False) == body
+    assert bench.inner_names(body, True) == body.replace("xc.xp1.xcl.cd", "xc.xp1_xcl_cd")
+
+
+def test_preamp_deck_probes_name_the_core_as_the_netlist_does():
+    body = "\n".join(line for line in bench.deck_body("preamp").split("\n") if not line.startswith("*"))
+    flat = bench.inner_names(body, True)
+    assert "xc.xp1.xcl.cd" in body and "xc.xp1_xcl_cd" not in body
+    assert "xc.xp1_xcl_cd" in flat and "xc.xp1.xcl.cd" not in flat
+    assert flat.count("xc.v1") == body.count("xc.v1") and flat.count("xc.z1") == body.count("xc.z1")
+
+
+def write_table(path, names, columns):
+    """a wrdata table, a complex column as two of one name"""
+    header, data = [], []
+    for name, column in zip(names, columns):
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            header += [name, name]
+            data += [column.real, column.imag]
+        else:
+            header.append(name)
+            data.append(column)
+    rows = [" " + "  ".join(f"{name:<16}" for name in header)]
+    rows += [" " + "  ".join(f"{value: .10e}" for value in row) for row in np.transpose(data)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_output_dynamics_of_known_nodes(tmp_path):
+    # each node's admittance as the decks write it: VK, VINP, VINN and VG1 to VG3 take the current that flows
+    # into them, ICD draws its current from CD, IZ, ITP and IO drive theirs in
+    known = {"c_wire": 0.1e-12, "c_zero": 0.15e-12, "r_zero": 1.5e5, "c_gate": 40e-15, "c_gate_tail": 5e-15,
+             "c_gate_output": 2.5e-15, "c_tail": 130e-15, "c_tail_input": 40e-15, "c_tail_feedback": 30e-15,
+             "c_vfb": 0.2e-12, "c_lane_input": 6e-15, "c_follower": 0.6e-12, "tau_mirror": 25e-9}
+    f = 10 ** (np.arange(0, 161) / 20)
+    jw = 2j * np.pi * f
+    preamp, rank, follower = tmp_path / "preamp", tmp_path / "rank", tmp_path / "follower"
+    for folder in (preamp, rank, follower):
+        folder.mkdir()
+    zero = known["c_zero"] / (1 + jw * known["r_zero"] * known["c_zero"])
+    write_table(preamp / "preamp_admittance.dat", ["frequency", "i(vk)"], [f, -(2e-8 + jw * (known["c_wire"] + zero))])
+    current = np.arange(0, 100.1e-9, 10e-9)
+    write_table(preamp / "preamp_zero.dat", ["i-sweep", "v(xc.z1)"], [current, known["r_zero"] * current])
+    ratio = jw * known["r_zero"] * known["c_zero"] / (1 + jw * known["r_zero"] * known["c_zero"])
+    y_gate = 5e-9 + jw * known["c_gate"]
+    # the clamp pair's real transconductance from the output to CD beside the coupling
+    write_table(preamp / "preamp_output_ac.dat", ["frequency", "v(xc.z1)", "cd"],
+                [f, ratio, (3e-9 + jw * known["c_gate_output"]) / y_gate])
+    write_table(preamp / "preamp_mirror_ac.dat", ["frequency", "cd"], [f, -1 / y_gate])
+    tail = 1 / (6e-6 + jw * known["c_tail"])
+    write_table(preamp / "preamp_tail_ac.dat", ["frequency", "v(tp1)", "i(vinp)", "i(vinn)", "cd"],
+                [f, tail, jw * known["c_tail_input"] * tail, jw * known["c_tail_feedback"] * tail,
+                 jw * known["c_gate_tail"] * tail / y_gate])
+    # the bench's tails: the first follows INN half-way, the second not at all, the third wholly
+    tails = [np.full(len(f), 0.5 + 0j), np.zeros(len(f), complex), np.ones(len(f), complex)]
+    vfb = jw * (known["c_vfb"] - 3 * known["c_tail_feedback"]) + sum(
+        jw * known["c_tail_feedback"] * (1 - t) for t in tails)
+    write_table(preamp / "preamp_feedback.dat", ["frequency", "i(vinn)", "v(tp1)", "v(tp2)", "v(tp3)"],
+                [f, -vfb] + tails)
+    # INP moves its tail half-way, and the mirror's gate D1 down through one pole
+    write_table(preamp / "preamp_input.dat", ["frequency", "i(vinn)", "v(tp1)", "d1"],
+                [f, jw * (known["c_lane_input"] + known["c_tail_feedback"] * 0.5), tails[0],
+                 -0.3 / (1 + jw * known["tau_mirror"])])
+    lanes = {(1, 2): 20e-15, (1, 3): 1e-15, (2, 3): 5e-15}
+    write_table(rank / "rank_lanes_1.dat", ["frequency", "i(vg2)", "i(vg3)"], [f, jw * lanes[1, 2], jw * lanes[1, 3]])
+    write_table(rank / "rank_lanes_2.dat", ["frequency", "i(vg1)", "i(vg3)"], [f, jw * lanes[1, 2], jw * lanes[2, 3]])
+    write_table(follower / "follower_output.dat", ["frequency", "v(vout)"],
+                [f, 1 / (3e-5 + jw * known["c_follower"])])
+    # the INP half takes its 390 nA sink 130 nA above the tail's 260 nA
+    driven = np.arange(0, 300.1e-9, 1e-9)
+    write_table(preamp / "preamp_sink.dat", ["i-sweep", "i(vk)"],
+                [driven, -2.6e-7 - np.minimum(driven, 1.3e-7) + np.maximum(driven - 1.4e-7, 0)])
+    found = bench.output_dynamics(preamp, rank, follower, 2.6e-7)
+    assert found["i_sink"] == pytest.approx(3.9e-7, rel=1e-6)
+    for key, value in known.items():
+        assert found[key] == pytest.approx(value, rel=2e-3), key
+    assert found["c_out"] == pytest.approx(known["c_wire"] + known["c_zero"], rel=2e-3)
+    assert found["i_tail"] == 2.6e-7
+    for (j, k), value in lanes.items():
+        assert found["c_lanes"][j - 1][k - 1] == found["c_lanes"][k - 1][j - 1] == pytest.approx(value, rel=2e-3)
+        assert found["c_lanes"][j - 1][j - 1] == 0.0
+
+    # the two drives of the lanes must agree on their coupling
+    write_table(rank / "rank_lanes_2.dat", ["frequency", "i(vg1)", "i(vg3)"],
+                [f, 2 * jw * lanes[1, 2], jw * lanes[2, 3]])
+    with pytest.raises(ValueError, match="differ"):
+        bench.output_dynamics(preamp, rank, follower, 2.6e-7)
+    write_table(rank / "rank_lanes_2.dat", ["frequency", "i(vg1)", "i(vg3)"], [f, jw * lanes[1, 2], jw * lanes[2, 3]])
+
+    # a table missing, and one with its columns swapped
+    (follower / "follower_output.dat").unlink()
+    with pytest.raises(OSError):
+        bench.output_dynamics(preamp, rank, follower, 2.6e-7)
+    write_table(follower / "follower_output.dat", ["v(vout)", "frequency"], [f, f])
+    with pytest.raises(ValueError):
+        bench.output_dynamics(preamp, rank, follower, 2.6e-7)
