@@ -3,13 +3,13 @@ Baomedi datasheet
 
 Baomedi selects the median of three column voltages and holds it on an internal 0.5 pF cap_cmim sample capacitor for the column ADC.
 It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
-Every block is drawn, and the selector is one column strip 20 um wide and 522.42 um long (see Layout).
+Every block is drawn, and the selector is one column strip 20 um wide and 557.82 um long (see Layout).
 
-Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of each configuration on commit c1f206c (``signoff run`` of signoff/baomedi.toml, baomedi_whole.toml, baomedi_core.toml, baomedi_bias.toml, baomedi_enable.toml and baomedi_follower.toml), with every block extracted.
+Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of each configuration on commit 7dc0ac3 (``.ci/run`` on a clean clone, ``signoff run`` of signoff/baomedi.toml, baomedi_whole.toml, baomedi_core.toml, baomedi_bias.toml, baomedi_enable.toml and baomedi_follower.toml), with every block extracted.
 signoff/baomedi.toml extracts each block on its own and adds the assembly's own wiring between them as the top level's loads; signoff/baomedi_whole.toml extracts the strip in one piece.
 In those runs every bench feeds IBIAS with exactly 0.5 uA while the selector runs, and the wells that sit on no supply carry an estimated junction (see Layout).
 Figures marked model come from the model bench, and figures from other runs outside CI say so where they are given.
-The records made outside CI before the strip was drawn (Bias sensitivity, Model records, the hand-over and noise plots and Hand-over under mismatch) come from the core drawn 112 um across, with the other blocks as schematics, and have not been run again on the strip.
+Bias sensitivity, Hand-over under mismatch, the noise plot and the loop at the crossings were run again outside CI on the circuit of this release; the model's records, the hand-over plot and the whole strip's loop, settling and wake-up are older records, from the core drawn 112 um across or from the strip before the zero under each C1, and say so where they are given.
 
 Ports
 -----
@@ -142,91 +142,99 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      - extracted blocks
    * - median error, inputs 50 mV apart
      - 5 mV
-     - 0.41 mV
+     - 0.42 mV
      - 0.27 mV
-     - 0.76 mV
-     - 0.48 mV
      - 0.77 mV
+     - 0.49 mV
+     - 0.78 mV
      - extracted blocks
    * - median error, inputs 50 mV apart, whole strip
      - 5 mV
-     - 0.41 mV
+     - 0.42 mV
      - 0.27 mV
-     - 0.76 mV
-     - 0.48 mV
      - 0.77 mV
+     - 0.49 mV
+     - 0.78 mV
      - the whole strip extracted in one piece (signoff/baomedi_whole.toml)
    * - median error, inputs 50 mV apart, core alone
      - 5 mV
-     - 0.41 mV
+     - 0.42 mV
      - 0.27 mV
-     - 0.76 mV
-     - 0.48 mV
      - 0.77 mV
+     - 0.49 mV
+     - 0.78 mV
      - the extracted core (signoff/baomedi_core.toml)
    * - median error, two inputs 20 mV apart
      - 10 mV
      - 0.36 mV
      - 0.23 mV
-     - 0.69 mV
-     - 0.40 mV
-     - 0.69 mV
+     - 0.70 mV
+     - 0.41 mV
+     - 0.70 mV
      - extracted blocks
    * - offset sigma, 30 mismatch samples
      - 4 mV
-     - 2.79 mV
+     - 2.91 mV
      -
      -
      -
      -
      - extracted blocks; model 3.02 mV
-   * - loop phase margin
+   * - loop phase margin (general method)
      - 50 deg
-     - 52.4 deg
-     - 52.7 deg
-     - 52.0 deg
-     - 53.8 deg
-     - 53.3 deg
+     - 58.0 deg
+     - 62.9 deg
+     - 53.5 deg
+     - 59.2 deg
+     - 59.0 deg
      - extracted blocks
    * - loop phase margin, follower and core extracted
      - 50 deg
-     - 52.4 deg
-     - 52.6 deg
-     - 51.9 deg
-     - 53.8 deg
-     - 53.3 deg
+     - 57.9 deg
+     - 62.8 deg
+     - 53.5 deg
+     - 59.2 deg
+     - 58.9 deg
      - signoff/baomedi_follower.toml, the other blocks schematics
    * - settling to 2 mV after a 1 V step, every landing
      - 4 us
-     - 2.57 us
-     - 2.20 us
-     - 3.28 us
-     - 3.06 us
-     - 3.62 us
+     - 2.65 us
+     - 2.28 us
+     - 3.37 us
+     - 3.19 us
+     - 3.73 us
      - extracted blocks
+   * - settling under mismatch, mean plus 3 sigma of 16 samples (open)
+     - 4 us
+     -
+     -
+     -
+     -
+     - 4.53 us
+     - extracted blocks; tt and ss_hot records under Hand-over under mismatch
    * - wake-up to 2 mV of the median
      - 10 us
-     - 6.43 us
-     - 6.84 us
-     - 6.13 us
-     - 6.85 us
-     - 6.22 us
+     - 6.42 us
+     - 6.82 us
+     - 6.11 us
+     - 6.82 us
+     - 6.15 us
      - extracted blocks
    * - wake-up, bias block extracted alone
      - 10 us
-     - 4.31 us
-     - 4.46 us
-     - 4.12 us
-     - 4.47 us
-     - 4.23 us
+     - 4.20 us
+     - 4.38 us
+     - 4.03 us
+     - 4.41 us
+     - 4.14 us
      - signoff/baomedi_bias.toml, the other blocks schematics
    * - wake-up, enable block extracted alone
      - 10 us
-     - 4.25 us
-     - 4.37 us
-     - 4.09 us
-     - 4.41 us
-     - 4.20 us
+     - 4.13 us
+     - 4.29 us
+     - 3.99 us
+     - 4.36 us
+     - 4.11 us
      - signoff/baomedi_enable.toml, the other blocks schematics
    * - supply current, active
      - 8 uA
@@ -246,12 +254,12 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      - extracted blocks
    * - output noise, 1 Hz to 1 MHz (stretch)
      - 300 uV
-     - 200 uV
-     - 164 uV
-     - 251 uV
-     - 266 uV
+     - 196 uV
+     - 159 uV
+     - 248 uV
      - 257 uV
-     - extracted blocks, from .noise; model 197 uV at tt
+     - 249 uV
+     - extracted blocks, from .noise; model 194 uV at tt; 548 uV to 640 uV from 1 Hz to 100 MHz (Noise spectrum)
    * - model against transistors, static median error
      - 1 mV
      - 0.0004 mV
@@ -264,9 +272,9 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
 The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
 With one block extracted and the others schematics, the wake-up reads about 2 us shorter. The core's schematic carries none of the wiring of its lanes along the strip, for which its MIMs are cut, and that is the largest difference between those netlists, though the split of the 2 us was not measured; the follower's configuration therefore extracts the core with the follower, so its loop runs on outputs loaded as drawn.
 The settling row holds every landing of a non-median input that becomes the median, down to 1 mV from the old output (see Hand-over).
-The slowest case is a 6 mV landing leaving the upper clamp near the bottom of the range at tt (2.57 us), ss_cold (2.20 us), ff_hot (3.28 us) and ff_hot_wcs (3.62 us), and a 10 mV landing leaving the lower clamp near the top at ss_hot (3.06 us).
-The row holds with 9 % margin at its slowest corner, against 17 % with the core drawn 112 um across (commit b73d6d9), because each preamplifier output now runs along the strip (see Layout).
-The settle bench prints the final static error of each case beside it: 0.56 mV, 0.38 mV, 0.93 mV, 0.71 mV and 0.92 mV at worst at the five corners, each from a case with two inputs equal at an end of the range, within the 1 mV budget that keeps the 2 mV windows reachable.
+The slowest case is a 6 mV landing leaving the upper clamp near the bottom of the range at tt (2.65 us), ss_cold (2.28 us), ff_hot (3.37 us) and ff_hot_wcs (3.73 us), and a 10 mV landing leaving the lower clamp near the top at ss_hot (3.19 us).
+The row holds with 6.7 % margin at its slowest corner, short of the 10 % the design aims at, against 17 % with the core drawn 112 um across (commit b73d6d9), because each preamplifier output now runs along the strip (see Layout); the zero under each C1 adds 0.03 us to 0.04 us to the slowest landings (design review).
+The settle bench prints the final static error of each case beside it: 0.56 mV, 0.38 mV, 0.93 mV, 0.71 mV and 0.91 mV at worst at the five corners, each from a case with two inputs equal at an end of the range, within the 1 mV budget that keeps the 2 mV windows reachable.
 
 The large steps and the wake-up from the same settle and wake benches:
 
@@ -280,39 +288,40 @@ The large steps and the wake-up from the same settle and wake benches:
      - ss_hot
      - ff_hot_wcs
    * - settle case 1, the median input steps from 0.72 V to 1.68 V and back (rising, falling)
-     - 2.07, 1.46 us
-     - 2.00, 1.51 us
-     - 2.20, 2.99 us
-     - 2.45, 1.54 us
-     - 2.39, 3.07 us
+     - 2.10, 1.42 us
+     - 2.02, 1.40 us
+     - 2.24, 3.04 us
+     - 2.49, 1.40 us
+     - 2.43, 3.08 us
    * - settle case 2, all three inputs step together from 0.70 V to 0.74 V up to 1.66 V to 1.70 V and back (rising, falling)
-     - 1.45, 2.24 us
-     - 1.47, 1.60 us
-     - 2.45, 2.80 us
-     - 1.64, 2.21 us
-     - 1.59, 2.87 us
+     - 1.31, 1.86 us
+     - 1.38, 1.63 us
+     - 1.43, 2.84 us
+     - 1.48, 2.21 us
+     - 1.39, 2.90 us
    * - 5 mV hand-over at mid-range (0.5 V step, record beside the row)
-     - 2.41 us
-     - 2.10 us
-     - 3.08 us
-     - 2.34 us
-     - 3.40 us
+     - 2.50 us
+     - 2.19 us
+     - 3.17 us
+     - 2.45 us
+     - 3.51 us
    * - wake-up, the slowest of four input sets
-     - 6.43 us
-     - 6.84 us
-     - 6.13 us
-     - 6.85 us
-     - 6.22 us
+     - 6.42 us
+     - 6.82 us
+     - 6.11 us
+     - 6.82 us
+     - 6.15 us
 
-The wake-up is 0.5 us to 0.8 us longer than with the core drawn 112 um across (commit b73d6d9). The IBIAS and EN rails along the strip add 90 fF and 93 fF to those pins and the bias block now carries its extracted wiring; how the delay splits between them was not measured.
+The wake-up is 0.5 us to 0.8 us longer than with the core drawn 112 um across (commit b73d6d9). The IBIAS and EN rails along the strip add 97 fF and 99 fF to those pins and the bias block now carries its extracted wiring; how the delay splits between them was not measured.
 
-Outside the five corners, the shortest benches run at the seven crossings of crossings.rst (outside CI on 2026-12-25, every block extracted, on the circuit of commit c1f206c) meet every row: 3.44 us of settling and 0.85 mV of static error at worst, and 50.8 degrees of phase margin at ff, -20 C, 3.6 V with bcs passives, where the unity-gain frequency reaches 2.10 MHz.
+Outside the five corners, the loop bench at the seven crossings of crossings.rst, every block extracted, gives 53.4 degrees or more (outside CI on 2026-12-25 on the circuit of this release, lowest at sf, 85 C, 3.6 V with bcs passives).
+The other shortest benches were last run there on the strip before the zero under each C1 (commit c1f206c), and met every row: 3.44 us of settling and 0.85 mV of static error at worst.
 
 Whole strip
 ~~~~~~~~~~~
 
 signoff/baomedi_whole.toml extracts the strip in one piece, with the wiring between its blocks, and holds whole_median_error_50mv on it in CI: 0.41 mV, 0.27 mV, 0.76 mV, 0.48 mV and 0.77 mV at the five corners.
-The loop, settle and wake benches ran once on that netlist at the five corners outside CI (``make whole``, on commit c1f206c), beside the same benches on the blocks extracted apart with the assembly's wiring as loads (the signoff run of signoff/baomedi.toml, and ``signoff sim signoff/baomedi.toml loop_closed`` at the five corners, on the same commit).
+The loop, settle and wake benches ran once on that netlist at the five corners outside CI (``make whole``, on commit c1f206c, the strip before the zero under each C1), beside the same benches on the blocks extracted apart with the assembly's wiring as loads (the signoff run of signoff/baomedi.toml, and ``signoff sim signoff/baomedi.toml loop_closed`` at the five corners, on the same commit); the table is that older record and was not run again.
 The strip's flat netlist cannot be opened at VFB, so its loop gain is taken from the closed loop: with T = VOUT/VIN at the median preamplifier's input pin, the loop gain is T/(1 - T) (benches/loop_closed.sp).
 On one netlist that estimate reads 3.8 to 4.1 degrees below the opened loop of benches/loop.sp (48.6 against 52.4 degrees at tt on the blocks extracted apart), a difference of the method whose cause was not isolated, so the table compares the two netlists by one method.
 The strip's own extraction carries none of the estimated well junctions and isolbox junctions, which the blocks' netlist does.
@@ -385,11 +394,11 @@ The strip's own extraction carries none of the estimated well junctions and isol
      - 0.92 mV
    * - wake-up
      - blocks extracted apart
-     - 6.43 us
-     - 6.84 us
-     - 6.13 us
-     - 6.85 us
-     - 6.22 us
+     - 6.42 us
+     - 6.82 us
+     - 6.11 us
+     - 6.82 us
+     - 6.15 us
    * - wake-up
      - whole strip
      - 6.30 us
@@ -660,32 +669,64 @@ The model's output noise from 1 Hz to 1 MHz is 193 uV at tt (``make model`` on c
 Hand-over
 ~~~~~~~~~
 
-The model's hand-over against the transistors' (``make handover``), in us, for a non-median input that steps by 1 V and becomes the median, landing 3, 5 or 10 mV from the old output:
+The model integrates the hand-over of the settle bench's own landings, cases 11 to 26 with both of their edges, from the loop's settled state before each step (model/baomedi_model.py, handover).
+The follower's time constant is read at its -45 degree point, interpolated in log frequency between the points of the follower bench's AC grid, and the model carries the nodes that a step leaves behind: each output's MIM behind its resistor, the lower clamp's mirror gate, the input pair's tail and the PMOS mirror's lag, read from the same block benches.
+The table compares it with the settle bench at tt, both from the CI run of commit 7dc0ac3, in us to the last exit from 2 mV of the median.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
 
-   * - Case, model / transistors
-     - tt
-     - ff_hot
-   * - near the top, rising (leaves the lower clamp)
-     - 0.72/0.42, 2.24/1.40, 2.00/1.60
-     - 0.36/0.40, 2.10/0.86, 2.24/1.69
-   * - near the bottom, falling (leaves the upper clamp)
-     - 0.78/0.73, 2.26/2.22, 1.96/1.92
-     - 0.64/0.64, 2.73/2.70, 2.41/2.36
-   * - middle, rising
-     - 0.50/0.31, 2.05/1.20, 1.91/1.47
-     - 0.30/0.31, 1.93/0.73, 2.16/1.58
-   * - middle, falling
-     - 0.77/0.78, 2.15/2.15, 1.88/1.86
-     - 0.68/0.68, 2.61/2.62, 2.32/2.29
+   * - Landing, mV
+     - 1
+     - 2.2
+     - 2.5
+     - 3
+     - 4
+     - 5
+     - 6
+     - 10
+   * - leaves the lower clamp, rising near the top, model / transistors
+     - 0.10/0.12
+     - 0.08/0.10
+     - 0.08/0.10
+     - 0.39/0.09
+     - 0.47/0.47
+     - 1.28/1.17
+     - 1.81/1.73
+     - 1.97/1.91
+   * - the step back of those cases, model / transistors
+     - 0.80/1.10
+     - 0.85/1.13
+     - 0.86/1.14
+     - 0.88/1.15
+     - 0.90/1.16
+     - 0.91/1.17
+     - 0.93/1.18
+     - 0.99/1.21
+   * - leaves the upper clamp, falling near the bottom, model / transistors
+     - 0.06/0.07
+     - 0.15/0.06
+     - 0.18/0.16
+     - 0.22/0.17
+     - 2.14/2.11
+     - 2.61/2.59
+     - 2.68/2.65
+     - 2.42/2.40
+   * - the step back of those cases, model / transistors
+     - 0.45/0.43
+     - 0.47/0.46
+     - 0.48/0.47
+     - 0.49/0.47
+     - 0.49/0.48
+     - 0.50/0.49
+     - 0.51/0.49
+     - 0.53/0.54
 
-Leaving the upper clamp the model follows the transistors within 0.05 us at every landing from 2 mV to 50 mV, and its slowest landing of all four cases is within 0.07 us of the transistors': 2.33 us at tt (rising, 6 mV) and 2.80 us at ff_hot (falling, 6 mV), against 2.26 us and 2.75 us (both falling, 6 mV).
-Leaving the lower clamp the model is slower from 4 mV to 30 mV (and at 3 mV at tt), by up to 1.35 us (a 4 mV landing at tt: 1.82 us against 0.47 us), and faster by 0.09 us to 0.19 us at 50 mV; its step from fast to slow lies 1 mV to 2 mV lower than the transistors'.
-The model has no state inside the preamplifier or its clamps and no capacitive path from an input to the output; which of those sets the difference on the rise was not isolated.
-At a 1 mV landing, and at 2 mV on a rise, the model's output does not leave the 2 mV band, while the transistors' leaves it for up to 0.44 us after the step.
+Leaving the upper clamp, and on the step back of those cases, the model lands within 0.10 us of the transistors at every landing.
+Leaving the lower clamp it lands within 0.12 us at every landing but 3 mV, where it is 0.29 us slow, because its step from fast to slow lies about 1 mV lower than the transistors'.
+On the step back of the lower-clamp cases the model is 0.22 us to 0.30 us fast; the part of the transistors' return that it lacks was not isolated.
+The model's error on the hand-over is therefore up to 0.3 us, and its hand-over times are kept off the settling budget: the settling row is judged on the transistors alone.
+The model was compared at tt only in this release; the comparison at ff_hot is an older record from before the resistor under C1 and the interpolated time constant, and is not repeated here.
 
 Records
 ~~~~~~~
@@ -859,11 +900,11 @@ Its clamp's current carries it toward VR until that current falls to gm1 times t
 The crawl is C1 s ln(landing / e_leak) / (gm1 x landing), where s is the clamp's slope (n U_T for the lower clamp, U_T for the source-driven upper clamp) and e_leak its leakage at the median referred to the input, so the worst landing lies near 4 mV to 6 mV.
 Below 3 mV the output starts within 1 mV of the 2 mV band and needs to move less than the crawl delays it.
 The plot gives the time from the input step to the last exit of VOUT from 2 mV of the new median, as the settling row measures it, for landings from 1 mV to 50 mV near the top of the range (rising step from the lower clamp), near the bottom (falling step from the upper clamp) and at mid-range in both directions (0.5 V steps).
-It is made by ``make handover`` (benches/handover.sp at the five corners, run outside CI on 2026-12-25 on commit b73d6d9, with the core extracted).
+It is made by ``make handover`` (benches/handover.sp at the five corners, run outside CI on 2026-12-25 on commit b73d6d9, with the core extracted), an older record that was not run again on the strip; the settle bench's landings of the signoff run give the present figures.
 The slowest cases are 2.26 us at tt, 2.01 us at ss_cold (5 mV), 2.75 us at ff_hot, 2.92 us at ss_hot (top, rising) and 3.19 us at ff_hot_wcs, each a 6 mV landing near the bottom of the range leaving the upper clamp unless marked.
 Landings of 3 mV or less take 0.5 us or less at every corner.
 ``make handover-fine`` sweeps 2.2 mV to 10 mV in 0.5 mV steps at ss_hot (same run): the slowest landing is 6.7 mV near the top (2.94 us), 2.2 mV to 3.2 mV take 0.53 us or less, and the time rises from 3.7 mV to its peak near 6 mV to 7 mV, so the slowest landing does not move toward the 2 mV band with the clamps at their present currents.
-The settle bench holds the landings of 1, 2.2, 2.5, 3, 4, 5, 6 and 10 mV near both ends in the row itself, and prints the 5 mV landing at mid-range beside it (2.19 us, 1.96 us, 2.70 us, 2.51 us and 3.13 us at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs in the signoff run).
+The settle bench holds the landings of 1, 2.2, 2.5, 3, 4, 5, 6 and 10 mV near both ends in the row itself, and prints the 5 mV landing at mid-range beside it (2.50 us, 2.19 us, 3.17 us, 2.45 us and 3.51 us at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs in the signoff run).
 The output passes up to 13.5 mV from the new median on the way (settle bench, peak error of the 10 mV landings, at ff_hot), because the 1 V step of the input couples into the loop before the hand-over.
 
 Hand-over under mismatch
@@ -978,7 +1019,7 @@ Layout
 
 .. image:: strip_layout.png
 
-The selector is drawn as one column strip, 20.00 um wide and 522.42 um long (10,448 um2 as signoff reports it); the picture has the inputs at the left end and VOUT at the right.
+The selector is drawn as one column strip, 20.00 um wide and 557.82 um long (11,156 um2); the picture has the inputs at the left end and VOUT at the right.
 Each block is drawn by its own script in layout/ from the kit's SG13_dev PCells, and layout/baomedi.py places the four blocks along the strip with a 1 um gap between neighbours (``make layout``).
 Every net between blocks keeps one x along the strip, on a Metal4 lane that each block draws over its height wherever it uses the net, so abutment wires the blocks; the assembly adds only the bridges across the gaps, the input lanes past the enable and bias blocks, and the four Metal5 rails.
 The rails and lanes stay 0.35 um or more inside the strip's sides and every well of a signal net at least 0.78 um, so strips abut side by side; layout/strip.py holds the rails' and lanes' positions.
@@ -1001,10 +1042,10 @@ The MIM capacitors sit over the transistors on Metal5 and TopMetal1.
      - four rows with L along the strip: the NB line's units, the switches, the 10 um diodes, and the PMOS line's units
    * - baomedi_core (layout/baomedi_core.py)
      - 36.92 um
-     - 456.10 um
-     - the three preamplifiers one after another in one orientation (112.5 um each), then the rank stage (118.6 um)
+     - 491.50 um
+     - the three preamplifiers one after another in one orientation (124.3 um each, each with its MIM's three resistor rows), then the rank stage (118.6 um)
    * - baomedi_follower (layout/baomedi_follower.py)
-     - 494.02 um
+     - 529.42 um
      - 28.40 um
      - the sink, the follower in the kit's isolated p-well and the 0.5 pF sample capacitor over them
 
@@ -1071,7 +1112,7 @@ Those nets are ports of the core (P, TP1 to TP3), because no extraction of the k
 The top level therefore models each well by the kit's deep n-well diode ddnwpsub at its drawn area and perimeter, an estimate of the n-well to substrate junction, and ``make wells`` (run in CI) fails when the two differ by more than 1 %.
 The follower's isolated p-well is modelled the same way, by the kit's isolbox junctions at the drawn well (the ring's n-well is drawn 0.38 um wider each side for NW.e1 under ThickGateOx); signoff's LVS has no isolbox device, so the ring is not compared (signoff/pending).
 
-The wiring that lies in no block's extraction is the assembly's: ``make wire-loads`` subtracts the blocks' extracted capacitance of each net from the whole selector's (scripts/wire_loads.py on commit c1f206c), and the top level's loads in cells/baomedi.spice take these values.
+The wiring that lies in no block's extraction is the assembly's: ``make wire-loads`` subtracts the blocks' extracted capacitance of each net from the whole selector's (scripts/wire_loads.py on the strip of commit 7dc0ac3), and the top level's loads in cells/baomedi.spice take these values.
 
 .. list-table::
    :header-rows: 1
@@ -1085,21 +1126,21 @@ The wiring that lies in no block's extraction is the assembly's: ``make wire-loa
      - 35.87 fF
      - 0.05 fF
    * - VOUT
-     - 153.66 fF
-     - 153.39 fF
+     - 162.46 fF
+     - 162.19 fF
      - 0.27 fF
    * - NB, NBF, NCAS, PB, PCAS
-     - 106.8 fF to 232.1 fF
-     - 106.6 fF to 231.5 fF
+     - 114.5 fF to 244.4 fF
+     - 114.3 fF to 243.7 fF
      - 0.19 fF to 0.66 fF
    * - PD, PD_B
-     - 183.88 fF, 153.54 fF
-     - 178.03 fF, 152.99 fF
+     - 196.11 fF, 165.83 fF
+     - 190.25 fF, 165.28 fF
      - 5.86 fF, 0.55 fF
    * - IBIAS, EN
-     - 97.03 fF, 99.20 fF
+     - 104.37 fF, 105.67 fF
      - 7.30 fF, 6.39 fF
-     - 89.74 fF, 92.81 fF (the rails along the strip)
+     - 97.07 fF, 99.27 fF (the rails along the strip)
 
 The project's own measurement (scripts/layout_rules.py, the rules bench of signoff/baomedi_whole.toml and signoff/baomedi_core.toml in the signoff run) puts the farthest point of any N+ area outside an n-well of the whole strip 18.23 um from a substrate tie (the core alone: 10.46 um), against 20 um, and finds no spacing below the wide-metal rules on Metal1 to Metal5 or TopMetal2.
 The wide metal of the strip is its VSS and VDD rails, 1 um wide on Metal5, and the Metal5 plates of the MIM capacitors, which keep 0.6 um from the rails.
@@ -1135,7 +1176,7 @@ Integration notes
 - EN is a full-swing input. It drives the enable inverters, so every switch sees the rail on its gate.
 - The sample capacitor and the follower are inside the IP, drawn in the follower block. The benches load VOUT with the 0.5 pF and its extracted wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin.
 - The benches drive each input through 20 kOhm and 2 pF, a column line. Other sources have not been simulated.
-- The settling row holds every landing, down to 1 mV from the old output, at the five corners, 3.62 us at worst (ff_hot_wcs). Under mismatch a hand-over can take longer (see Hand-over under mismatch), so a column ADC that samples 4 us after a step keeps that record's margin in mind.
+- The settling row holds every landing, down to 1 mV from the old output, at the five corners, 3.73 us at worst (ff_hot_wcs). Under mismatch a hand-over can take longer, and the settling_mismatch row is not met (mean plus 3 sigma 4.53 us at ff_hot_wcs, see Hand-over under mismatch), so a column ADC that samples 4 us after a step must allow for the occasional slow hand-over. IBIAS must stay within 0.46 uA to 0.53 uA for every row to hold (see Bias sensitivity).
 - The selector has no clocked logic, so it needs no clock, reset or digital timing.
 
 Reliability exception
@@ -1147,8 +1188,9 @@ Every such device uses at least those lengths, and the 0.3 V excess at the top o
 Limits of this release
 ----------------------
 
-The strip is 522 um long, four times the 130 um that the plan estimated, because a row across 20 um holds only one or two of the preamplifier's long devices; the lane plan holds the long nets' wiring (see Layout).
-Each clamp's current into the median output spreads 2.6 to 2.7 times over level and corner against the factor of 2 its references aim for, and signoff/pending lists it, with the static error of two equal inputs at 0.70 V at ff_hot, which a DC operating point puts at 1.02 mV, and the clamps' sensitivity to mismatch (see Hand-over under mismatch).
+The strip is 558 um long, more than four times the 130 um that the plan estimated, because a row across 20 um holds only one or two of the preamplifier's long devices; the lane plan holds the long nets' wiring (see Layout).
+Each clamp's current into the median output spreads 2.6 to 2.7 times over level and corner against the factor of 2 its references aim for, and signoff/pending lists it, with the static error of two equal inputs at an end of the range (0.93 mV at ff_hot in the settle bench), the bias tolerance of 0.46 uA to 0.53 uA against the 10 % asked, and the settling_mismatch row, which misses 4 us (see Hand-over under mismatch).
 The junctions of the wells on P, of the input pairs' wells and of the follower's isolated p-well are estimates from the kit's junction models, since the kit's extraction leaves well capacitance out; the whole strip's own extraction (signoff/baomedi_whole.toml) carries none of them, and signoff's LVS does not compare the isolation ring.
-The hand-over under mismatch is a record and not a row.
+The hand-over under mismatch is the settling_mismatch row at ff_hot_wcs and a record at tt and ss_hot.
+The phase margin meets its row with 3.5 degrees to spare at ff_hot by Middlebrook's general method, and the settling row keeps 6.7 % margin at ff_hot_wcs, short of the 10 % the design aims at.
 Maximum and minimum selection through I_SUM, and a five-input version, are not part of this release.

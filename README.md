@@ -20,48 +20,55 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 
 | Configuration | Verdict | Open items |
 |---|---|---|
-| signoff/baomedi.toml (every row of the specification on the selector with its four blocks drawn and extracted, the model, the circuit faults) | SIGNOFF PASS | signoff/pending lists the clamp-current spread over level and corner, the static error with two equal inputs at ff_hot, the clamps' sensitivity to mismatch and the model at ss_cold |
+| signoff/baomedi.toml (every row of the specification on the selector with its four blocks drawn and extracted, the hand-over under mismatch, the model, the circuit faults) | SIGNOFF OPEN | settling_mismatch misses (4.53 us against 4 us); signoff/pending also lists the clamp-current spread, the static error with two equal inputs at ff_hot, the bias tolerance, the model at ss_cold and the rank modes not yet built |
 | signoff/baomedi_whole.toml (DRC, LVS and extraction of the whole strip, error50 on it, the own LU.b and wide-metal measurements, the assembly fault) | SIGNOFF PASS | none |
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi_bias.toml, baomedi_enable.toml, baomedi_follower.toml (DRC, LVS and extraction of each block, wake-up or phase margin with it extracted) | SIGNOFF PASS each | the follower's isolation ring is not compared by LVS (signoff/pending, a limit of signoff) |
 
-Every verdict and figure below comes from `signoff run` of each configuration on 2026-12-25 on commit c1f206c (signoff/baomedi_follower.toml run again once it listed the core with the follower, which its row needs; see the datasheet); `.ci/run` on a clean clone of commit 8f8e02e gave SIGNOFF PASS for all six configurations again, with the selector's worst figures unchanged, with every block drawn and extracted (the selector's configuration extracts each block on its own and adds the assembly's wiring between them as loads, so its figures are those of the extracted blocks).
+Every verdict and every figure in the table below marked CI comes from `.ci/run` on a clean clone of commit 7dc0ac3 with an empty HOME on 2026-12-25 (`signoff run` of each configuration), which took 27.9 minutes on 8 cores while another model bench run took two to four of them (its spec group 21 minutes, of which the model bench, with its 120-minute time-out, was the longest at about 17 minutes).
+The selector's configuration extracts each block on its own and adds the assembly's wiring between them as loads, so its figures are those of the extracted blocks.
 The n-wells that sit on no supply (the clamp wells on P, the input pairs' wells on their tails and the follower's isolated p-well) carry the kit's junction models at their drawn areas, an estimate, since the kit's extraction leaves well capacitance out.
 Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
-The model row comes from the model bench at tt in the same run; the model's records were last made outside CI on the core drawn across 112 um (commits 50ed4b5 and 79bf5c4) and have not been rerun on the strip.
+The records marked outside CI were run with `signoff sim` on the extracted blocks of the same circuit on the same day, and the model's records were last made on the core drawn across 112 um (commits 50ed4b5 and 79bf5c4) and have not been rerun on the strip.
 The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs), ss_hot (ss, 3.0 V, 85 C, passives wcs) and ff_hot_wcs (ff, 3.6 V, 85 C, passives wcs).
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_wcs |
-|---|---|---|---|---|---|---|
-| wrong median picks (function) | 0 | 0 | 0 | 0 | 0 | 0 |
-| median error, inputs 50 mV apart | 5 mV | 0.41 mV | 0.27 mV | 0.76 mV | 0.48 mV | 0.77 mV |
-| the same, whole strip extracted in one piece | 5 mV | 0.41 mV | 0.27 mV | 0.76 mV | 0.48 mV | 0.77 mV |
-| median error, two inputs 20 mV apart | 10 mV | 0.36 mV | 0.23 mV | 0.69 mV | 0.40 mV | 0.69 mV |
-| offset sigma, 30 mismatch samples | 4 mV | 2.79 mV (model 3.02 mV) | | | | |
-| loop phase margin | 50 deg | 52.4 deg | 52.7 deg | 52.0 deg | 53.8 deg | 53.3 deg |
-| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 2.57 us | 2.20 us | 3.28 us | 3.06 us | 3.62 us |
-| wake-up to 2 mV of the median | 10 us | 6.43 us | 6.84 us | 6.13 us | 6.85 us | 6.22 us |
-| supply current, active | 8 uA | 7.44 uA | | | | |
-| supply current, powered down at 85 C | 50 nA | 0.24 nA | | | | |
-| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 200 uV (model 197 uV) | 164 uV | 251 uV | 266 uV | 257 uV |
-| model against transistors, static median error | 1 mV | 0.0004 mV (null model 0.128 mV) | | | | |
-| area of the strip, 20 um wide | | 10,448 um2 | | | | |
+| Row | Limit | tt | ss_cold | ff_hot | ss_hot | ff_hot_wcs | Source |
+|---|---|---|---|---|---|---|---|
+| wrong median picks (function) | 0 | 0 | 0 | 0 | 0 | 0 | CI |
+| median error, inputs 50 mV apart | 5 mV | 0.42 mV | 0.27 mV | 0.77 mV | 0.49 mV | 0.78 mV | CI |
+| the same, whole strip extracted in one piece | 5 mV | 0.42 mV | 0.27 mV | 0.77 mV | 0.49 mV | 0.78 mV | CI (signoff/baomedi_whole.toml) |
+| median error, two inputs 20 mV apart | 10 mV | 0.36 mV | 0.23 mV | 0.70 mV | 0.41 mV | 0.70 mV | CI |
+| offset sigma, 30 mismatch samples | 4 mV | 2.91 mV (model 3.02 mV) | | | | | CI |
+| loop phase margin, general method | 50 deg | 58.0 deg | 62.9 deg | 53.5 deg | 59.2 deg | 59.0 deg | CI |
+| settling to 2 mV after a 1 V step, every landing down to 1 mV | 4 us | 2.65 us | 2.28 us | 3.37 us | 3.19 us | 3.73 us | CI |
+| settling under mismatch, mean plus 3 sigma of 16 samples (open) | 4 us | 3.57 us | | | 4.10 us | 4.53 us | CI at ff_hot_wcs; tt and ss_hot from `make handover-mismatch`, outside CI |
+| wake-up to 2 mV of the median | 10 us | 6.42 us | 6.82 us | 6.11 us | 6.82 us | 6.15 us | CI |
+| supply current, active | 8 uA | 7.44 uA | | | | | CI |
+| supply current, powered down at 85 C | 50 nA | 0.24 nA | | | | | CI |
+| output noise, 1 Hz to 1 MHz (stretch) | 300 uV | 196 uV (model 194 uV) | 159 uV | 248 uV | 257 uV | 249 uV | CI |
+| output noise, 1 Hz to 100 MHz (no row; what the ADC samples) | | 548 uV | 483 uV | 640 uV | 597 uV | 597 uV | CI (the noise bench prints it beside the row) |
+| model against transistors, static median error | 1 mV | 0.0004 mV (null model 0.128 mV) | | | | | CI |
+| area of the strip, 20 um wide | | 11,156 um2 | | | | | layout |
 
+The phase margin is taken by Middlebrook's general method (voltage and current injection at the same break); a voltage source alone reads 3 to 4 deg higher, because the follower's output impedance is not small against the VFB load (datasheet, Loop).
+A 142 kOhm rhigh resistor in series with each preamplifier's MIM puts a zero near 4 f_u, which brought the worst margin from 48.9 deg to 53.5 deg.
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
 Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp's current into the median output is held near its share of the 1 mV static budget over the whole range, and each preamplifier output carries about 0.23 pF with its wiring along the strip.
-The whole strip drawn and extracted in one piece (signoff/baomedi_whole.toml) gives the error50 row at every corner, 0.77 mV at worst (ff_hot_wcs), and its loop, settling and wake-up, run once outside CI at every corner (`make whole`), are in the datasheet beside these figures.
+Under mismatch the same landings spread with the preamplifiers' offsets, and the settling_mismatch row misses (design notes, Hand-over under mismatch).
+The bias tolerance for which every row holds is 0.46 uA to 0.53 uA (datasheet, Bias sensitivity): at 0.45 uA the settling row takes 4.06 us at ff_hot_wcs, and at 0.55 uA the supply current rises to 8.2 uA.
+The whole strip drawn and extracted in one piece (signoff/baomedi_whole.toml) gives the error50 row at every corner, 0.78 mV at worst (ff_hot_wcs), and its loop, settling and wake-up, run once outside CI at every corner (`make whole`) on the strip before the zero, are in the datasheet beside these figures.
 Four planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row, one input-pair finger strapped to the wrong input fails the core's LVS, and a bridge between the bias block and the core left out of the assembly fails the whole strip's LVS.
 The selector has no clocked logic (its enable inverters are transistor cells), so no logic bench, Icarus reset test or OpenROAD flow applies.
-The shortest benches were run again outside CI at the seven crossings outside the five corners with every block extracted (`make crossings` on the circuit of commit c1f206c), and every row holds there: the phase margin is 50.8 deg at worst (ff, -20 C, 3.6 V, bcs) and the settling 3.44 us at worst (doc/crossings.rst).
+The loop bench was run again outside CI at the seven crossings outside the five corners with every block extracted, and gives 53.4 deg at worst (sf, 85 C, 3.6 V, bcs); the other benches of `make crossings` were last run there on the strip before the zero (commit c1f206c, doc/crossings.rst).
 doc/datasheet.rst is the reference manual: floorplan, pins and placement, the model and its block benches, the plots, the records made outside CI and the integration notes.
 
 ## Floorplan
 
-The selector is drawn as one column strip, 20 um wide and 522.42 um long (10,448 um2), with the inputs at one end and VOUT at the other; VDD, VSS, IBIAS and EN run the whole length on Metal5, so strips abut side by side.
+The selector is drawn as one column strip, 20 um wide and 557.82 um long (11,156 um2), with the inputs at one end and VOUT at the other; VDD, VSS, IBIAS and EN run the whole length on Metal5, so strips abut side by side.
 
 ```
  VIN1..3 ─► │ enable │ bias │ preamp 1 │ preamp 2 │ preamp 3 │ rank stage │ follower + CS │ ─► VOUT
-            │ 5.3 um │ 29.6 │ 112.5 um │ 112.5 um │ 112.5 um │  118.6 um  │    28.4 um    │
+            │ 5.3 um │ 29.6 │ 124.3 um │ 124.3 um │ 124.3 um │  118.6 um  │    28.4 um    │
 ```
 
 ![The strip, inputs on the left](doc/strip_layout.png)
@@ -82,8 +89,8 @@ Only SIGNOFF PASS from `signoff run` is signed off.
 | `make whole` | simulates the loop (taken from the closed loop), settling and wake-up on the whole strip drawn and extracted at the five corners (outside CI) |
 | `make crossings` | runs the shortest benches at the seven crossings outside the five corners with every block extracted (outside CI) |
 | `make handover` | simulates the hand-over time against landing, 1 mV to 50 mV near both ends and mid-range, at the five corners, and writes doc/handover.png (outside CI) |
-| `make handover-mismatch` | simulates the settle bench's hand-over landings of 3 to 6 mV from both clamps at tt over 16 fixed-seed mismatch samples, each settled to its own final value (benches/handover_mismatch.toml, outside CI) |
-| `make bias-sensitivity` | simulates settle and wake at tt and ss_hot with IBIAS at 0.45 uA and 0.55 uA (outside CI) |
+| `make handover-mismatch` | simulates the hand-over landings of 3 to 6 mV from both clamps over 16 fixed-seed mismatch samples, each settled to its own final value, at tt and ss_hot (records) and at ff_hot_wcs (the settling_mismatch row, which CI also runs); outside CI, and it fails while that row misses |
+| `make bias-sensitivity` | simulates the bench of every row that is not sampled at ss_hot and ff_hot_wcs with IBIAS at 0.45 uA and 0.55 uA (outside CI) |
 | `make handover-fine` | simulates the hand-over from 2.2 mV to 10 mV in 0.5 mV steps at ss_hot (outside CI) |
 | `make clamps` | prints the clamp references and each clamp's current into the median output at medians of 0.75 V, 1.2 V and 1.65 V at the five corners, on the schematic (outside CI) |
 | `make wells` | draws the core and checks that the well junctions of the top level carry the drawn wells' area and perimeter (CI runs it) |
