@@ -5,6 +5,56 @@ Signoff holds every row at five corners: tt, ss_cold, ff_hot, ss_hot (ss, 3.0 V,
 Before the corners count as closed, the shortest benches of every block were also run outside CI at the crossings that the specification's ranges allow outside those five: fast and hot at low supply, fast and cold at high supply, the mixed corners sf and fs, and passives at the opposite extreme of the transistors.
 Each run used ``python3 scripts/crossing.py BENCH CROSSING``, with ``--extracted`` for each drawn block's netlist from ``signoff extract`` (``make crossings`` runs them all).
 
+Drawn strip with the zero under each C1, loop bench
+---------------------------------------------------
+
+Run on 2026-12-25 on the circuit of commit 7dc0ac3 (the strip with a 142 kOhm rhigh resistor under each preamplifier's MIM), with every block extracted as below; only the loop bench, which now takes the loop gain by Middlebrook's general method, was run again (``python3 scripts/crossing.py benches/loop.sp CROSSING`` with ``--extracted`` for each block).
+The other benches of the section below were not run again on this circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+     - phase margin, general method (deg)
+     - lower clamp margin (deg)
+     - lower clamp overshoot (%)
+   * - ff_hot_low
+     - ff, 3.0 V, 85 C, bcs
+     - 53.9
+     - 75.4
+     - 36.9
+   * - ff_cold_high
+     - ff, 3.6 V, -20 C, bcs
+     - 55.7
+     - 75.7
+     - 50.9
+   * - sf_cold_low
+     - sf, 3.0 V, -20 C, wcs
+     - 62.7
+     - 81.1
+     - 37.7
+   * - fs_cold_low
+     - fs, 3.0 V, -20 C, wcs
+     - 63.1
+     - 81.1
+     - 38.3
+   * - fs_hot_high
+     - fs, 3.6 V, 85 C, bcs
+     - 53.8
+     - 75.7
+     - 37.0
+   * - sf_hot_high
+     - sf, 3.6 V, 85 C, bcs
+     - 53.4
+     - 75.7
+     - 36.7
+   * - ss_cold_bcs
+     - ss, 3.0 V, -20 C, bcs
+     - 55.8
+     - 75.0
+     - 47.6
+
 Drawn strip, every block extracted
 ----------------------------------
 
