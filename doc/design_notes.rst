@@ -598,3 +598,38 @@ XMLB was left at 1 um by 1 um, since its 7 mV sigma hardly moves the worst landi
 The bench's final value is taken 13.9 us after the edge, and with attempt 1 the output still moved up to 0.57 mV over the last 2 us in 21 of the 128 cases: landings from the upper clamp undershoot and climb back over tens of microseconds, as the old median's preamplifier creeps into its clamp.
 Timed against the value 39.9 us after the edge, attempt 1 gave 4.95 us (worst 3.89 us) instead of 5.47 us.
 The row stays open in signoff/pending.
+
+Model slow leaving the lower clamp
+----------------------------------
+
+On held-out landings of 2.5 mV to 7 mV at tt and ff_hot the model was 1.2 us to 1.4 us slower than the transistors leaving the lower clamp, and its slowest landing fell under theirs.
+It took the lower clamp's mirror gate CD as always settled at its level for the output's distance from VR.
+In the transistors CD returns toward VDD only through its diode, so the clamp's three mirror copies keep feeding the output a few nA for microseconds: at a 6 mV landing at tt about 6.6 nA beside about 10 nA of gm1 times the landing.
+CD's release is itself sped up by its wiring to the tail, which rises 1 V, and to the output, while the tail starves the pair for about 0.4 us after a rising step and the lane and input couplings move VOUT the other way.
+The model now carries CD, the tail, the PMOS mirror's lag, C1 behind its resistor and the lanes' couplings, each measured in the block benches (datasheet, Equations).
+Switching one piece off at a time on the tables of ``signoff sim signoff/baomedi.toml model --corner tt,ff_hot`` on commit 7dc0ac3 (lower clamp, 6 mV and 10 mV, us):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - tt
+     - ff_hot
+   * - transistors (settle bench)
+     - 1.73, 1.91
+     - 1.06, 2.06
+   * - final model
+     - 1.81, 1.97
+     - 1.25, 2.13
+   * - CD 100 times faster
+     - 2.63, 2.39
+     - 2.87, 2.88
+   * - without CD's couplings
+     - 1.34, 1.71
+     - 0.42, 1.87
+   * - without the lanes and the input lane's coupling
+     - 1.63, 1.72
+     - 1.36, 1.87
+
+The old model, run on the same tables, is slow by up to 1.5 us at tt and 1.9 us at ff_hot (lower clamp, 4 mV to 6 mV).
+The follower's time constant was also read at the nearest point of the AC grid (20.04 ns at both corners); it is now interpolated in log frequency at the -45 degree point, 19.17 ns at tt and 20.80 ns at ff_hot.
