@@ -587,7 +587,7 @@ A landing wider than the 10 mV between the two upper inputs hands the median on 
      - 3.64 us on the schematic, so not kept
    * - 3: the three MIMs cut to 0.8 of their area, for about 15 % more f_u (a copy of the attempt 1 netlist, same seeds)
      - 5.22 us (worst 4.04 us), but the phase margin at ff_hot fell to 48.3 deg, so not kept
-   * - kept: the zero alone, XMF1 back at 0.45 um by 1 um (extracted)
+   * - kept: the zero alone, XMF1 back at 0.45 um by 1 um (extracted, the clean-clone CI run of commit 7dc0ac3)
      - 4.53 us (mean 2.76 us, sigma 0.59 us, worst 4.07 us)
 
 The schematic reads much faster than the extraction because the MIMs are cut for the lanes' wiring that only the extraction carries.
@@ -633,3 +633,12 @@ Switching one piece off at a time on the tables of ``signoff sim signoff/baomedi
 
 The old model, run on the same tables, is slow by up to 1.5 us at tt and 1.9 us at ff_hot (lower clamp, 4 mV to 6 mV).
 The follower's time constant was also read at the nearest point of the AC grid (20.04 ns at both corners); it is now interpolated in log frequency at the -45 degree point, 19.17 ns at tt and 20.80 ns at ff_hot.
+
+Settling at the ends of the bias range
+--------------------------------------
+
+``make bias-sensitivity`` on the extracted blocks of commit 7dc0ac3 (outside CI) ran every non-sampled row's bench at ss_hot and ff_hot_wcs with IBIAS at 0.45 uA and 0.55 uA.
+With IBIAS 10 % low the 6 mV landing from the upper clamp took 4.06 us at ff_hot_wcs, against 3.73 us at 0.5 uA, so the settling row missed: the crawl from the clamp goes as C1 over gm1, and gm1 falls with the bias.
+With IBIAS 10 % high the supply current rose to 8.21 uA at ff_hot_wcs, since every branch mirrors IBIAS.
+At nominal bias the same landing keeps only 6.7 % of margin at ff_hot_wcs, short of the 10 % the design aims at.
+Neither was fixed: more gm1 costs supply current (7.44 uA at tt against the 7.6 uA that keeps 5 % margin to 8 uA), and a smaller C1 costs phase margin (attempt 3 of Hand-over under mismatch); the datasheet states a tolerance of 0.46 uA to 0.53 uA, interpolated between the runs, and signoff/pending keeps the 10 % tolerance open.

@@ -216,9 +216,10 @@ class Block:
 
 n, p = "n", "p"
 
-# preamplifier, bottom up: the clamps, C1's series resistor in three rows, the folding sinks as two stacks in ABBA along the strip, the
-# cascodes, the input pair in ABBA with dummies, the mirror as a cross-quad over two rows, its cascodes
-# and the tail; the sink and mirror dummies are kept short, so each row fits across the strip
+# preamplifier, bottom up: the clamps, C1's series resistor in three rows, the folding sinks as two stacks
+# in ABBA along the strip, the cascodes, the input pair in ABBA with dummies, the mirror as a cross-quad over
+# two rows, its cascodes and the tail; the sink and mirror dummies are kept short, so each row fits across
+# the strip
 preamp_rows = [
     ("P", [tap("P"), dev("XMCU", p, 0.3, 1, "VSS", "GU", "OUT"), tap("P")]),
     ("VDD", [tap("VDD"), dev("XMLD", p, 1, 2, "CD", "CD", "VDD")]

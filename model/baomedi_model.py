@@ -87,11 +87,30 @@ def root(xs, ys):
 
 # blocks
 
+def weights(grid, x):
+    """(k, w): x lies between grid[k] and grid[k + 1], a share w of the way, held at the ends"""
+    k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
+    w = float(np.clip((x - grid[k]) / (grid[k + 1] - grid[k]), 0.0, 1.0))
+    return k, w
+
+
 def between(rows, grid, x):
     """the row of a table at x of its first axis, linear between the two rows around x (held at the ends)"""
-    k = int(np.clip(np.searchsorted(grid, x) - 1, 0, len(grid) - 2))
-    w = min(max((x - grid[k]) / (grid[k + 1] - grid[k]), 0.0), 1.0)
+    k, w = weights(grid, x)
     return (1 - w) * rows[k] + w * rows[k + 1]
+
+
+def on_first_grid(sweeps, slack):
+    """(grid, rows): each sweep (name, x, y) taken onto the first one's x, which every later sweep must span
+    within slack"""
+    grid, rows = None, []
+    for name, x, y in sweeps:
+        if grid is None:
+            grid = x
+        if x[0] > grid[0] + slack or x[-1] < grid[-1] - slack:
+            raise ValueError(f"{name}: the sweep is narrower than the first one")
+        rows.append(np.interp(grid, x, y))
+    return grid, rows
 
 
 def on_grid(table, xs, ys, x, y):
@@ -250,9 +269,7 @@ class Preamp:
         return cls([entry[0] for entry in levels], [entry[1] for entry in levels], vds, u, currents)
 
     def _level(self, level):
-        k = int(np.clip(np.searchsorted(self.levels, level) - 1, 0, len(self.levels) - 2))
-        w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
-        return k, w
+        return weights(self.levels, level)
 
     def currents(self, vd, u, level):
         """I_p(vd, u) of several outputs at one level, as current_at gives each"""
@@ -347,15 +364,11 @@ class MirrorGate:
         """law: the table of CD and the output current against the current drawn from CD; levels: (L, VR, table
         of CD against the output VK) at each output level"""
         table = read_table(law, ["i-sweep", "cd", "i(vk)"])
-        grid, rows = None, []
+        sweeps = []
         for level, vr, path in levels:
             sweep = read_table(path, ["v-sweep", "cd"])
-            u = rising(sweep["v-sweep"], str(path)) - vr
-            if grid is None:
-                grid = u
-            if u[0] > grid[0] + 1e-4 or u[-1] < grid[-1] - 1e-4:
-                raise ValueError(f"{path}: the sweep of u is narrower than at the first level")
-            rows.append(np.interp(grid, u, sweep["cd"]))
+            sweeps.append((str(path), rising(sweep["v-sweep"], str(path)) - vr, sweep["cd"]))
+        grid, rows = on_first_grid(sweeps, 1e-4)
         return cls(table["i-sweep"], table["cd"], table["i(vk)"], [entry[0] for entry in levels], grid, rows)
 
     def diode(self, v):
@@ -371,8 +384,7 @@ class MirrorGate:
         return np.interp(v, self.gate, self.ratio) * self.diode(v)
 
     def settled_at(self, u, level):
-        k = int(np.clip(np.searchsorted(self.levels, level) - 1, 0, len(self.levels) - 2))
-        w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
+        k, w = weights(self.levels, level)
         return (1 - w) * np.interp(u, self.u, self.settled[k]) + w * np.interp(u, self.u, self.settled[k + 1])
 
 
@@ -397,29 +409,20 @@ class Tail:
     @classmethod
     def from_tables(cls, levels):
         """levels: (L, table of T against INP with INN at L) at each output level"""
-        grid, rows = None, []
+        sweeps = []
         for level, path in levels:
             sweep = read_table(path, ["v-sweep", "v(tp1)"])
-            vd = rising(sweep["v-sweep"], str(path)) - level
-            if grid is None:
-                grid = vd
-            if vd[0] > grid[0] + 1e-6 or vd[-1] < grid[-1] - 1e-6:
-                raise ValueError(f"{path}: the sweep of vd is narrower than at the first level")
-            rows.append(np.interp(grid, vd, sweep["v(tp1)"]) - level)
+            sweeps.append((str(path), rising(sweep["v-sweep"], str(path)) - level, sweep["v(tp1)"] - level))
+        grid, rows = on_first_grid(sweeps, 1e-6)
         return cls([entry[0] for entry in levels], grid, rows)
 
-    def _weights(self, level):
-        k = int(np.clip(np.searchsorted(self.levels, level) - 1, 0, len(self.levels) - 2))
-        w = float(np.clip((level - self.levels[k]) / (self.levels[k + 1] - self.levels[k]), 0, 1))
-        return k, w
-
     def settled_at(self, vd, level):
-        k, w = self._weights(level)
+        k, w = weights(self.levels, level)
         relative = (1 - w) * np.interp(vd, self.vd, self.settled[k]) + w * np.interp(vd, self.vd, self.settled[k + 1])
         return level + relative
 
     def slope_at(self, level):
-        k, w = self._weights(level)
+        k, w = weights(self.levels, level)
         return (1 - w) * self.slope[k] + w * self.slope[k + 1]
 
     def share(self, tail, vd, level):
@@ -656,13 +659,19 @@ def integrate(slope_of, state, stop, watch, largest=10e-9, tolerance=2e-6):
     return state
 
 
-def capacitance(frequency, admittance, at=1e5):
-    """C = Im(Y) / (2 pi f) at the point of the sweep at the frequency at"""
-    frequency = rising(frequency, "capacitance: frequency")
+def point_at(frequency, at, name):
+    """the index of the sweep's point at the frequency at, which must lie within 1 % of it"""
+    frequency = rising(frequency, f"{name}: frequency")
     k = int(np.argmin(np.abs(np.log(frequency / at))))
     if abs(frequency[k] / at - 1) > 0.01:
-        raise ValueError(f"capacitance: no point of the sweep at {at:g} Hz")
-    return float(np.imag(admittance[k]) / (2 * np.pi * frequency[k]))
+        raise ValueError(f"{name}: no point of the sweep at {at:g} Hz")
+    return k, float(frequency[k])
+
+
+def capacitance(frequency, admittance, at=1e5):
+    """C = Im(Y) / (2 pi f) at the point of the sweep at the frequency at"""
+    k, f = point_at(frequency, at, "capacitance")
+    return float(np.imag(admittance[k]) / (2 * np.pi * f))
 
 
 def resistance(current, voltage):
@@ -682,12 +691,9 @@ def resistance(current, voltage):
 def series_capacitance(frequency, ratio, resistor, at=1e5):
     """C1 of a capacitor from the held node to Z in series with the resistor from Z to ground, from the ratio
     H = V_Z / V_node: H / (1 - H) = j w R C1 well below the pole of Z's own capacitance"""
-    frequency = rising(frequency, "series capacitance: frequency")
-    k = int(np.argmin(np.abs(np.log(frequency / at))))
-    if abs(frequency[k] / at - 1) > 0.01:
-        raise ValueError(f"series capacitance: no point of the sweep at {at:g} Hz")
+    k, f = point_at(frequency, at, "series capacitance")
     h = complex(ratio[k])
-    return float(np.imag(h / (1 - h)) / (2 * np.pi * frequency[k] * resistor))
+    return float(np.imag(h / (1 - h)) / (2 * np.pi * f * resistor))
 
 
 class HandOver:
