@@ -25,7 +25,7 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi_bias.toml, baomedi_enable.toml, baomedi_follower.toml (DRC, LVS and extraction of each block, wake-up or phase margin with it extracted) | SIGNOFF PASS each | the follower's isolation ring is not compared by LVS (signoff/pending, a limit of signoff) |
 
-Every verdict and every figure in the table below marked CI comes from `.ci/run` on a clean clone of commit 7dc0ac3 with an empty HOME on 2026-12-25 (`signoff run` of each configuration), which took 27.9 minutes on 8 cores while another model bench run took two to four of them; in that run the model bench took 12 minutes against its 120-minute time-out and the settle bench up to 11 minutes (ff_hot_wcs) against its 30 minutes beside the other benches, and alone on an otherwise idle machine the settle bench takes 3.2 minutes at ff_hot_wcs (`signoff sim signoff/baomedi.toml settle --corner ff_hot_wcs`, same commit).
+Every verdict and every figure in the table below marked CI comes from `.ci/run` on a clean clone of commit 4f81873 with an empty HOME on 2026-12-25 (`signoff run` of each configuration), which took 20.4 minutes on an otherwise idle 8-core machine; there the settle bench took at most 5.1 minutes (ff_hot_wcs) against its 30-minute time-out and the model bench 10.1 minutes against its 120 minutes. The same run on commit 7dc0ac3, whose circuit, benches and model figures are the same, gave the same verdicts and figures in 27.9 minutes while another model run shared the cores.
 The selector's configuration extracts each block on its own and adds the assembly's wiring between them as loads, so its figures are those of the extracted blocks.
 The n-wells that sit on no supply (the clamp wells on P, the input pairs' wells on their tails and the follower's isolated p-well) carry the kit's junction models at their drawn areas, an estimate, since the kit's extraction leaves well capacitance out.
 Every bench feeds IBIAS with exactly 0.5 uA while the selector runs.
