@@ -5,7 +5,7 @@ Baomedi selects the median of three column voltages and holds it on an internal 
 It is built from sg13_hv devices of IHP SG13G2 and runs from 3.0 V to 3.6 V over -20 C to 85 C.
 Every block is drawn, and the selector is one column strip 20 um wide and 557.82 um long (see Layout).
 
-Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of each configuration on commit 7dc0ac3 (``.ci/run`` on a clean clone, ``signoff run`` of signoff/baomedi.toml, baomedi_whole.toml, baomedi_core.toml, baomedi_bias.toml, baomedi_enable.toml and baomedi_follower.toml), with every block extracted.
+Unless a section names another run, every figure comes from the signoff run of 2026-12-25 of each configuration on commit 7dc0ac3, repeated with the same figures on commit 4f81873 (``.ci/run`` on a clean clone, ``signoff run`` of signoff/baomedi.toml, baomedi_whole.toml, baomedi_core.toml, baomedi_bias.toml, baomedi_enable.toml and baomedi_follower.toml), with every block extracted.
 signoff/baomedi.toml extracts each block on its own and adds the assembly's own wiring between them as the top level's loads; signoff/baomedi_whole.toml extracts the strip in one piece.
 In those runs every bench feeds IBIAS with exactly 0.5 uA while the selector runs, and the wells that sit on no supply carry an estimated junction (see Layout).
 Figures marked model come from the model bench, and figures from other runs outside CI say so where they are given.
