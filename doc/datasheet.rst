@@ -180,7 +180,7 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      -
      -
      - extracted blocks; model 3.02 mV
-   * - loop phase margin (general method)
+   * - loop phase margin (general method), the loop bench's states
      - 50 deg
      - 58.0 deg
      - 62.9 deg
@@ -188,7 +188,7 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      - 59.2 deg
      - 59.0 deg
      - extracted blocks
-   * - loop phase margin, follower and core extracted
+   * - loop phase margin, follower and core extracted, the loop bench's states
      - 50 deg
      - 57.9 deg
      - 62.8 deg
@@ -270,6 +270,7 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      - model and extracted blocks, model bench (see Model); null model 0.128 mV
 
 The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
+The two phase margin rows give the lowest of the loop bench's states, which put the median on VIN2's preamplifier or make two or three inputs equal, and not the worst state (see Loop).
 With one block extracted and the others schematics, the wake-up reads about 2 us shorter. The core's schematic carries none of the wiring of its lanes along the strip, for which its MIMs are cut, and that is the largest difference between those netlists, though the split of the 2 us was not measured; the follower's configuration therefore extracts the core with the follower, so its loop runs on outputs loaded as drawn.
 The settling row holds every landing of a non-median input that becomes the median, down to 1 mV from the old output (see Hand-over).
 The slowest case is a 6 mV landing leaving the upper clamp near the bottom of the range at tt (2.65 us), ss_cold (2.28 us), ff_hot (3.37 us) and ff_hot_wcs (3.73 us), and a 10 mV landing leaving the lower clamp near the top at ss_hot (3.19 us).
@@ -314,7 +315,7 @@ The large steps and the wake-up from the same settle and wake benches:
 
 The wake-up is 0.5 us to 0.8 us longer than with the core drawn 112 um across (commit b73d6d9). The IBIAS and EN rails along the strip add 97 fF and 99 fF to those pins and the bias block now carries its extracted wiring; how the delay splits between them was not measured.
 
-Outside the five corners, the loop bench at the seven crossings of crossings.rst, every block extracted, gives 53.4 degrees or more (outside CI on 2026-12-25 on the circuit of this release, lowest at sf, 85 C, 3.6 V with bcs passives).
+Outside the five corners, the loop bench at the seven crossings of crossings.rst, every block extracted, gives 53.4 degrees in the lowest of its states, at sf, 85 C, 3.6 V with bcs passives (outside CI on 2026-12-25 on the circuit of this release); the state with the median on VIN1's preamplifier, which the bench does not set, is below 50 degrees there (see Loop).
 The other shortest benches were last run there on the strip before the zero under each C1 (commit c1f206c), and met every row: 3.44 us of settling and 0.85 mV of static error at worst.
 
 Whole strip
@@ -799,7 +800,8 @@ A voltage source alone reads the loop only while the follower's output impedance
 It is measured with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
 The loop bench builds the top level with the same loads as cells/baomedi.spice (the assembly's wiring and the modelled well junctions), and takes its clamp probes' NB, PD and PD_B through copies.
 The VR pole is taken with the loop closed and the median input driven, because VR couples to the VFB lane, which the injection drives apart from VOUT (design notes).
-The table gives the worst state at each corner, from ``signoff sim signoff/baomedi.toml loop loop_closed`` at the five corners on the circuit of this release, every block extracted.
+The table gives the worst of the bench's states at each corner, from ``signoff sim signoff/baomedi.toml loop loop_closed`` at the five corners on the circuit of this release, every block extracted.
+Every state of the bench puts the median on VIN2's preamplifier or makes two or three inputs equal, so the table is not the selector's worst state (see the paragraphs after it).
 
 .. list-table::
    :header-rows: 1
@@ -866,7 +868,11 @@ The table gives the worst state at each corner, from ``signoff sim signoff/baome
      - 0.34, 0.54 nA
 
 Each preamplifier output's MIM goes to VSS through 142 kOhm of rhigh, three 16 um segments, which puts a zero near 4 f_u and a pole from the resistor and the output's own wiring near 12 f_u (design notes, Phase margin by the general method).
-The VR pole lies at 3.8 to 4.2 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.2 to 3.4 times and the mirror pole at 3.2 to 3.6 times; the zero more than pays for them, and the phase margin is lowest at ff_hot, 53.5 degrees, against the 53 degrees the design aims at.
+The VR pole lies at 3.8 to 4.2 times the unity-gain frequency, short of the 5.5 times of the phase budget, the follower pole at 3.2 to 3.4 times and the mirror pole at 3.2 to 3.6 times; in the bench's states the zero more than pays for them.
+With the median on VIN1's preamplifier (VIN1 = 1.2 V, VIN2 = 0.9 V, VIN3 = 1.5 V), a state that the bench does not set and CI does not measure, it does not: the extracted blocks keep several degrees less than in the bench's states at every corner, at the 50-degree limit at ff_hot and below it at the sf, 85 C, 3.6 V crossing with bcs passives.
+On the schematic, on which the specification holds the row, that state also keeps less margin than the bench's states and still meets the row.
+Those statements come from a run outside CI with the bench's break, loads and method, whose deck is not in the project.
+The likely cause, not isolated by a run, is that preamplifier 1, cut for its longer lane, has the smallest MIM (9.76 um square, against 10.2 um and 10.61 um), so its zero lies highest and adds the least phase near the crossover.
 loop_closed takes T = H/(1 - H) from the closed loop with the median input driven and reads 1.1 to 1.4 degrees below the general method at every corner; the design notes give the likely cause.
 Each preamplifier output carries about 0.23 pF with its wiring along the strip, which puts the unity-gain frequency at 1.32 MHz or more at 85 C for the hand-over.
 The clamp currents are those of the median preamplifier's clamp copies in the states with the median at 1.2 V, 0.75 V and 1.65 V, the largest of the three.
@@ -916,7 +922,7 @@ The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
 With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more. On the strip the overshoot is 28 % to 38 %, against 18 % to 28 % with the core drawn 112 um across (commit b73d6d9); the cause of that rise was not isolated, and the clamp's phase margin stays above 75 degrees.
 The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
-At the seven corner crossings of crossings.rst, where the loop bench ran again outside CI on the circuit of this release, the phase margin is 53.4 degrees or more (sf, 85 C, 3.6 V, bcs) and the lower clamp keeps 75.0 degrees or more and overshoots by 50.9 % at most, at ff, -20 C and 3.6 V with bcs passives.
+At the seven corner crossings of crossings.rst, where the loop bench ran again outside CI on the circuit of this release, the lowest phase margin of its states is 53.4 degrees (sf, 85 C, 3.6 V, bcs), and the lower clamp keeps 75.0 degrees or more and overshoots by 50.9 % at most, at ff, -20 C and 3.6 V with bcs passives.
 
 Transfer curve
 --------------
@@ -1210,7 +1216,7 @@ Integration notes
 
 - IBIAS takes 0.5 uA from a generator referred to VDD, and every figure here is simulated with exactly 0.5 uA into the pin. Each 1 % of bias error moves the settling time by about 0.8 % and the wake-up by about 0.9 % (see Bias sensitivity). The generator must stop when EN is low. The series switch opens the pin in power-down, and a generator left running drives the pin to its own compliance; the benches model that with a 100 MOhm return to VDD that is connected only in power-down.
 - EN is a full-swing input. It drives the enable inverters, so every switch sees the rail on its gate.
-- The sample capacitor and the follower are inside the IP, drawn in the follower block. The benches load VOUT with the 0.5 pF and its extracted wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin.
+- The sample capacitor and the follower are inside the IP, drawn in the follower block. The benches load VOUT with the 0.5 pF and its extracted wiring only, so any capacitance that the ADC adds at VOUT lowers the follower pole and must be checked against the phase margin. At ff_hot the extracted selector has no phase margin to spare for it: with the median on VIN1's preamplifier it is at the 50-degree limit already (see Loop).
 - The benches drive each input through 20 kOhm and 2 pF, a column line. Other sources have not been simulated.
 - The settling row holds every landing, down to 1 mV from the old output, at the five corners, 3.73 us at worst (ff_hot_wcs). Under mismatch a hand-over can take longer, and the settling_mismatch row is not met (mean plus 3 sigma 4.53 us at ff_hot_wcs, see Hand-over under mismatch), so a column ADC that samples 4 us after a step must allow for the occasional slow hand-over. IBIAS must stay within 0.46 uA to 0.53 uA for every row to hold (see Bias sensitivity).
 - The selector has no clocked logic, so it needs no clock, reset or digital timing.
@@ -1218,8 +1224,16 @@ Integration notes
 Reliability exception
 ---------------------
 
-The enable inverters and the park switches see VDD across their gate oxide, up to 3.6 V, while the kit rates sg13_hv gates at 3.3 V at 27 C for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more.
-Every such device uses at least those lengths, and the 0.3 V excess at the top of the supply range is a reliability exception of this IP.
+The kit rates sg13_hv gates at 3.3 V at 27 C for L of 0.6 um (NMOS) and 0.5 um (PMOS) or more, and VDD reaches 3.6 V.
+While the selector runs, only the enable inverters and the park switches, whose gates sit on a rail, see up to VDD across their gate oxide.
+In power-down VDD lies across the gate oxide of every device whose gate and channel or drain are parked at opposite rails, as the table of Power-down levels gives them; besides the enable inverters, the series switch and the park switches, these are, read from the netlists against that table:
+
+- in each preamplifier, the feedback-side input device XM2 (20 um by 1 um; gate on VFB at VSS, source and well T at VDD), the folding sinks XMS1A and XMS2A and cascodes XMC1 and XMC2 (gates at VSS; F1, F2 and D1 at VDD), the output cascode XMK2 (gate PCAS at VDD, output at VSS), and the lower clamp's XMLA, XMLB and mirror XMLM1 to XMLM3;
+- in the rank stage, the pairs' XMA1 to XMA3 and the reference follower XMF1 (gates at VSS, drains at VDD), and the PMOS sources on PB, XMU1 to XMU3, XMFL and XMFP (gates at VDD, drains at VSS);
+- the output follower XMF (20 um by 0.6 um; gate VR at VSS, drain at VDD);
+- in the bias block, XMG and XMKN (gates NB at VSS, drains at VDD) and the PMOS sources XMFP and XMCP on PB.
+
+Every device of the selector uses at least those lengths, and the 0.3 V excess at the top of the supply range is a reliability exception of this IP.
 
 Limits of this release
 ----------------------
@@ -1228,5 +1242,6 @@ The strip is 558 um long, more than four times the 130 um that the plan estimate
 Each clamp's current into the median output spreads 2.6 to 2.7 times over level and corner against the factor of 2 its references aim for, and signoff/pending lists it, with the static error of two equal inputs at an end of the range (0.93 mV at ff_hot in the settle bench), the bias tolerance of 0.46 uA to 0.53 uA against the 10 % asked, and the settling_mismatch row, which misses 4 us (see Hand-over under mismatch).
 The junctions of the wells on P, of the input pairs' wells and of the follower's isolated p-well are estimates from the kit's junction models, since the kit's extraction leaves well capacitance out; the whole strip's own extraction (signoff/baomedi_whole.toml) carries none of them, and signoff's LVS does not compare the isolation ring.
 The hand-over under mismatch is the settling_mismatch row at ff_hot_wcs and a record at tt and ss_hot.
-The phase margin meets its row with 3.5 degrees to spare at ff_hot by Middlebrook's general method, and the settling row keeps 6.7 % margin at ff_hot_wcs, short of the 10 % the design aims at.
+The phase margin meets its row on the schematic by Middlebrook's general method; on the extracted blocks the state with the median on VIN1's preamplifier, which the loop bench does not set, is at the 50-degree limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing (see Loop).
+The settling row keeps 6.7 % margin at ff_hot_wcs, short of the 10 % the design aims at.
 Maximum and minimum selection through I_SUM, and a five-input version, are not part of this release.

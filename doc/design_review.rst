@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by hand calculation, and a second reading added one case.
 The first whole circuit was then read as netlists and benches, which added five cases, and the drawn core, the model and a revised plan were reviewed in turn.
-Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, three from a review of the model, one from the review of the plan to draw the selector as a column strip, two from the review of the loop's measurement and the hand-over's yield, and the last four from an independent review of the zero under each C1 and of the reference follower's resizing.
+Five rows come from the review of the benches against the five-corner lock, five from the review of the revised plan's clamp references and speed, the ones after them from an independent review of the reshaped references, three from a review of the model, one from the review of the plan to draw the selector as a column strip, two from the review of the loop's measurement and the hand-over's yield, four from an independent review of the zero under each C1 and of the reference follower's resizing, and the last one from a reading of the loop bench's states.
 Each failing case is kept below with its severity, the fix now in the circuit, and the bench or run that covers it.
 Where a case is not covered yet, the row says so.
 
@@ -201,7 +201,7 @@ Where a case is not covered yet, the row says so.
      - whole_median_error_50mv (signoff/baomedi_whole.toml, every corner, in CI); the loop taken from the closed loop, settle and wake on the whole strip extracted in one piece at the five corners (``make whole`` on commit c1f206c, outside CI), recorded in the datasheet beside the same benches on the blocks extracted apart (Whole strip)
    * - The loop bench broke the loop with a series voltage source between VOUT and VFB alone, which holds only while the follower's output impedance (about 40 kOhm) is small against the VFB load near the crossover, and on the strip it is not. Middlebrook's general method gave 49.6, 50.0, 48.9, 51.1 and 50.5 deg at tt, ss_cold, ff_hot, ss_hot and ff_hot_wcs and 47.8 deg at ff, -20 C, 3.6 V, bcs, against the bench's 52.4 to 53.8 deg, so the row failed at three corners.
      - serious
-     - The loop bench takes every state by the general method and prints the voltage-only figure beside it. A 142 kOhm rhigh resistor in series with each C1 puts a zero near 4 f_u. The worst margin is 53.5 deg at ff_hot and 53.4 deg at the crossings (sf, 85 C, 3.6 V, bcs), against the 53 deg the plan aims at.
+     - The loop bench takes every state by the general method and prints the voltage-only figure beside it. A 142 kOhm rhigh resistor in series with each C1 puts a zero near 4 f_u. The lowest of the loop bench's states is 53.5 deg at ff_hot and 53.4 deg at the crossings (sf, 85 C, 3.6 V, bcs), against the 53 deg the plan aims at.
      - loop bench at the five corners in CI; tests/test_loop_method.py on five loops of known gain; the loop bench at the seven crossings (``python3 scripts/crossing.py benches/loop.sp`` with every block extracted, this commit, outside CI: 53.4 deg to 63.1 deg); loop_closed, written from the top cell, reads 1.1 deg to 1.4 deg lower at every corner, and a second break between the rank stage and the follower agrees with the VFB break within 0.3 deg (design notes)
    * - The hand-over had almost no margin under mismatch or bias error, and the settling row was judged at nominal matching only. At ff_hot_wcs, 32 samples of the 3 mV to 6 mV landings from the upper clamp put mean plus 3 sigma near 4.7 us; at nominal matching a 6 mV landing took 3.94 us with IBIAS at 0.45 uA. XMF1, XMLB and XMCU, which set the clamp positions, are 0.3 um2 to 1 um2.
      - serious
@@ -223,3 +223,7 @@ Where a case is not covered yet, the row says so.
      - minor
      - Accepted; the settling figures of the datasheet are those of the circuit with the zero.
      - settle in CI
+   * - The loop bench never puts the median on VIN1's preamplifier, where the extracted blocks keep several degrees less margin: none to spare at ff_hot.
+     - moderate
+     - Stated in the documents; the schematic meets the row.
+     - no bench of the project
