@@ -270,7 +270,7 @@ Source "extracted blocks" is signoff/baomedi.toml, with every block extracted on
      - model and extracted blocks, model bench (see Model); null model 0.128 mV
 
 The two median-error rows read the output 5 us (error50) and 6 us (error20) after each step, so they include the slow end of settling.
-The two phase margin rows give the lowest of the loop bench's states, which put the median on VIN2's preamplifier or make two or three inputs equal, and not the worst state (see Loop).
+The two phase margin rows give the lowest of the loop bench's states, not the selector's worst state (see Loop).
 With one block extracted and the others schematics, the wake-up reads about 2 us shorter. The core's schematic carries none of the wiring of its lanes along the strip, for which its MIMs are cut, and that is the largest difference between those netlists, though the split of the 2 us was not measured; the follower's configuration therefore extracts the core with the follower, so its loop runs on outputs loaded as drawn.
 The settling row holds every landing of a non-median input that becomes the median, down to 1 mV from the old output (see Hand-over).
 The slowest case is a 6 mV landing leaving the upper clamp near the bottom of the range at tt (2.65 us), ss_cold (2.28 us), ff_hot (3.37 us) and ff_hot_wcs (3.73 us), and a 10 mV landing leaving the lower clamp near the top at ss_hot (3.19 us).
@@ -315,7 +315,7 @@ The large steps and the wake-up from the same settle and wake benches:
 
 The wake-up is 0.5 us to 0.8 us longer than with the core drawn 112 um across (commit b73d6d9). The IBIAS and EN rails along the strip add 97 fF and 99 fF to those pins and the bias block now carries its extracted wiring; how the delay splits between them was not measured.
 
-Outside the five corners, the loop bench at the seven crossings of crossings.rst, every block extracted, gives 53.4 degrees in the lowest of its states, at sf, 85 C, 3.6 V with bcs passives (outside CI on 2026-12-25 on the circuit of this release); the state with the median on VIN1's preamplifier, which the bench does not set, is below 50 degrees there (see Loop).
+Outside the five corners, the loop bench at the seven crossings of crossings.rst, every block extracted, gives 53.4 degrees in the lowest of its states, at sf, 85 C, 3.6 V with bcs passives (outside CI on 2026-12-25 on the circuit of this release), which is not the worst state (see Loop).
 The other shortest benches were last run there on the strip before the zero under each C1 (commit c1f206c), and met every row: 3.44 us of settling and 0.85 mV of static error at worst.
 
 Whole strip
@@ -797,11 +797,10 @@ Loop
 
 The loop gain is measured by Middlebrook's general method at the break between VOUT and VFB: a series voltage source and a shunt current source inject in turn, and T = (Tv Ti - 1)/(Tv + Ti + 2).
 A voltage source alone reads the loop only while the follower's output impedance (about 40 kOhm) is small against the VFB lane and gates near the crossover, which on the strip it is not, so the bench prints that figure beside the general one as a check of the method.
-It is measured with one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
+It is measured in five states, each with the median on VIN2's preamplifier or with two or three inputs equal: one median input, two inputs equal, three inputs equal and the median at 0.75 V and 1.65 V.
 The loop bench builds the top level with the same loads as cells/baomedi.spice (the assembly's wiring and the modelled well junctions), and takes its clamp probes' NB, PD and PD_B through copies.
 The VR pole is taken with the loop closed and the median input driven, because VR couples to the VFB lane, which the injection drives apart from VOUT (design notes).
-The table gives the worst of the bench's states at each corner, from ``signoff sim signoff/baomedi.toml loop loop_closed`` at the five corners on the circuit of this release, every block extracted.
-Every state of the bench puts the median on VIN2's preamplifier or makes two or three inputs equal, so the table is not the selector's worst state (see the paragraphs after it).
+The table gives the worst of those states at each corner, not the selector's worst state (see the paragraphs after it), from ``signoff sim signoff/baomedi.toml loop loop_closed`` at the five corners on the circuit of this release, every block extracted.
 
 .. list-table::
    :header-rows: 1

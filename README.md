@@ -51,9 +51,9 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_h
 | area of the strip, 20 um wide | | 11,156 um2 | | | | | layout |
 
 The phase margin is taken by Middlebrook's general method (voltage and current injection at the same break); a voltage source alone reads 3 to 4 deg higher, because the follower's output impedance is not small against the VFB load (datasheet, Loop).
-A 142 kOhm rhigh resistor in series with each preamplifier's MIM puts a zero near 4 f_u, which brought the lowest margin of the loop bench's states from 48.9 deg to 53.5 deg (ff_hot).
+A 142 kOhm rhigh resistor in series with each preamplifier's MIM puts a zero near 4 f_u, which brought the lowest margin of the loop bench's states at ff_hot, extracted blocks, from 48.9 deg (the general method on the circuit of commit 718138d, design notes) to 53.5 deg (the CI run above).
 Those states put the median on VIN2's preamplifier or make two or three inputs equal, so the table does not give the worst state.
-With the median on VIN1's preamplifier, a state that the loop bench does not set and CI does not measure, the extracted blocks keep several degrees less: at the 50 deg limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing, while the schematic, on which the specification holds the row, still meets it (datasheet, Loop).
+With the median on VIN1's preamplifier, a state that the loop bench does not set and CI does not measure, a run outside CI whose deck is not in the project found that the extracted blocks keep several degrees less: at the 50 deg limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing, while the schematic, on which the specification holds the row, still meets it (datasheet, Loop).
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
 Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp's current into the median output is held near its share of the 1 mV static budget over the whole range, and each preamplifier output carries about 0.23 pF with its wiring along the strip.
 Under mismatch the same landings spread with the preamplifiers' offsets, and the settling_mismatch row misses (design notes, Hand-over under mismatch).
@@ -61,7 +61,7 @@ The bias tolerance for which every row holds is 0.46 uA to 0.53 uA (datasheet, B
 The whole strip drawn and extracted in one piece (signoff/baomedi_whole.toml) gives the error50 row at every corner, 0.78 mV at worst (ff_hot_wcs), and its loop, settling and wake-up, run once outside CI at every corner (`make whole`) on the strip before the zero, are in the datasheet beside these figures.
 Four planted faults are caught: I_SUM built from five units fails the function row, the mirror's output cascode gated by its diode line fails the error50 row, one input-pair finger strapped to the wrong input fails the core's LVS, and a bridge between the bias block and the core left out of the assembly fails the whole strip's LVS.
 The selector has no clocked logic (its enable inverters are transistor cells), so no logic bench, Icarus reset test or OpenROAD flow applies.
-The loop bench was run again outside CI at the seven crossings outside the five corners with every block extracted, and gives 53.4 deg in the lowest of its states (sf, 85 C, 3.6 V, bcs), where the state with the median on VIN1's preamplifier is below 50 deg; the other benches of `make crossings` were last run there on the strip before the zero (commit c1f206c, doc/crossings.rst).
+The loop bench was run again outside CI at the seven crossings outside the five corners with every block extracted, on 2026-12-25 on the circuit of this release, and gives 53.4 deg in the lowest of its states (sf, 85 C, 3.6 V, bcs), which is not the worst state (above); the other benches of `make crossings` were last run there on the strip before the zero (commit c1f206c, doc/crossings.rst).
 doc/datasheet.rst is the reference manual: floorplan, pins and placement, the model and its block benches, the plots, the records made outside CI and the integration notes.
 
 ## Floorplan
