@@ -10,6 +10,7 @@ Drawn strip with the zero under each C1, loop bench
 
 Run on 2026-12-25 on the circuit of commit 7dc0ac3 (the strip with a 142 kOhm rhigh resistor under each preamplifier's MIM), with every block extracted as below; only the loop bench, which now takes the loop gain by Middlebrook's general method, was run again (``python3 scripts/crossing.py benches/loop.sp CROSSING`` with ``--extracted`` for each block).
 The other benches of the section below were not run again on this circuit.
+The phase margin column gives the lowest of the loop bench's states, which put the median on VIN2's preamplifier or make two or three inputs equal; it is not the worst state (datasheet, Loop).
 
 .. list-table::
    :header-rows: 1

@@ -921,7 +921,7 @@ The overshoot of the lower clamp comes from its turn-on.
 Until the clamp conducts, its mirror gate CD sits near VDD and must fall by a threshold on the pair's 0.125 uA tail while V_k keeps slewing.
 With the 8:1 pair the reference half takes the tail only once V_k has passed VRL by n U_T ln 8 more. On the strip the overshoot is 28 % to 38 %, against 18 % to 28 % with the core drawn 112 um across (commit b73d6d9); the cause of that rise was not isolated, and the clamp's phase margin stays above 75 degrees.
 The upper clamp is a single PMOS with its source on V_k and its gate on GU, and it closes no loop beyond that device.
-At the seven corner crossings of crossings.rst, where the loop bench ran again outside CI on the circuit of this release, the lowest phase margin of its states is 53.4 degrees (sf, 85 C, 3.6 V, bcs), and the lower clamp keeps 75.0 degrees or more and overshoots by 50.9 % at most, at ff, -20 C and 3.6 V with bcs passives.
+At the seven corner crossings of crossings.rst, where the loop bench ran again outside CI on the circuit of this release, the lowest phase margin of its states is 53.4 degrees (sf, 85 C, 3.6 V, bcs), which is not the worst state (above), and the lower clamp keeps 75.0 degrees or more and overshoots by 50.9 % at most, at ff, -20 C and 3.6 V with bcs passives.
 
 Transfer curve
 --------------

@@ -138,7 +138,7 @@ Where a case is not covered yet, the row says so.
    * - The loop bench rebuilt the top level without its wire loads (CWVR, CWVOUT and the bias lines), so the phase margin and the VR pole were measured on a lighter circuit than the selector.
      - minor
      - The loop bench instantiates the top level's baomedi_loads, with the well junctions, on each of its copies of the selector.
-     - loop bench at the five corners: 53.4 deg at worst (ff_hot)
+     - loop bench at the five corners: 53.4 deg in the lowest of its states (ff_hot)
    * - The median output sits 3 mV to 27 mV below VR over level and corner, while the clamps were referred to VR, and the references' own shifters drifted with the level (P - VR fell 21 mV and VR - VRL rose 16 mV over the range at ss_hot), so the median's clamp leakage spread from 0.02 nA to 0.66 nA and the slowest landings crawled up to 0.21 V.
      - serious
      - The references still come from a follower on VR, but the shapes of the follower and its diodes are chosen so that P - VR rises and VR - VRL falls with the level by about what the median output gains on VR, and the lower clamp is an 8:1 pair, so n U_T ln 8 of its distance is a ratio. No replica of the median pair was built. The clamp currents at the median now spread 2.6 to 2.7 times over level and corner (0.25 nA to 0.65 nA lower, 0.15 nA to 0.41 nA upper), not within the factor of 2 aimed for, and signoff/pending lists that spread.
