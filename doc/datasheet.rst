@@ -1241,6 +1241,6 @@ The strip is 558 um long, more than four times the 130 um that the plan estimate
 Each clamp's current into the median output spreads 2.6 to 2.7 times over level and corner against the factor of 2 its references aim for, and signoff/pending lists it, with the static error of two equal inputs at an end of the range (0.93 mV at ff_hot in the settle bench), the bias tolerance of 0.46 uA to 0.53 uA against the 10 % asked, and the settling_mismatch row, which misses 4 us (see Hand-over under mismatch).
 The junctions of the wells on P, of the input pairs' wells and of the follower's isolated p-well are estimates from the kit's junction models, since the kit's extraction leaves well capacitance out; the whole strip's own extraction (signoff/baomedi_whole.toml) carries none of them, and signoff's LVS does not compare the isolation ring.
 The hand-over under mismatch is the settling_mismatch row at ff_hot_wcs and a record at tt and ss_hot.
-The phase margin meets its row on the schematic by Middlebrook's general method; on the extracted blocks the state with the median on VIN1's preamplifier, which the loop bench does not set, is at the 50-degree limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing (see Loop).
+The phase margin meets its row on the schematic by Middlebrook's general method; on the extracted blocks the state with the median on VIN1's preamplifier, which the loop bench does not set, is at the 50-degree limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing (see Loop), and signoff/pending lists the states that the bench does not set.
 The settling row keeps 6.7 % margin at ff_hot_wcs, short of the 10 % the design aims at.
 Maximum and minimum selection through I_SUM, and a five-input version, are not part of this release.

@@ -642,3 +642,10 @@ With IBIAS 10 % low the 6 mV landing from the upper clamp took 4.06 us at ff_hot
 With IBIAS 10 % high the supply current rose to 8.21 uA at ff_hot_wcs, since every branch mirrors IBIAS.
 At nominal bias the same landing keeps only 6.7 % of margin at ff_hot_wcs, short of the 10 % the design aims at.
 Neither was fixed: more gm1 costs supply current (7.44 uA at tt against the 7.6 uA that keeps 5 % margin to 8 uA), and a smaller C1 costs phase margin (attempt 3 of Hand-over under mismatch); the datasheet states a tolerance of 0.46 uA to 0.53 uA, interpolated between the runs, and signoff/pending keeps the 10 % tolerance open.
+
+Loop states that the bench does not set
+---------------------------------------
+
+Every state of benches/loop.sp puts the median on VIN2's preamplifier or makes two or three inputs equal, so its lowest figure (53.5 deg at ff_hot, extracted blocks, the CI run named in the README) was taken for the worst state.
+With the median on VIN1's preamplifier the extracted blocks keep several degrees less, at the 50-degree limit at ff_hot; the datasheet (Loop) gives the run outside CI that found it and the likely cause, preamplifier 1's smallest MIM.
+Not mended in this release: the documents give the bench's figures as its states, and signoff/pending lists the states that the bench does not set.

@@ -225,5 +225,5 @@ Where a case is not covered yet, the row says so.
      - settle in CI
    * - The loop bench never puts the median on VIN1's preamplifier, where the extracted blocks keep several degrees less margin: none to spare at ff_hot.
      - moderate
-     - Stated in the documents; the schematic meets the row.
+     - Stated in the documents and in signoff/pending; the schematic meets the row.
      - no bench of the project

@@ -20,7 +20,7 @@ The rank node settles at the median preamplifier output, an isolated-well NMOS f
 
 | Configuration | Verdict | Open items |
 |---|---|---|
-| signoff/baomedi.toml (every row of the specification on the selector with its four blocks drawn and extracted, the hand-over under mismatch, the model, the circuit faults) | SIGNOFF OPEN | settling_mismatch misses (4.53 us against 4 us); signoff/pending also lists the clamp-current spread, the static error with two equal inputs at ff_hot, the bias tolerance, the model at ss_cold and the rank modes not yet built |
+| signoff/baomedi.toml (every row of the specification on the selector with its four blocks drawn and extracted, the hand-over under mismatch, the model, the circuit faults) | SIGNOFF OPEN | settling_mismatch misses (4.53 us against 4 us); signoff/pending also lists the clamp-current spread, the static error with two equal inputs at ff_hot, the bias tolerance, the model at ss_cold, the loop states that the loop bench does not set and the rank modes not yet built |
 | signoff/baomedi_whole.toml (DRC, LVS and extraction of the whole strip, error50 on it, the own LU.b and wide-metal measurements, the assembly fault) | SIGNOFF PASS | none |
 | signoff/baomedi_core.toml (DRC, LVS, extraction, error50 on the extracted core, the own LU.b and wide-metal measurements, the layout fault) | SIGNOFF PASS | none |
 | signoff/baomedi_bias.toml, baomedi_enable.toml, baomedi_follower.toml (DRC, LVS and extraction of each block, wake-up or phase margin with it extracted) | SIGNOFF PASS each | the follower's isolation ring is not compared by LVS (signoff/pending, a limit of signoff) |
@@ -52,7 +52,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -20 C, passives wcs), ff_h
 
 The phase margin is taken by Middlebrook's general method (voltage and current injection at the same break); a voltage source alone reads 3 to 4 deg higher, because the follower's output impedance is not small against the VFB load (datasheet, Loop).
 A 142 kOhm rhigh resistor in series with each preamplifier's MIM puts a zero near 4 f_u, which brought the lowest margin of the loop bench's states at ff_hot, extracted blocks, from 48.9 deg (the general method on the circuit of commit 718138d, design notes) to 53.5 deg (the CI run above).
-Those states put the median on VIN2's preamplifier or make two or three inputs equal, so the table does not give the worst state.
+Those states put the median on VIN2's preamplifier or make two or three inputs equal.
 With the median on VIN1's preamplifier, a state that the loop bench does not set and CI does not measure, a run outside CI whose deck is not in the project found that the extracted blocks keep several degrees less: at the 50 deg limit at ff_hot and below it at the sf, 85 C, 3.6 V, bcs crossing, while the schematic, on which the specification holds the row, still meets it (datasheet, Loop).
 The settling row covers a non-median input that steps by 1 V and becomes the median, landing 1 mV to 10 mV from the old output, as well as 20 mV and 50 mV landings and steps of the median input, all in both directions.
 Such a preamplifier crawls from its clamp on gm1 times the landing, so each clamp's current into the median output is held near its share of the 1 mV static budget over the whole range, and each preamplifier output carries about 0.23 pF with its wiring along the strip.
